@@ -1,0 +1,26 @@
+CoupleDecap supply-port impedance
+.include $ROOT/cells/coupledecap.spice
+
+.param ten=5n ton=1
+.include $ROOT/benches/enable_trim.inc
+
+* SUPPLY
+* AC on VDD with VSS grounded; the buffer shares the supply so its levels follow the corner
+Vsup vsup 0 dc {vdd} ac 1
+Vidd vsup vdd 0
+Xdut vdd 0 en trim0 trim1 trim2 coupledecap
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+.include $ROOT/benches/trim_search.inc
+
+ac dec 40 1meg 5g
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+let i_port = i(vidd)
+let i_load = (v(vdd) - v(xdut.xload.xc0.1))/55m + (v(vdd) - v(xdut.xload.xc1.1))/55m + (v(vdd) - v(xdut.xload.xc2.1))/55m + (v(vdd) - v(xdut.xload.xc3.1))/55m
+wrdata ac.txt v(vdd) i_port i_load
+.endc
+.end

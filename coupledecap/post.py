@@ -1,0 +1,136 @@
+"""Turn a bench's ngspice output in $SIGNOFF_DIR into 'name = number' figures."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from coupledecap import measure
+from coupledecap.wrdata import read_wrdata
+
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("post: SIGNOFF_DIR is not set, so there is no run folder to read")
+    return Path(folder)
+
+
+def _logged(folder, name):
+    """The one value that the deck echoed as 'name = number' into run.log."""
+    text = (folder / "run.log").read_text(errors="replace")
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"run.log holds {len(found)} lines '{name} = number', expected one")
+    return float(found[0])
+
+
+def _at(freq_hz, values, f_hz):
+    if not freq_hz[0] <= f_hz <= freq_hz[-1]:
+        raise ValueError(f"{f_hz:g} Hz is outside the sweep")
+    log_f = np.log(freq_hz)
+    return complex(np.interp(np.log(f_hz), log_f, values.real), np.interp(np.log(f_hz), log_f, values.imag))
+
+
+def _show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def ac(folder):
+    data = read_wrdata(folder / "ac.txt")
+    freq, v, i_port, i_load = data["frequency"], data["v(vdd)"], data["i_port"], data["i_load"]
+    z = measure.impedance(v, i_port)
+    _show("ceff_150_pf", measure.ceff_from_impedance(freq, z, 150e6) * 1e12)
+    _show("ceff_500_pf", measure.ceff_from_impedance(freq, z, 500e6) * 1e12)
+    _show("ceff_30_pf", measure.ceff_from_impedance(freq, z, 30e6) * 1e12)
+    _show("port_current_150_ma", abs(_at(freq, i_port, 150e6)) * 1e3)
+    _show("load_current_150_ma", abs(_at(freq, i_load, 150e6)) * 1e3)
+
+
+def droop(folder):
+    data = read_wrdata(folder / "droop.txt")
+    t, on, off, en = data["time"], data["v(vdd)"], data["v(grid2)"], data["v(en)"]
+    t_step = 150e-9
+    t_fall = measure.crossing_time(t, en, 0.5 * en.max(), edge="fall", after=t_step)
+    ring = t < t_fall
+    depth_on, _ = measure.first_droop(t[ring], on[ring], t_step)
+    depth_off, _ = measure.first_droop(t[ring], off[ring], t_step)
+    _show("droop_enabled_mv", depth_on * 1e3)
+    _show("droop_disabled_mv", depth_off * 1e3)
+    _show("droop_reduction_pct", measure.reduction_pct(depth_off, depth_on))
+    _show("damping_ratio", measure.damping_ratio(t[ring], on[ring], t_step))
+    _show("damping_ratio_disabled", measure.damping_ratio(t[ring], off[ring], t_step))
+
+    # level just before EN falls, then the largest excursion after it
+    before = (t > t_fall - 40e-9) & (t < t_fall)
+    after = t >= t_fall
+    level = np.mean(on[before])
+    _show("disable_step_mv", np.max(np.abs(on[after] - level)) * 1e3)
+
+
+def wake(folder):
+    data = read_wrdata(folder / "wake.txt")
+    t, en, out = data["time"], data["v(en)"], data["v(xdut.out)"]
+    inp, inn, tap = data["v(xdut.inp)"], data["v(xdut.inn)"], data["v(xdut.tap)"]
+    wake_b, clamp = data["v(xdut.wake_b)"], data["v(xdut.clamp)"]
+    half = 0.5 * en.max()
+    bias = _logged(folder, "out_bias_v")
+
+    t_en = measure.crossing_time(t, en, half, edge="rise")
+    t_pulse = measure.crossing_time(t, wake_b, half, edge="fall", after=t_en - 1e-9)
+    t_end = measure.crossing_time(t, wake_b, half, edge="rise", after=t_pulse)
+    t_clamp = measure.crossing_time(t, clamp, half, edge="fall", after=t_en - 1e-9)
+    _show("settle_ns", measure.settle_time(t, out, t_en, bias, 0.02) * 1e9)
+    _show("wake_pulse_ns", (t_end - t_pulse) * 1e9)
+    _show("clamp_delay_ns", (t_clamp - t_en) * 1e9)
+
+    # inputs against the tap's enabled level, at the instant the pulse ends
+    tap_final = tap[-1]
+    at_end = lambda x: float(np.interp(t_end, t, x))
+    common = 0.5 * (at_end(inp) + at_end(inn)) - tap_final
+    differential = at_end(inp) - at_end(inn)
+    _show("input_cm_error_mv", common * 1e3)
+    _show("input_diff_error_mv", differential * 1e3)
+    _show("input_error_mv", max(abs(common), abs(differential)) * 1e3)
+
+
+def startup(folder):
+    data = read_wrdata(folder / "startup.txt")
+    t, out = data["time"], data["v(xdut.out)"]
+    bias = _logged(folder, "out_bias_v")
+    _show("settle_us", measure.settle_time(t, out, 0.0, bias, 0.02) * 1e6)
+
+
+def function(folder):
+    data = read_wrdata(folder / "function.txt")
+    t, v, i_in = data["time"], data["v(pin)"], data["i(vidd)"]
+    _show("ceff_pf", measure.ceff_from_ripple(t, v, i_in, 150e6, 100e-9) * 1e12)
+
+
+def driver(folder):
+    margins = []
+    for code in range(8):
+        data = read_wrdata(folder / f"loop_{code}")
+        pm, f_cross = measure.phase_margin(data["frequency"], data["loop"])
+        margins.append((pm, f_cross, code))
+        _show(f"phase_margin_code{code}_deg", pm)
+    pm, f_cross, code = min(margins)
+    _show("phase_margin_deg", pm)
+    _show("crossover_mhz", f_cross / 1e6)
+    _show("worst_code", code)
+
+
+BENCHES = {"ac": ac, "droop": droop, "wake": wake, "startup": startup, "function": function, "driver": driver}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m coupledecap.post {{{'|'.join(BENCHES)}}}")
+    BENCHES[argv[0]](_folder())
+
+
+if __name__ == "__main__":
+    main()

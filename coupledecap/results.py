@@ -1,0 +1,72 @@
+"""The table of typical-corner figures from the logs of 'signoff sim'."""
+
+import re
+import sys
+from pathlib import Path
+
+# (bench, figure, what, unit, limit)
+TABLE = [
+    ("ac", "ceff_150_pf", "Effective capacitance at 150 MHz", "pF", "at least 40"),
+    ("ac", "ceff_500_pf", "Effective capacitance at 500 MHz", "pF", "at least 30 (stretch)"),
+    ("function", "ceff_pf", "Effective capacitance from a 150 MHz ripple, after wake", "pF", "at least 40"),
+    ("resonance", "peak_reduction_db", "Peak grid impedance reduction", "dB", "at least 6"),
+    ("resonance", "peak_enabled_ohm", "Peak grid impedance, enabled", "ohm", ""),
+    ("resonance", "peak_disabled_ohm", "Peak grid impedance, disabled", "ohm", ""),
+    ("droop", "droop_reduction_pct", "First droop reduction, 4 mA step", "%", "at least 8"),
+    ("droop", "damping_ratio", "Damping ratio of the grid ring, enabled", "", "at least 0.03"),
+    ("droop", "damping_ratio_disabled", "Damping ratio of the grid ring, disabled", "", ""),
+    ("droop", "disable_step_mv", "Supply step when EN falls", "mV", ""),
+    ("driver", "phase_margin_deg", "Driver loop phase margin, worst code", "deg", "at least 45"),
+    ("driver", "crossover_mhz", "Driver loop crossover at that code", "MHz", ""),
+    ("wake", "settle_ns", "Wake time, EN to out within 20 mV", "ns", "at most 20"),
+    ("wake", "out_bias_v", "Output bias", "V", ""),
+    ("wake", "input_error_mv", "Input error against the tap at the pulse end", "mV", ""),
+    ("idd", "disabled_ua", "Disabled supply current", "uA", "at most 5 (fast, 85 C)"),
+    ("idd", "max_code_ma", "Enabled supply current at code 7", "mA", "at most 5"),
+    ("trim", "trimmed_ma", "Trimmed current, enabled minus disabled", "mA", "2.16 to 2.64"),
+    ("trim", "code", "Trim code found", "", ""),
+    ("trim", "untrimmed_ma", "Current at code 3", "mA", ""),
+    ("trim", "min_step_pct", "Smallest trim step", "%", "above 0"),
+    ("startup", "settle_us", "Start-up on a 1 us ramp with EN high", "us", "at most 10"),
+    ("amplifier", "a_pair", "Gain a at 30 MHz, pair term", "", ""),
+    ("amplifier", "a_tail", "Gain a at 30 MHz, tail term", "", ""),
+]
+
+SUMMARY = re.compile(r"^(\w+) typical: (.*)$", re.M)
+
+
+def figures(text):
+    """name -> value from the summary line that 'signoff sim' prints for a bench."""
+    match = SUMMARY.search(text)
+    if not match:
+        raise ValueError("no summary line 'BENCH typical: ...' in the log")
+    found = {}
+    for name, value in re.findall(r"(\w+)=([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(?=,|$)", match[2]):
+        found[name] = float(value)
+    return match[1], found
+
+
+def main(paths):
+    benches = {}
+    for path in paths:
+        bench, found = figures(Path(path).read_text(errors="replace"))
+        benches[bench] = found
+    print("| Figure | Typical | Unit | Limit |")
+    print("|---|---|---|---|")
+    missing = []
+    for bench, name, what, unit, limit in TABLE:
+        value = benches.get(bench, {}).get(name)
+        if value is None:
+            missing.append(f"{bench}.{name}")
+            shown = "not measured"
+        else:
+            shown = f"{value:.4g}"
+        print(f"| {what} | {shown} | {unit} | {limit} |")
+    if missing:
+        print(f"not measured: {', '.join(missing)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

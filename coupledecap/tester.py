@@ -1,0 +1,111 @@
+"""Production tester model: trims the macro's current in one ngspice session."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_MA = 2.4
+NOMINAL_CODE = 3
+
+DECK = """CoupleDecap tester model
+.include {header}
+.include {netlist}
+.include {root}/cells/coupledecap.spice
+
+.param ten=5n ton=1
+.include {root}/benches/enable_trim.inc
+Vsup vdd 0 dc {{vdd}}
+Vidd vdd pin 0
+Xdut pin 0 en trim0 trim1 trim2 coupledecap
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+.include {root}/benches/trim_search.inc
+
+* every code at 1.2 V and 27 C, for the untrimmed current and the step sizes
+alterparam vdd=1.2
+alterparam ten=1
+reset
+option temp=27
+tran 100p 120n
+meas tran sweep_idle avg i(vidd) from=80n to=120n
+let sweep_idle_a = abs(sweep_idle)
+set sweep_idle_text = "$&sweep_idle_a"
+alterparam ten=5n
+let code = 0
+repeat 8
+  let bit2 = floor(code/4)
+  let bit1 = floor((code - 4*bit2)/2)
+  let bit0 = code - 4*bit2 - 2*bit1
+  set code_text = "$&code"
+  set bit0_text = "$&bit0"
+  set bit1_text = "$&bit1"
+  set bit2_text = "$&bit2"
+  alterparam b0=$bit0_text
+  alterparam b1=$bit1_text
+  alterparam b2=$bit2_text
+  reset
+  option temp=27
+  tran 100p 120n
+  meas tran sweep_on avg i(vidd) from=80n to=120n
+  let sweep_ma = (abs(sweep_on) - $sweep_idle_text)*1e3
+  set sweep_text = "$&sweep_ma"
+  echo "sweep $code_text $sweep_text"
+  let code = $code_text + 1
+end
+.endc
+.end
+"""
+
+
+def steps_pct(currents):
+    """Each code's step over the one below it, in percent of the lower current."""
+    if len(currents) < 2:
+        raise ValueError("a step needs at least two codes")
+    if any(not current > 0 for current in currents):
+        raise ValueError(f"every code's current must be positive, got {currents}")
+    return [100.0 * (upper - lower) / lower for lower, upper in zip(currents, currents[1:])]
+
+
+def parse(log):
+    """Code, trimmed current and the code sweep from the session's output."""
+    codes = re.findall(r"^code = (\d+)\s*$", log, re.M)
+    trimmed = re.findall(r"^trimmed_ma = (\S+)\s*$", log, re.M)
+    sweep = re.findall(r"^sweep (\d+) (\S+)\s*$", log, re.M)
+    if len(codes) != 1 or len(trimmed) != 1:
+        raise ValueError(f"expected one code and one trimmed current, found {len(codes)} and {len(trimmed)}")
+    if [int(code) for code, _ in sweep] != list(range(8)):
+        raise ValueError(f"the code sweep is incomplete: {sweep}")
+    return int(codes[0]), float(trimmed[0]), [float(value) for _, value in sweep]
+
+
+def main():
+    try:
+        header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        raise SystemExit(f"tester: {missing} is not set; run it as a signoff command bench")
+    deck = Path(folder) / "tester.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (Path(folder) / "tester.log").write_text(run.stdout + run.stderr)
+    errors = [line for line in (run.stdout + run.stderr).splitlines() if re.match(r"\s*Error", line)]
+    if run.returncode != 0 or errors:
+        raise SystemExit(f"tester: ngspice failed ({run.returncode}): {errors[:3]}")
+
+    code, trimmed, sweep = parse(run.stdout)
+    steps = steps_pct(sweep)
+    print(f"code = {code}")
+    print(f"trimmed_ma = {trimmed:.6g}")
+    print(f"untrimmed_ma = {sweep[NOMINAL_CODE]:.6g}")
+    for index, current in enumerate(sweep):
+        print(f"code{index}_ma = {current:.6g}")
+    print(f"min_step_pct = {min(steps):.6g}")
+    print(f"max_step_pct = {max(steps):.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it, working cases by
+hand. A second reading of the plan and the specification added cases R1 to R4. Each case below is
+stated in our own terms with its severity, the fix that the design carries and the bench or test
+that covers it. A case marked "not yet run" has no covering run today, for the reason given, and
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A follower with its drain on VDD hands the load current straight back to VDD, so the port
+       sees almost none of the boosted current (0 to 7 pF at 150 MHz).
+     - blocks the boost
+     - Flipped voltage follower: a PMOS source feeds the follower and a shunt sink under it returns
+       the load current to VSS. The follower's local loop has its own stability row.
+     - ac bench prints port_current_150_ma beside load_current_150_ma; driver bench and the
+       driver_stability row.
+   * - 2
+     - The effective capacitance was budgeted as C_L Re B, which overstates it at the slow corners.
+       The specified figure is the series form C_L abs(B)^2 / Re B.
+     - blocks ceff_150 at slow
+     - C_eff is taken as -1/(2 pi f Im Z) of the port, exactly as specified, in the ac bench and
+       from the ripple fundamentals in the function bench.
+     - ceff_150 and function rows at every corner. The model bench that prints B's terms is not
+       yet run (no model).
+   * - 3
+     - With inn held to VSS one drain carries only half of the pair's signal, so the pair alone
+       gives a near 1.4.
+     - blocks ceff_150 at slow
+     - The tail's gate line follows VDD above 1 MHz, which adds g_mt R_L / 2 to the gain.
+     - amplifier bench prints a_pair and a_tail apart, at every corner.
+   * - 4
+     - Tail and sink segments switched by their gates run in triode; the trim steps shrink to 2 to
+       4% at the top codes and turn non-monotonic at ff.
+     - blocks trimmed_current
+     - A constant-g_m cell biases saturated tail and source units; the segments are switched by
+       series devices, so the current is I_unit (8 + code).
+     - trim bench sweeps all eight codes and prints min_step_pct, held above 0 by a goal at every
+       corner; pytest checks the step arithmetic.
+   * - 5
+     - A 1 kOhm tap cannot charge the inputs in a 5 ns pulse; 17 to 54 mV of common-mode error
+       is left.
+     - risks wake
+     - A 200 ohm divider leg and complementary strong switches for the pulse.
+     - wake bench prints input_cm_error_mv and input_diff_error_mv at every corner. The crossing
+       ff, 85 C, 1.08 V is not yet run (corner closure).
+   * - 6
+     - The damping ratio read from the first droop and first overshoot gives 0.036 to 0.053 on a
+       bare grid whose true ratio is 0.022, so an undamped macro passes 0.03.
+     - false pass of stability
+     - Decrement over one full period, first to second droop, both about the settled level.
+     - pytest on a synthetic ring of ratio 0.022 with a 1.6 mV offset in both polarities; the
+       droop bench prints damping_ratio_disabled beside damping_ratio.
+   * - 7
+     - Benches run at a fixed code while the tester trims fast parts to codes 0 to 1 and slow
+       parts to 6 to 7.
+     - skews fast and slow rows
+     - Every enabled bench runs the tester's search at 1.2 V and 27 C on its own draw first.
+     - every enabled bench prints code.
+   * - 8
+     - Grounding out (about 0.25 V) within 0.2 ns pulls 6 pC from the grid node, a 50 mV step.
+     - costs margin
+     - The clamp falls within 1 ns on enable and rises over at least 20 ns on disable.
+     - droop bench prints disable_step_mv.
+   * - 9
+     - A halved load moves the model's block fits with the transistors, so the model agreement
+       row never catches it.
+     - faults check
+     - Faults rechosen: the load's top plate on VSS, the wake NAND on an even tap, an open load
+       unit.
+     - not yet run: the faults come with the model and the layout.
+   * - 10
+     - 500 um of gating switch is 1.45 to 2.2 ohm and lowers the disabled peak; driving 1,100 um
+       from a small buffer delays the clamp.
+     - costs margin
+     - About 1,100 um of switch split over the load units and a tapered clamp driver.
+     - resonance bench prints peak_disabled_ohm; wake bench prints clamp_delay_ns.
+   * - 11
+     - A class-A follower big enough for 31 mS loads drive with 0.3 pF.
+     - costs margin
+     - Resolved by the flipped follower; the drive pole is the deliberate lag.
+     - amplifier bench prints drive_pole_mhz. The model bench printing both poles is not yet run.
+   * - 12
+     - A 3 us wake transient at every corner makes the wake bench the longest in CI.
+     - CI time
+     - The wake bias is out at the enabled operating point; the transient is 120 ns.
+     - CI time of the whole run.
+   * - R1
+     - With the follower's gate on drive, out = VDD - I R_L - V_GS moves with the supply and the
+       load drop. At ff, 1.32 V, -20 C out heads for 0.5 V and the follower leaves saturation; at
+       ss, 1.08 V, 85 C it heads for 0 V and the sink collapses. Resizing the sink only shifts the
+       window.
+     - blocks every corner
+     - The follower's gate is AC-coupled from drive through 1 pF and its DC level comes from a
+       replica referred to VSS, so out sits at the replica's I R drop (about 0.27 V) at every
+       supply. A 25-times replica leg and a strong switch set the level during the wake pulse.
+       drive now rests at VDD through the load resistors while disabled, and the follower's gate
+       with it, so the coupling capacitor has little to recharge.
+     - wake bench prints out_bias_v at every corner, held between 0.1 and 0.4 V by a row of our
+       own (out_bias).
+   * - R2
+     - The bias cell is started only by the wake pulse. With VDD ramping over 1 ms and EN high,
+       the pulse ends long before the cell can run, and a 1 us ramp hides this.
+     - risks start-up
+     - A static start-up path conducts while en is high and the cell carries no current.
+     - bias block bench with a 1 ms ramp (bias_startup); the macro's startup bench keeps the 1 us
+       ramp.
+   * - R3
+     - The wake limit holds on the extracted core, but only ceff_150 is planned on the drawn
+       core; extracted wiring could turn 18 ns into 22 ns unseen.
+     - risks wake on silicon
+     - The drawn core's configuration must carry the wake row at every corner and the ceff_500
+       stretch row.
+     - not yet run: the core is not drawn.
+   * - R4
+     - The tail's gate line cannot both follow VDD at 30 MHz (a time constant of 11 ns or more)
+       and settle to 5 mV in 5 to 8 ns.
+     - risks wake
+     - The tail line is fed from a fast, low-impedance bias node through a weak gate, with a
+       strong switch across it during the pulse, and its capacitor to VDD sits on the tail side.
+     - amplifier bench prints k_tail at 30 MHz; wake bench settle_ns.

@@ -1,0 +1,203 @@
+import math
+
+import numpy as np
+import pytest
+
+from coupledecap import post, tester
+from coupledecap.measure import NoEvent
+
+
+def write_wrdata(path, columns):
+    """A file laid out as ngspice's wrdata writes it with wr_singlescale and wr_vecnames."""
+    names, arrays = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            arrays += [values.real, values.imag]
+        else:
+            names.append(name)
+            arrays.append(values)
+    lines = ["".join(f" {name:<15s}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*arrays)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+# RUN LOG
+
+def test_logged_value_found(run_folder):
+    (run_folder / "run.log").write_text("code = 3\nout_bias_v = 0.27\n")
+    assert post._logged(run_folder, "out_bias_v") == pytest.approx(0.27)
+
+
+@pytest.mark.parametrize("text", ["code = 3\n", "out_bias_v = 0.27\nout_bias_v = 0.28\n", "out_bias_v = nothing\n"])
+def test_logged_value_missing_twice_or_garbled(run_folder, text):
+    (run_folder / "run.log").write_text(text)
+    with pytest.raises(ValueError):
+        post._logged(run_folder, "out_bias_v")
+
+
+def test_no_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        post.main(["wake"])
+
+
+def test_unknown_bench(run_folder):
+    with pytest.raises(SystemExit):
+        post.main(["nobench"])
+
+
+# WAKE
+
+def wake_waveforms(t_en=20e-9, tau=3e-9, bias=0.26):
+    t = np.linspace(0, 120e-9, 12001)
+    en = 1.2 * np.clip((t - t_en) / 0.1e-9 + 0.5, 0, 1)
+    wake_b = np.where((t >= t_en + 1e-9) & (t < t_en + 9e-9), 0.0, 1.2)
+    clamp = np.where(t >= t_en + 0.5e-9, 0.0, 1.2)
+    start = t_en + 1e-9
+    out = np.where(t >= start, bias * (1 - np.exp(-(t - start) / tau)), 0.0)
+    tap = np.full_like(t, 0.84)
+    return {"time": t, "v(en)": en, "v(xdut.out)": out, "v(xdut.inp)": tap + 0.003, "v(xdut.inn)": tap + 0.001,
+            "v(xdut.tap)": tap, "v(xdut.wake_b)": wake_b, "v(xdut.clamp)": clamp}
+
+
+def test_wake_figures(run_folder, capsys):
+    write_wrdata(run_folder / "wake.txt", wake_waveforms())
+    (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
+    post.main(["wake"])
+    found = figures(capsys)
+
+    # out enters 20 mV of 0.26 V at 3 ns * ln(13) after it starts, 1 ns after EN
+    assert found["settle_ns"] == pytest.approx(1 + 3 * math.log(13), abs=0.05)
+    assert found["wake_pulse_ns"] == pytest.approx(8, abs=0.05)
+    assert found["clamp_delay_ns"] == pytest.approx(0.5, abs=0.05)
+    assert found["input_cm_error_mv"] == pytest.approx(2, abs=0.01)
+    assert found["input_diff_error_mv"] == pytest.approx(2, abs=0.01)
+
+
+def test_wake_never_settles(run_folder):
+    columns = wake_waveforms()
+    columns["v(xdut.out)"] = columns["v(xdut.out)"] * 0.8
+    write_wrdata(run_folder / "wake.txt", columns)
+    (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
+    with pytest.raises(NoEvent):
+        post.main(["wake"])
+
+
+def test_wake_without_rising_enable(run_folder):
+    columns = wake_waveforms()
+    columns["v(en)"] = 1.2 - columns["v(en)"]
+    write_wrdata(run_folder / "wake.txt", columns)
+    (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
+    with pytest.raises(NoEvent):
+        post.main(["wake"])
+
+
+def test_wake_file_missing(run_folder):
+    (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
+    with pytest.raises(ValueError):
+        post.main(["wake"])
+
+
+# FUNCTION
+
+def ripple(capacitance, sign=1.0):
+    t = np.linspace(0, 220e-9, 44001)
+    w = 2 * math.pi * 150e6
+    active = t >= 60e-9
+    v = 1.2 + np.where(active, 0.02 * np.sin(w * (t - 60e-9)), 0.0)
+    i_in = sign * np.where(active, capacitance * 0.02 * w * np.cos(w * (t - 60e-9)), 0.0)
+    return {"time": t, "v(pin)": v, "i(vidd)": i_in}
+
+
+@pytest.mark.parametrize("capacitance", [40e-12, 80e-12])
+def test_function_capacitance(run_folder, capsys, capacitance):
+    write_wrdata(run_folder / "function.txt", ripple(capacitance))
+    post.main(["function"])
+    assert figures(capsys)["ceff_pf"] == pytest.approx(capacitance * 1e12, rel=0.01)
+
+
+def test_function_swapped_current_is_no_capacitor(run_folder, capsys):
+    write_wrdata(run_folder / "function.txt", ripple(60e-12, sign=-1.0))
+    post.main(["function"])
+    assert figures(capsys)["ceff_pf"] < 0
+
+
+# DRIVER
+
+def single_pole_loop(dc_gain, pole_hz, second_pole_hz):
+    freq = np.logspace(5, 10, 201)
+    s = 1j * freq
+    return freq, dc_gain / ((1 + s / pole_hz) * (1 + s / second_pole_hz))
+
+
+@pytest.mark.parametrize("weak", [0, 7])
+def test_driver_picks_the_worst_code(run_folder, capsys, weak):
+    for code in range(8):
+        second = 300e6 if code == weak else 3e9
+        freq, loop = single_pole_loop(30, 10e6, second)
+        write_wrdata(run_folder / f"loop_{code}", {"frequency": freq, "loop": loop})
+    post.main(["driver"])
+    found = figures(capsys)
+    assert found["worst_code"] == weak
+    assert found["phase_margin_deg"] == pytest.approx(min(found[f"phase_margin_code{code}_deg"] for code in range(8)))
+    assert found["phase_margin_deg"] < found[f"phase_margin_code{7 - weak}_deg"] - 10
+
+
+def test_driver_missing_code(run_folder):
+    for code in range(7):
+        freq, loop = single_pole_loop(30, 10e6, 3e9)
+        write_wrdata(run_folder / f"loop_{code}", {"frequency": freq, "loop": loop})
+    with pytest.raises(ValueError):
+        post.main(["driver"])
+
+
+# TESTER
+
+def test_steps_of_an_even_trim():
+    currents = [2.0 * (8 + code) / 11 for code in range(8)]
+    steps = tester.steps_pct(currents)
+    assert steps[0] == pytest.approx(12.5)
+    assert steps[-1] == pytest.approx(100 / 14)
+
+
+@pytest.mark.parametrize("currents", [[1.0, 1.1, 1.05, 1.2], [1.0, 0.9, 1.1, 1.2]])
+def test_a_non_monotonic_step_is_negative(currents):
+    assert min(tester.steps_pct(currents)) < 0
+
+
+@pytest.mark.parametrize("currents", [[], [1.0], [1.0, 0.0, 1.2], [1.0, float("nan")]])
+def test_steps_refuse_bad_currents(currents):
+    with pytest.raises(ValueError):
+        tester.steps_pct(currents)
+
+
+SESSION = "code = 3\ntrimmed_ma = 2.41\n" + "".join(f"sweep {code} {2.0 + 0.2 * code}\n" for code in range(8))
+
+
+def test_parse_session():
+    code, trimmed, sweep = tester.parse(SESSION)
+    assert (code, trimmed) == (3, pytest.approx(2.41))
+    assert sweep[7] == pytest.approx(3.4)
+
+
+@pytest.mark.parametrize("log", [SESSION.replace("code = 3\n", ""), SESSION.replace("sweep 5 3.0\n", ""),
+                                 SESSION + "code = 4\n", SESSION.replace("trimmed_ma = 2.41", "trimmed_ma = lots")])
+def test_parse_refuses_incomplete_sessions(log):
+    with pytest.raises(ValueError):
+        tester.parse(log)

@@ -1,0 +1,29 @@
+import pytest
+
+from coupledecap import results
+
+LOG = """ac typical: trim_meas=1.1e-07..0.0026, code=4, trimmed_ma=2.3207, ceff_150_pf=94.58, ceff_500_pf=-12.5
+row ceff_150, met on the schematic: 94.58 pF (at least 40) at typical
+"""
+
+
+def test_summary_figures():
+    bench, found = results.figures(LOG)
+    assert bench == "ac"
+    assert found["ceff_150_pf"] == pytest.approx(94.58)
+    assert found["ceff_500_pf"] == pytest.approx(-12.5)
+    assert "trim_meas" not in found
+
+
+def test_summary_missing():
+    with pytest.raises(ValueError):
+        results.figures("row ceff_150, met\n")
+
+
+def test_table_flags_missing_figures(tmp_path, capsys):
+    path = tmp_path / "ac.log"
+    path.write_text(LOG)
+    assert results.main([str(path)]) == 1
+    out = capsys.readouterr().out
+    assert "| Effective capacitance at 150 MHz | 94.58 | pF |" in out
+    assert "not measured: " in out and "droop.droop_reduction_pct" in out
