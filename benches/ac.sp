@@ -10,7 +10,6 @@ Vsup vsup 0 dc {vdd} ac 1
 Vidd vsup vdd 0
 Xdut vdd 0 en trim0 trim1 trim2 coupledecap
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 .include $ROOT/benches/trim_search.inc

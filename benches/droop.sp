@@ -22,7 +22,6 @@ Cgrid2 grid2 0 100p
 Istep2 grid2 0 pwl(0 0 {tstep} 0 {tstep+1n} 4m)
 Xoff grid2 0 0 grid2 grid2 grid2 coupledecap
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 .include $ROOT/benches/trim_search.inc

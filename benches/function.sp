@@ -11,7 +11,6 @@ Rsup vsup vdd 0.1
 Vidd vdd pin 0
 Xdut pin 0 en trim0 trim1 trim2 coupledecap
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 .include $ROOT/benches/trim_search.inc

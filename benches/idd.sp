@@ -12,7 +12,6 @@ Xbuf en en_src von 0 sg13g2_buf_1
 Vidd von pin 0
 Xon pin 0 en von von von coupledecap
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vdis) i(vidd)

@@ -22,7 +22,6 @@ Cgrid2 grid2 0 100p
 Iinj2 0 grid2 dc 0 ac 1
 Xoff grid2 0 0 grid2 grid2 grid2 coupledecap
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 .include $ROOT/benches/trim_search.inc

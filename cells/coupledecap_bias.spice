@@ -62,7 +62,7 @@ XMrcp1 nbias_replica wake_b_local nbias VDD sg13_lv_pmos w=16u l=0.13u ng=4 ; pa
 XCt VDD nbias VDD VDD sg13_lv_pmos w=24u l=8u ng=3 ; about 2 pF in inversion, against 0.23 pF of tail gates
 XMtw nbias en nfast VSS sg13_lv_nmos w=0.15u l=7u ; about 0.5 Mohm, far under 30 MHz with XCt
 XMts nbias wake nfast VSS sg13_lv_nmos w=4u l=0.13u ; strong switch for the pulse
-XMtx nbias en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the tail line to VSS while en is low
+XMtx nbias en_b VSS VSS sg13_lv_nmos w=0.15u l=6u ; holds the tail line at VSS while en is low; weak, so the tail capacitor does not damp the disabled grid
 
 * PBIAS OUTPUT
 XMop pbias cell_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; four units of XMn1, about 41 uA at typical

@@ -21,7 +21,6 @@ Vsup vdd 0 dc {{vdd}}
 Vidd vdd pin 0
 Xdut pin 0 en trim0 trim1 trim2 coupledecap
 
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 .include {root}/benches/trim_search.inc

@@ -83,7 +83,10 @@ stands in signoff/pending.
        from a small buffer delays the clamp.
      - costs margin
      - About 1,100 um of switch split over the load units and a tapered clamp driver.
-     - resonance bench prints peak_disabled_ohm; wake bench prints clamp_delay_ns.
+     - resonance bench prints peak_disabled_ohm; wake bench prints clamp_delay_ns. The disabled
+       peak reads 192 ohm at typical and 185 ohm at slow, under the 190 ohm that this case asked
+       for at slow: a listed miss. 1.5 times the switch width gave only 189 ohm, because part of
+       the loss is not in the switches' channel.
    * - 11
      - A class-A follower big enough for 31 mS loads drive with 0.3 pF.
      - costs margin
@@ -128,3 +131,20 @@ stands in signoff/pending.
      - The tail line is fed from a fast, low-impedance bias node through a weak gate, with a
        strong switch across it during the pulse, and its capacitor to VDD sits on the tail side.
      - amplifier bench prints k_tail at 30 MHz; wake bench settle_ns.
+
+Changes to the plan
+-------------------
+
+The design departs from the plan in these places, each for the reason given. The changed plan has
+not itself been through an independent review yet, which stands in signoff/pending.
+
+- The follower's gate is AC-coupled from drive and biased from a VSS-referred replica (case R1).
+  The driver therefore takes `wake_b`, and brings out the follower's drain (`fold`) and the sink's
+  gate (`sink`) as two ports that the top level joins, so that a bench can break the loop there.
+- The amplifier has no PMOS header and no clamp on drive. With the tail off no current flows in the
+  loads, and drive resting at VDD keeps the coupling capacitor near its enabled charge.
+- The VDD-side coupling capacitor is a cap_cmim. A MOS capacitor with 0.33 to 0.36 V across it is
+  in depletion in either polarity (0.4 pF at slow_cold for the area that gives 1.2 pF at typical),
+  so k would move with the corner. The VSS side is an NMOS in inversion, as planned.
+- The shunt sink is one device, not trimmed segments: over the eight codes its gate moves by under
+  40 mV, which the follower's drain has room for.

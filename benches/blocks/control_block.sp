@@ -43,7 +43,7 @@ XLc10 0 clamp_load 0 0 sg13_lv_nmos w=110u l=0.13u
 .control
 set num_threads=1
 save vdd EN en_buf en_b te0 te1 te2 clamp vsense#branch vclamp_load#branch ven_b_load#branch
-tran 20p 1500n
+tran 20p 1500n 0 100p
 
 * THRESHOLDS
 let supply = v(vdd)[0]

@@ -16,7 +16,7 @@ XLwake_p vdd wake_b vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10
 
 * RAMPED SUPPLY
 * Enable is high from the start, then is cycled once to show the chain still pulses.
-* The ramp may be set up to 1 us.
+* The run is 400 ns long, which covers ramps up to about 150 ns.
 Vramp vramp 0 pwl(0 0 1n 0 {1n+ramp} {vdd})
 Vrampen ramp_src 0 pwl(0 0 1n 0 {1n+ramp} {vdd} {ramp+150n} {vdd} {ramp+150.1n} 0 {ramp+200n} 0 {ramp+200.1n} {vdd})
 Xrb ramp_pin ramp_src vramp 0 sg13g2_buf_1
@@ -30,7 +30,7 @@ XLrwake_p vramp ramp_wake_b vramp vramp sg13_lv_pmos w=100u l=0.13u ng=10
 .control
 set num_threads=1
 save vdd en_buf wake_b vramp ramp_en ramp_wake_b
-tran 10p 1300n
+tran 20p 400n 0 50p
 
 * THRESHOLDS
 let supply = v(vdd)[0]

@@ -1,0 +1,84 @@
+"""The README's plots, drawn from the typical-corner runs that 'make' leaves in build/."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from coupledecap import measure
+from coupledecap.wrdata import read_wrdata
+
+RUNS = "build/signoff/{config}.sim.{bench}/spec/{bench}/typical"
+
+
+def _run(config, bench):
+    folder = Path(RUNS.format(config=config, bench=bench))
+    if not folder.is_dir():
+        raise SystemExit(f"plots: {folder} is missing; run 'make' first")
+    return folder
+
+
+def boost(config, out):
+    data = read_wrdata(_run(config, "ac") / "ac.txt")
+    freq, z = data["frequency"], measure.impedance(data["v(vdd)"], data["i_port"])
+    keep = (freq >= 10e6) & (freq <= 1e9)
+    ceff = -1 / (2 * np.pi * freq * z.imag)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.semilogx(freq[keep] / 1e6, np.clip(ceff[keep] * 1e12, -50, 300), label="enabled")
+    axis.axhline(20, color="grey", linestyle=":", label="load alone, 20 pF")
+    axis.axhline(40, color="red", linestyle="--", label="limit at 150 MHz, 40 pF")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("C_eff (pF), clipped")
+    axis.set_title("Effective capacitance, typical, schematic")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "ceff.png")
+
+
+def droop(config, out):
+    data = read_wrdata(_run(config, "droop") / "droop.txt")
+    t = data["time"]
+    keep = (t > 140e-9) & (t < 300e-9)
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.plot(t[keep] * 1e9, data["v(grid2)"][keep], label="disabled")
+    axis.plot(t[keep] * 1e9, data["v(vdd)"][keep], label="enabled")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("grid node (V)")
+    axis.set_title("4 mA step on the grid segment, typical, schematic")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "droop.png")
+
+
+def wake(config, out):
+    data = read_wrdata(_run(config, "wake") / "wake.txt")
+    t = data["time"]
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.plot(t * 1e9, data["v(en)"], label="EN after the buffer")
+    axis.plot(t * 1e9, data["v(xdut.wake_b)"], label="wake_b")
+    axis.plot(t * 1e9, data["v(xdut.out)"], label="out")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("V")
+    axis.set_title("Wake from the disabled state, typical, schematic")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "wake.png")
+
+
+def main(argv):
+    config = argv[0] if argv else "coupledecap"
+    out = Path("doc")
+    out.mkdir(exist_ok=True)
+    for draw in (boost, droop, wake):
+        draw(config, out)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -12,6 +12,39 @@ The technique is the active decap of J. Gu, R. Harjani and C. H. Kim, "Design an
 Active Decoupling Capacitor Circuits for Power Supply Regulation in Digital ICs", IEEE Transactions
 on VLSI Systems, 2009, section II.
 
+## How it works
+
+The pair's gates sit at a tap near 0.7 VDD, set by an rppd divider and held by weak transmission
+gates, so the inputs follow the tap below about 1 MHz and the coupling capacitors above it. `inp` is
+coupled to VDD and `inn` to VSS, so the pair sees k (VDD - VSS) differentially. Its drain `drive`
+falls when VDD rises. The tail's gate line is coupled to VDD as well, so the tail current also rises
+with VDD and adds to the gain:
+
+    a = R_L (k g_m + k_t g_mt) / 2        B = (VDD - out) / (VDD - VSS) = 1 - A_f + A_f a H_d
+
+with A_f the driver's gain and H_d the pole at `drive`. The effective capacitance at the port is
+C_L |B|^2 / Re B, the series form that -1/(2 pi f Im Z) gives, and the phase lag of B turns part of
+the boost into the conductance that damps the grid.
+
+The driver is a flipped voltage follower, because only a driver that returns the load current to
+VSS lets the port see the boosted current. A trimmed PMOS source feeds the follower at constant
+current, and a shunt sink under `out`, driven from the follower's drain, carries the load's current
+to VSS. The follower's gate is AC-coupled from `drive` through 1 pF and biased from a replica that
+is referred to VSS, so `out` sits at the replica's I R drop whatever the supply and the load drop.
+
+EN low leaves the load as a plain decap. The gating switches ground `out`, the bias cell and the
+divider carry no current, the inputs and the tap rest at VDD, and `drive` and the follower's gate
+rest at VDD too. On EN rising the clamp falls within 1 ns and a one-shot pulse of 5 to 14 ns starts
+the constant-g_m cell, strengthens the tap with a 200 ohm divider leg, switches the inputs, the tail
+line and the follower's gate onto their bias, and charges the tail line's capacitor from an eight-fold
+replica. On EN falling the clamp rises over about 60 ns, so grounding the load pulls only a small
+step from the grid.
+
+The three trim bits scale the tail and the driver's source together, I = I_unit (8 + code). The
+tester model measures the enabled minus the disabled supply current at 1.2 V and 27 C and searches
+the bits by successive approximation, then keeps the nearer of the two codes that bracket 2.4 mA.
+Every bench that runs the macro enabled first runs this search on its own draw.
+
 ## Block diagram
 
 ```
