@@ -5,10 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac resonance droop driver wake idd startup function trim amplifier
 RESULTS := build/results
 
-.PHONY: all results test pytest signoff pending clean
+.PHONY: all results plots test pytest signoff pending clean
 .NOTPARALLEL: test
 
-all: results
+all: results plots
 
 # every bench at the typical corner, then the table of figures
 results: $(BENCHES:%=$(RESULTS)/%.log)
@@ -20,6 +20,10 @@ $(RESULTS)/%.log: FORCE
 	-signoff sim $(CONFIG) $* --corner typical > $@ 2>&1
 
 FORCE:
+
+# doc/*.png, drawn from the typical runs that results leaves in build/
+plots: results
+	$(PYTHON) -m coupledecap.plots
 
 # nothing is compiled yet; the sign-off runs on the schematic
 test: pytest signoff pending

@@ -18,66 +18,95 @@ XMap1 kick_b wake VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; NAND pull-up, only holds
 XMap2 kick_b kick_delay VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; NAND pull-up, only holds kick_b high
 XMan1 kick_b wake kick_stack VSS sg13_lv_nmos w=1u l=0.13u ; two-high stack, sharp kick_b fall
 XMan2 kick_stack kick_delay VSS VSS sg13_lv_nmos w=1u l=0.13u ; two-high stack, sharp kick_b fall
-XMip kick kick_b VDD VDD sg13_lv_pmos w=1u l=0.13u ; drives the five kick gates
+XMip kick kick_b VDD VDD sg13_lv_pmos w=1u l=0.13u ; drives the kick gates and the line kick driver
 XMin kick kick_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMip
 
-* CONSTANT-GM CELL
-XMn1 cell_n cell_n VSS VSS sg13_lv_nmos w=1u l=0.13u ; diode, short channel keeps the cell nodes light so the loop settles inside the wake
-XMn2 cell_p cell_n cell_s VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; four units of XMn1 (K = 4)
-XRs cell_s VSS VSS rppd w=0.5u l=15u ; about 8 kohm, 11 uA per branch at typical
-XMp1 cell_n cell_p VDD VDD sg13_lv_pmos w=1u l=0.13u ; 1:1 mirror, same unit as the output mirrors
-XMp2 cell_p cell_p VDD VDD sg13_lv_pmos w=1u l=0.13u ; diode of the 1:1 mirror
-XMcn cell_n en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds the cell off while en is low
-XMcp cell_p en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; holds the cell off while en is low
+* REFERENCE CELL
+* I = Vgs(XMn1)/XRs. The gate-source voltage and the rppd sheet resistance both rise about 10 % at ss
+* and fall about 10 % at ff, so the current holds over process; it needs no constant-gm ratio.
+XMn1 g x VSS VSS sg13_lv_nmos w=8u l=2u ng=2 ; sense device, 10 uA at Vgs 0.32 V; 16 um2 keeps its offset near 1 mV, 0.3 % of Vgs
+XMn2 cell_p g x VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; follower that forces Vgs(XMn1) on XRs; wide so it stays saturated with 0.1 V at slow_cold
+XRs x VSS VSS rppd w=1u l=60u ; about 15.7 kohm, 20 uA in the reference branch
+XMp2 cell_p cell_p VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 ; two 4u/0.5u mirror units at 10 uA; wide enough to leave XMn2 its headroom at 1.08 V
+XMp1 g cell_p VDD VDD sg13_lv_pmos w=4u l=0.5u ; one unit, 10 uA into XMn1; its error reaches the current only through log(I) of XMn1
+XCg g VSS cap_cmim w=6u l=6u ; 54 fF, phase margin above 60 degrees at every corner
+XMcg g en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds the follower off while en is low
+XMcp cell_p en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; holds the mirror off while en is low
+
+* NMOS REFERENCE
+XMpc cell_n cell_p VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; four units, 40 uA, so the pbias mirror below is only 1:2
+XMnn cell_n cell_n VSS VSS sg13_lv_nmos w=4u l=2u ng=4 ; four 1u/2u units; W/L of 0.5 gives 0.3 V overdrive, low gm/Id for matching
+XMcn cell_n en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds cell_n low while en is low
+XMkn cell_n kick_b VDD VDD sg13_lv_pmos w=2u l=0.13u ; kick charge, cell_n is slew-limited by the 40 uA otherwise
 
 * START-UP
-XMk1 cell_p kick cell_n VSS sg13_lv_nmos w=2u l=0.13u ; shorts the cell nodes during the kick, both land near their operating point
-XMk2 cell_p kick VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls cell_p lower during the kick, slow corners would land below the operating current
-XMs cell_p start cell_n VSS sg13_lv_nmos w=1u l=0.13u ; static start-up path, conducts while start is high
-XMsd start cell_n VSS VSS sg13_lv_nmos w=1u l=0.13u ; detector, holds start near VSS against XMsw once the cell runs
-XMse start_feed en_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; feeds the pull-up only while en is high
-XMsw start VSS start_feed VDD sg13_lv_pmos w=0.15u l=8u ; weak pull-up, under 1 uA
-XMsx start en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds start low while en is low
+* start_b falls while en is high and cell_p sits near VDD, the zero-current state. It is also pulled low
+* in the kick, and stays low until the cell's own current pulls cell_p down.
+XMs g start_b VDD VDD sg13_lv_pmos w=1u l=0.13u ; drives g high until the cell runs; the overshoot decays through XRs in parallel with XRw
+XMsd start_b cell_p VDD VDD sg13_lv_pmos w=1u l=0.13u ; detector, holds start_b high once the cell carries current
+XMse start_b en start_feed VSS sg13_lv_nmos w=0.3u l=0.13u ; feeds the weak pull-down only while en is high
+XMsw start_feed VDD VSS VSS sg13_lv_nmos w=0.15u l=8u ; weak pull-down, under 1 uA, loses to XMsd once the cell runs
+XMsx start_b en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; holds start_b high while en is low
+XMsk start_b kick VSS VSS sg13_lv_nmos w=1u l=0.13u ; starts the cell at once on the wake
 
 * FAST NBIAS NODE
-XMon nfast cell_p VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 ; four units of XMp2, about 47 uA and 0.5 mS at typical
+XMon nfast cell_p VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; four units of XMp2, 40 uA
 XMnd nfast nfast VSS VSS sg13_lv_nmos w=4u l=0.3u ng=4 ; four 1u/0.3u units, each at the nbias unit current
 XMnx nfast en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the fast node to VSS while en is low
-XMnk nfast kick_b VDD VDD sg13_lv_pmos w=1.5u l=0.13u ; kick charge, takes the fast node most of the way in the kick
+XMnk nfast kick_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; kick charge, takes the fast node most of the way in the kick
+
+* CELL WAKE LEG
+* During the wake an 8x copy of the reference branch joins the cell at g, x and cell_p, so the cell runs
+* at 9x its current with the same density in every device. XRs in parallel with XRw discharges an
+* overshoot on x in about 0.5 ns. At the end of the pulse the leg is split off before it is switched off.
+XMw2 replica_p_gate wake_g wake_x VSS sg13_lv_nmos w=80u l=0.3u ng=16 ; eight copies of XMn2
+XRw wake_x VSS VSS rppd w=8u l=60u ; XRs over 8, 160 uA in the pulse
+XMwxn wake_x wake_late x VSS sg13_lv_nmos w=4u l=0.13u ; joins x to the leg, carries only the start-up imbalance
+XMwxd x wake_b_local x VSS sg13_lv_nmos w=2u l=0.13u ; half-size dummy of XMwxn, takes back its charge on x when it opens
+XMwgn wake_g wake_late g VSS sg13_lv_nmos w=2u l=0.13u ; joins the gate of XMw2 to g
+XMwgp wake_g wake_b_local g VDD sg13_lv_pmos w=2u l=0.13u ; pair of XMwgn, opening charges nearly cancel
+XMwgx wake_g wake_b_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; switches the leg off one stage after it is split from the cell
+XMrd replica_p_gate replica_p_gate VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16 ; 16 units of XMp2 take the leg's current at the unit density
 
 * TAIL LINE WAKE REPLICA
-* eight copies of the fast node's stage charge the tail line's capacitor in the pulse
-XMrgn1 replica_p_gate wake_late cell_p VSS sg13_lv_nmos w=1.5u l=0.13u ; follows cell_p at slow_cold, opening step under 0.6 %
-XMrgp1 replica_p_gate wake_b_local cell_p VDD sg13_lv_pmos w=1.5u l=0.13u ; pair of XMrgn1, its opening charge cancels most of it
-XMrgk1 replica_p_gate kick cell_p VSS sg13_lv_nmos w=2u l=0.13u ; charges the replica gate during the kick
-XMrgx1 replica_p_gate wake_late VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; holds the replica off outside the wake
-XMrn nbias_replica replica_p_gate VDD VDD sg13_lv_pmos w=32u l=0.13u ng=32 ; eight copies of XMon, about 0.38 mA for the pulse
-XMrnd nbias_replica nbias_replica VSS VSS sg13_lv_nmos w=32u l=0.3u ng=32 ; eight copies of XMnd, the replica sits at the fast node's voltage
-XMrcn1 nbias_replica wake nbias VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; opens first, NMOS and PMOS opening charges nearly cancel
-XMrcp1 nbias_replica wake_b_local nbias VDD sg13_lv_pmos w=16u l=0.13u ng=4 ; pair of XMrcn1
+* Eight copies of the fast node's stage charge the tail line in the pulse. The NMOS units sense the line
+* itself, so the switch carries no current once the line has settled. A diode-connected replica behind a
+* mid-rail switch left the line 8 % short at slow_cold, where that switch barely conducts.
+XMrgn1 replica_p_gate wake_late cell_p VSS sg13_lv_nmos w=1.5u l=0.13u ; joins the leg's mirror node to cell_p, carries only the mismatch between the two
+XMrgp1 replica_p_gate wake_b_local cell_p VDD sg13_lv_pmos w=1.5u l=0.13u ; pair of XMrgn1
+XMrgx1 replica_p_gate wake_late VDD VDD sg13_lv_pmos w=8u l=0.13u ; turns the replica off fast at the end of the pulse
+XMrgk1 replica_p_gate kick VSS VSS sg13_lv_nmos w=1u l=0.13u ; pulls the replica gate down in the kick, so the line starts charging at once
+XMrn nbias_replica replica_p_gate VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 ; eight copies of XMon, 320 uA for the pulse
+XMrnd nbias_replica nbias VSS VSS sg13_lv_nmos w=32u l=0.3u ng=32 ; eight copies of XMnd, gates on the line
+XMrc nbias wake_b_local nbias_replica VDD sg13_lv_pmos w=16u l=0.13u ; nbias_replica rises toward VDD while the line charges, so a PMOS conducts well
+XMjp line_kick_b kick VDD VDD sg13_lv_pmos w=1u l=0.13u ; own driver for the line kick, so its gate load stays off kick_b
+XMjn line_kick_b kick VSS VSS sg13_lv_nmos w=1u l=0.13u ; pair of XMjp
+XMrk nbias_replica line_kick_b VDD VDD sg13_lv_pmos w=12u l=0.13u ; kick charge for the line, through XMrc
 
 * TAIL LINE
 * The tail's gates follow VDD above about 0.2 MHz, which adds g_mt R_L / 2 to the gain. The line is
-* fed from the fast node through a weak gate; a strong switch joins the two during the wake pulse.
+* fed from the fast node through a weak gate, and the replica above charges it in the wake. No strong
+* switch joins the line to the fast node, because its opening charge moved the fast node by 13 %.
 XCt VDD nbias VDD VDD sg13_lv_pmos w=24u l=8u ng=3 ; about 2 pF in inversion, against 0.23 pF of tail gates
 XMtw nbias en nfast VSS sg13_lv_nmos w=0.15u l=7u ; about 0.5 Mohm, far under 30 MHz with XCt
-XMts nbias wake nfast VSS sg13_lv_nmos w=4u l=0.13u ; strong switch for the pulse
 XMtx nbias en_b VSS VSS sg13_lv_nmos w=0.15u l=6u ; holds the tail line at VSS while en is low; weak, so the tail capacitor does not damp the disabled grid
 
 * PBIAS OUTPUT
-XMop pbias cell_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; four units of XMn1, about 41 uA at typical
-XMpd pbias pbias VDD VDD sg13_lv_pmos w=2u l=0.3u ng=2 ; two 1u/0.3u units, each at the pbias unit current
+XMop pbias cell_n VSS VSS sg13_lv_nmos w=8u l=2u ng=8 ; eight units of XMnn, 80 uA
+XMpd pbias pbias VDD VDD sg13_lv_pmos w=4u l=0.3u ng=4 ; four 1u/0.3u units, each at the pbias unit current
 XMpx pbias en VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; pulls pbias to VDD while en is low
-XMpk pbias kick VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; kick charge, takes pbias most of the way in the kick
+XMpk pbias kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; small kick charge, larger ones overshoot while cell_n is still low
 
 * PBIAS WAKE REPLICA
-XMrgn2 replica_n_gate wake_late cell_n VSS sg13_lv_nmos w=1.5u l=0.13u ; follows cell_n at slow_cold, opening step under 0.6 %
-XMrgp2 replica_n_gate wake_b_local cell_n VDD sg13_lv_pmos w=1.5u l=0.13u ; pair of XMrgn2, its opening charge cancels most of it
-XMrgk2 replica_n_gate kick cell_n VSS sg13_lv_nmos w=2u l=0.13u ; charges the replica gate during the kick
+* A copy of the NMOS reference and of the pbias stage runs from the leg's mirror node in the pulse and
+* joins pbias, so pbias has twice the drive against the kick of the driver's source switches.
+XMpcw replica_n_gate replica_p_gate VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; copy of XMpc
+XMnnw replica_n_gate replica_n_gate VSS VSS sg13_lv_nmos w=4u l=2u ng=4 ; copy of XMnn
+XMknw replica_n_gate line_kick_b VDD VDD sg13_lv_pmos w=2u l=0.13u ; as XMkn
 XMrgx2 replica_n_gate wake_b_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; holds the replica off outside the wake
-XMrp pbias_replica replica_n_gate VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; copy of XMop, doubles the pbias drive during the wake
-XMrpd pbias_replica pbias_replica VDD VDD sg13_lv_pmos w=2u l=0.3u ng=2 ; copy of XMpd, replica node sits at the pbias voltage
-XMrcn2 pbias_replica wake pbias VSS sg13_lv_nmos w=2u l=0.13u ; opens first, 2u NMOS and 4u PMOS opening charges nearly cancel
+XMrp pbias_replica replica_n_gate VSS VSS sg13_lv_nmos w=8u l=2u ng=8 ; copy of XMop
+XMrpd pbias_replica pbias_replica VDD VDD sg13_lv_pmos w=4u l=0.3u ng=4 ; copy of XMpd, the replica node sits at the pbias voltage
+XMrcn2 pbias_replica wake pbias VSS sg13_lv_nmos w=2u l=0.13u ; opens first, NMOS and PMOS opening charges nearly cancel
 XMrcp2 pbias_replica wake_b_local pbias VDD sg13_lv_pmos w=4u l=0.13u ; pair of XMrcn2
 
 * TAP DIVIDER

@@ -65,6 +65,7 @@ def wake(config, out):
     axis.plot(t * 1e9, data["v(xdut.out)"], label="out")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("V")
+    axis.set_xlim(10, 60)
     axis.set_title("Wake from the disabled state, typical, schematic")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)

@@ -26,17 +26,18 @@ TABLE = [
     ("trim", "trimmed_ma", "Trimmed current, enabled minus disabled", "mA", "2.16 to 2.64"),
     ("trim", "code", "Trim code found", "", ""),
     ("trim", "untrimmed_ma", "Current at code 3", "mA", ""),
-    ("trim", "min_step_pct", "Smallest trim step", "%", "above 0"),
+    ("trim", "min_step_pct", "Smallest trim step", "%", "at least 1 (project row)"),
     ("startup", "settle_us", "Start-up on a 1 us ramp with EN high", "us", "at most 10"),
     ("amplifier", "a_pair", "Gain a at 30 MHz, pair term", "", ""),
     ("amplifier", "a_tail", "Gain a at 30 MHz, tail term", "", ""),
 ]
 
-SUMMARY = re.compile(r"^(\w+) typical: (.*)$", re.M)
+# the nominal point; a bench whose rows all name 1.2 V and 27 C prints it with those settings
+SUMMARY = re.compile(r"^(\w+) typical(?: temp=27 vdd=1\.2)?: (.*)$", re.M)
 
 
 def figures(text):
-    """name -> value from the summary line that 'signoff sim' prints for a bench."""
+    """name -> value from the summary line that 'signoff sim' prints for a bench at typical."""
     match = SUMMARY.search(text)
     if not match:
         raise ValueError("no summary line 'BENCH typical: ...' in the log")

@@ -42,17 +42,20 @@ stands in signoff/pending.
      - Tail and sink segments switched by their gates run in triode; the trim steps shrink to 2 to
        4% at the top codes and turn non-monotonic at ff.
      - blocks trimmed_current
-     - A constant-g_m cell biases saturated tail and source units; the segments are switched by
-       series devices, so the current is I_unit (8 + code).
-     - trim bench sweeps all eight codes and prints min_step_pct, held above 0 by a goal at every
-       corner; pytest checks the step arithmetic.
+     - A bias cell drives saturated tail and source units; the segments are switched by series
+       devices, so the current is I_unit (8 + code).
+     - trim bench sweeps all eight codes at 1.2 V and 27 C and prints min_step_pct, held at 1% or
+       more by a row of our own (trim_monotonic) at every process corner; pytest checks the step
+       arithmetic on a non-monotonic sweep in both orders.
    * - 5
      - A 1 kOhm tap cannot charge the inputs in a 5 ns pulse; 17 to 54 mV of common-mode error
        is left.
      - risks wake
      - A 200 ohm divider leg and complementary strong switches for the pulse.
-     - wake bench prints input_cm_error_mv and input_diff_error_mv at every corner. The crossing
-       ff, 85 C, 1.08 V is not yet run (corner closure).
+     - wake bench prints input_cm_error_mv and input_diff_error_mv at every corner, and the
+       inputs_at_pulse_end row holds the larger of the two to 5 mV. The crossing ff, 85 C, 1.08 V
+       was run only on the first cut of the bias block (1.5 mV and 0.1 mV), not on the present
+       block or the macro.
    * - 6
      - The damping ratio read from the first droop and first overshoot gives 0.036 to 0.053 on a
        bare grid whose true ratio is 0.022, so an undamped macro passes 0.03.
@@ -115,8 +118,8 @@ stands in signoff/pending.
        the pulse ends long before the cell can run, and a 1 us ramp hides this.
      - risks start-up
      - A static start-up path conducts while en is high and the cell carries no current.
-     - bias block bench with a 1 ms ramp (bias_startup); the macro's startup bench keeps the 1 us
-       ramp.
+     - bias block bench with a 1 ms and a 1 us ramp (bias_startup), held by a row of our own
+       (startup_slow_ramp) at every corner; the macro's startup bench keeps the 1 us ramp.
    * - R3
      - The wake limit holds on the extracted core, but only ceff_150 is planned on the drawn
        core; extracted wiring could turn 18 ns into 22 ns unseen.
@@ -128,9 +131,12 @@ stands in signoff/pending.
      - The tail's gate line cannot both follow VDD at 30 MHz (a time constant of 11 ns or more)
        and settle to 5 mV in 5 to 8 ns.
      - risks wake
-     - The tail line is fed from a fast, low-impedance bias node through a weak gate, with a
-       strong switch across it during the pulse, and its capacitor to VDD sits on the tail side.
-     - amplifier bench prints k_tail at 30 MHz; wake bench settle_ns.
+     - The tail line is fed from a fast, low-impedance bias node through a weak gate, and its
+       capacitor to VDD sits on the tail side. During the pulse eight copies of the fast node's
+       stage, sensing the line itself, charge it; a plain strong switch to the fast node was tried
+       and dropped, because its opening charge moved the fast node by 13%.
+     - amplifier bench prints k_tail at 30 MHz; the bias block bench's nbias settling is held to
+       8 ns by a row of our own (bias_settle_nbias); wake bench settle_ns.
 
 Changes to the plan
 -------------------
@@ -146,5 +152,12 @@ not itself been through an independent review yet, which stands in signoff/pendi
 - The VDD-side coupling capacitor is a cap_cmim. A MOS capacitor with 0.33 to 0.36 V across it is
   in depletion in either polarity (0.4 pF at slow_cold for the area that gives 1.2 pF at typical),
   so k would move with the corner. The VSS side is an NMOS in inversion, as planned.
+- The bias cell sets its current as the gate-source voltage of a long sense device over an rppd
+  resistor, not by a constant-g_m ratio. The first cell was a constant-g_m cell of 1u/0.13u devices,
+  chosen for wake speed; on the whole macro its current spread 17% (sigma) over 20 mismatch samples
+  and -27% to +32% from ss to ff at code 3, which is the whole trim range. In the Vgs over R cell
+  both the voltage and the resistor rise about 10% at ss and fall at ff, and the code-3 current then
+  spreads 1.2% (sigma) over the samples and -3% to +4% over process. The gain that constant g_m was
+  to hold is held at every corner by the amplifier_gain row instead.
 - The shunt sink is one device, not trimmed segments: over the eight codes its gate moves by under
   40 mV, which the follower's drain has room for.

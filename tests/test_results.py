@@ -15,6 +15,13 @@ def test_summary_figures():
     assert "trim_meas" not in found
 
 
+def test_summary_takes_the_nominal_line():
+    log = "idd typical temp=85: disabled_ua=0.64\nidd typical: disabled_ua=0.14\n"
+    assert results.figures(log)[1]["disabled_ua"] == pytest.approx(0.14)
+    trim = "trim typical temp=27 vdd=1.2: code=5, trimmed_ma=2.48\ntrim typical mismatch: code=4..5\n"
+    assert results.figures(trim)[1]["trimmed_ma"] == pytest.approx(2.48)
+
+
 def test_summary_missing():
     with pytest.raises(ValueError):
         results.figures("row ceff_150, met\n")

@@ -35,10 +35,10 @@ is referred to VSS, so `out` sits at the replica's I R drop whatever the supply 
 EN low leaves the load as a plain decap. The gating switches ground `out`, the bias cell and the
 divider carry no current, the inputs and the tap rest at VDD, and `drive` and the follower's gate
 rest at VDD too. On EN rising the clamp falls within 1 ns and a one-shot pulse of 5 to 14 ns starts
-the constant-g_m cell, strengthens the tap with a 200 ohm divider leg, switches the inputs, the tail
-line and the follower's gate onto their bias, and charges the tail line's capacitor from an eight-fold
-replica. On EN falling the clamp rises over about 60 ns, so grounding the load pulls only a small
-step from the grid.
+the bias cell at nine times its current, strengthens the tap with a 200 ohm divider leg, switches
+the inputs and the follower's gate onto their bias, and charges the tail line's capacitor from eight
+copies of its bias stage. On EN falling the clamp rises over about 60 ns, so grounding the load
+pulls only a small step from the grid.
 
 The three trim bits scale the tail and the driver's source together, I = I_unit (8 + code). The
 tester model measures the enabled minus the disabled supply current at 1.2 V and 27 C and searches
@@ -54,7 +54,7 @@ Every bench that runs the macro enabled first runs this search on its own draw.
 EN─┤control ├─►│  bias    ├inp►  amplifier ├─drive─►│   driver     ├─out───┴─┬─┘
 TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupling│         │
    │        ├─►│ TGs, C_c,├──►│ loads,     │  pbias►│ flipped      │      ┌──┴───┐
-   └──┬─────┘  │ g_m cell │nbias tail units│        │ follower,    │      │ load │
+   └──┬─────┘  │ reference│nbias tail units│        │ follower,    │      │ load │
       │enable  └────┬─────┘   └────────────┘        │ shunt sink   │      │switch│
    ┌──┴───┐  wake_b │                                └──────────────┘      └──┬───┘
    │ wake ├─────────┴──────────────────────────────────────────────► clamp ──┘
@@ -66,7 +66,7 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 |---|---|---|
 | coupledecap_control | cells/coupledecap_control.spice | EN and trim buffering, `te0..te2` = EN and TRIMk, the clamp driver |
 | coupledecap_wake | cells/coupledecap_wake.spice | active-low pulse `wake_b` after each rising enable |
-| coupledecap_bias | cells/coupledecap_bias.spice | constant-g_m cell, tap divider, MOS coupling capacitors, self-bias gates |
+| coupledecap_bias | cells/coupledecap_bias.spice | Vgs over R reference cell, tail line, tap divider, coupling capacitors, self-bias gates |
 | coupledecap_amplifier | cells/coupledecap_amplifier.spice | NMOS pair with rppd loads, trimmed tail |
 | coupledecap_driver | cells/coupledecap_driver.spice | AC-coupled flipped voltage follower, trimmed source, replica bias |
 | coupledecap_load | cells/coupledecap_load.spice | 20 pF cap_cmim array and its gating switches |
@@ -83,7 +83,51 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic, simulated in ngspice with the kit's models and the
+estimated wire loads of the top level; nothing is drawn or extracted yet.
+
+### Typical corner
+
+From `make` (signoff sim of each bench at tt, 1.2 V, 27 C). Each enabled bench runs its own trim
+search first, so the code can differ by one between benches where two codes bracket 2.4 mA almost
+equally; the ac bench found code 5, the grid benches code 4.
+
+| Figure | Typical | Unit | Limit |
+|---|---|---|---|
+| Effective capacitance at 150 MHz | 92.78 | pF | at least 40 |
+| Effective capacitance at 500 MHz | 1524 | pF | at least 30 (stretch) |
+| Effective capacitance from a 150 MHz ripple, after wake | 89.54 | pF | at least 40 |
+| Peak grid impedance reduction | 16 | dB | at least 6 |
+| Peak grid impedance, enabled | 30.44 | ohm |  |
+| Peak grid impedance, disabled | 192 | ohm |  |
+| First droop reduction, 4 mA step | 23.21 | % | at least 8 |
+| Damping ratio of the grid ring, enabled | 0.1404 |  | at least 0.03 |
+| Damping ratio of the grid ring, disabled | 0.02367 |  |  |
+| Supply step when EN falls | 17.56 | mV |  |
+| Driver loop phase margin, worst code | 66.31 | deg | at least 45 |
+| Driver loop crossover at that code | 343.9 | MHz |  |
+| Wake time, EN to out within 20 mV | 7.112 | ns | at most 20 |
+| Output bias | 0.2733 | V |  |
+| Input error against the tap at the pulse end | 3.657 | mV |  |
+| Disabled supply current | 0.1435 | uA | at most 5 (fast, 85 C) |
+| Enabled supply current at code 7 | 2.812 | mA | at most 5 |
+| Trimmed current, enabled minus disabled | 2.483 | mA | 2.16 to 2.64 |
+| Trim code found | 5 |  |  |
+| Current at code 3 | 2.15 | mA |  |
+| Smallest trim step | 6.194 | % | at least 1 (project row) |
+| Start-up on a 1 us ramp with EN high | 1.028 | us | at most 10 |
+| Gain a at 30 MHz, pair term | 1.554 |  |  |
+| Gain a at 30 MHz, tail term | 2.817 |  |  |
+
+![Effective capacitance over frequency](doc/ceff.png)
+![Grid droop, enabled and disabled](doc/droop.png)
+![Wake from the disabled state](doc/wake.png)
+
+The plots are drawn by `make plots` (coupledecap/plots.py) from the same runs.
+
+### Every corner
+
+CORNER_TABLE
 
 ## Using the project
 
