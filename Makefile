@@ -4,15 +4,21 @@ CONFIG := signoff/coupledecap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac resonance droop driver wake idd startup function trim amplifier
 RESULTS := build/results
+PACKAGES := build/.python-packages
 
 .PHONY: all results plots test pytest signoff pending clean
 .NOTPARALLEL: test
 
 all: results plots
 
+# the Python packages that the measurements, plots and tests import, from PyPI
+$(PACKAGES):
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	@mkdir -p $(dir $@) && touch $@
+
 # every bench at the typical corner, then the table of figures
-results: $(BENCHES:%=$(RESULTS)/%.log)
-	$(PYTHON) -m coupledecap.results $^
+results: $(PACKAGES) $(BENCHES:%=$(RESULTS)/%.log)
+	$(PYTHON) -m coupledecap.results $(BENCHES:%=$(RESULTS)/%.log)
 
 # a missed row makes signoff sim exit 1; the table still shows it, and a missing figure fails below
 $(RESULTS)/%.log: FORCE
@@ -28,10 +34,10 @@ plots: results
 # nothing is compiled yet; the sign-off runs on the schematic
 test: pytest signoff pending
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: $(PACKAGES)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

@@ -22,6 +22,16 @@ def _run(config, bench):
     return folder
 
 
+def _finish(figure, axis, xlabel, ylabel, title, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def boost(config, out):
     data = read_wrdata(_run(config, "ac") / "ac.txt")
     freq, z = data["frequency"], measure.impedance(data["v(vdd)"], data["i_port"])
@@ -31,13 +41,8 @@ def boost(config, out):
     axis.semilogx(freq[keep] / 1e6, np.clip(ceff[keep] * 1e12, -50, 300), label="enabled")
     axis.axhline(20, color="grey", linestyle=":", label="load alone, 20 pF")
     axis.axhline(40, color="red", linestyle="--", label="limit at 150 MHz, 40 pF")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("C_eff (pF), clipped")
-    axis.set_title("Effective capacitance, typical, schematic")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "ceff.png")
+    _finish(figure, axis, "frequency (MHz)", "C_eff (pF), clipped", "Effective capacitance, typical, schematic",
+            out / "ceff.png")
 
 
 def droop(config, out):
@@ -47,13 +52,8 @@ def droop(config, out):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(t[keep] * 1e9, data["v(grid2)"][keep], label="disabled")
     axis.plot(t[keep] * 1e9, data["v(vdd)"][keep], label="enabled")
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("grid node (V)")
-    axis.set_title("4 mA step on the grid segment, typical, schematic")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "droop.png")
+    _finish(figure, axis, "time (ns)", "grid node (V)", "4 mA step on the grid segment, typical, schematic",
+            out / "droop.png")
 
 
 def wake(config, out):

@@ -47,6 +47,35 @@ def figures(text):
     return match[1], found
 
 
+CORNERS = ["typical", "slow", "slow_cold", "fast"]
+
+
+def corners(text):
+    """A row-by-corner table from the values.csv of a 'signoff run'; other points go in a last column."""
+    table, units, others = {}, {}, {}
+    for line in text.strip().splitlines()[1:]:
+        fields = line.split(",")
+        if len(fields) != 5:
+            raise ValueError(f"values.csv line {line!r} does not have five fields")
+        row, where, value, unit, _ = fields
+        units[row] = unit
+        value = float(value)
+        if where in CORNERS:
+            table.setdefault(row, {})[where] = value
+        else:
+            kept = others.setdefault(row, [])
+            kept.append(value)
+            table.setdefault(row, {})
+    lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | other points (least to greatest) |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row, values in table.items():
+        shown = [f"{values[corner]:.4g}" if corner in values else "" for corner in CORNERS]
+        spread = others.get(row, [])
+        extra = f"{min(spread):.4g} to {max(spread):.4g}" if len(spread) > 1 else (f"{spread[0]:.4g}" if spread else "")
+        lines.append(f"| {row} | {units[row]} | " + " | ".join(shown) + f" | {extra} |")
+    return "\n".join(lines)
+
+
 def main(paths):
     benches = {}
     for path in paths:
@@ -70,4 +99,7 @@ def main(paths):
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--corners"]:
+        print(corners(Path(sys.argv[2]).read_text()))
+        sys.exit(0)
     sys.exit(main(sys.argv[1:]))

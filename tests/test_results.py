@@ -34,3 +34,22 @@ def test_table_flags_missing_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "| Effective capacitance at 150 MHz | 94.58 | pF |" in out
     assert "not measured: " in out and "droop.droop_reduction_pct" in out
+
+
+VALUES = """row,where,value,unit,netlist
+ceff_150,typical,92.77,pF,schematic
+ceff_150,fast,84.35,pF,schematic
+trimmed_current_mismatch,typical sample 1,2.40,mA,schematic
+trimmed_current_mismatch,typical sample 2,2.32,mA,schematic
+"""
+
+
+def test_corner_table():
+    table = results.corners(VALUES)
+    assert "| ceff_150 | pF | 92.77 |  |  | 84.35 |  |" in table
+    assert "| trimmed_current_mismatch | mA |  |  |  |  | 2.32 to 2.4 |" in table
+
+
+def test_corner_table_refuses_a_garbled_line():
+    with pytest.raises(ValueError):
+        results.corners(VALUES + "ceff_150,slow\n")

@@ -127,16 +127,57 @@ The plots are drawn by `make plots` (coupledecap/plots.py) from the same runs.
 
 ### Every corner
 
-CORNER_TABLE
+From the whole `signoff run signoff/coupledecap.toml` of `make test` on this design (the CI
+check), tabulated by `python3 -m coupledecap.results --corners` from its values.csv. The corners are
+typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff,
+1.32 V, -20 C), with passives at wcs for ss and bcs for ff. The last column holds the rows that
+are taken elsewhere: the disabled current at fast and 85 C, the trim rows at 1.2 V and 27 C at each
+process corner, and the trimmed current over 20 fixed-seed mismatch samples at typical.
+
+| Row | Unit | typical | slow | slow_cold | fast | other points (least to greatest) |
+|---|---|---|---|---|---|---|
+| ceff_150 | pF | 92.77 | 89.59 | 101.2 | 84.35 |  |
+| peak_impedance | dB | 16 | 16.34 | 16.25 | 15.52 |  |
+| droop | % | 23.21 |  |  |  |  |
+| wake | ns | 7.112 | 10.06 | 10.81 | 3.766 |  |
+| disabled_current | uA |  |  |  |  | 2.968 |
+| trimmed_current | mA |  |  |  |  | 2.405 to 2.483 |
+| trimmed_current_mismatch | mA |  |  |  |  | 2.318 to 2.481 |
+| max_code_current | mA | 2.813 |  |  |  |  |
+| ceff_500 | pF | 1524 | -157.4 | -481.7 | 241.3 |  |
+| function_typical | pF | 89.54 |  |  |  |  |
+| function | pF | 89.54 | 91.71 | 103.1 | 85.21 |  |
+| stability |  | 0.1404 | 0.1658 | 0.1539 | 0.1228 |  |
+| driver_stability | deg | 66.31 | 67.73 | 63.24 | 65.34 |  |
+| startup | us | 1.028 | 1.458 | 1.371 | 2.003 |  |
+| amplifier_gain |  | 4.828 | 3.89 | 4.564 | 5.33 |  |
+| out_bias | V | 0.2733 | 0.2275 | 0.2232 | 0.2935 |  |
+| trim_monotonic | % |  |  |  |  | 6.102 to 6.252 |
+| wake_pulse | ns | 8.031 | 10.76 | 11.4 | 6.176 |  |
+| clamp_fall | ns | 0.4389 | 0.6701 | 0.6522 | 0.312 |  |
+| clamp_rise | ns | 61.11 | 82.06 | 65.31 | 48.55 |  |
+| coupling_inp |  | 0.947 | 0.9563 | 0.9559 | 0.9336 |  |
+| coupling_inn |  | 0.9563 | 0.9586 | 0.9613 | 0.9516 |  |
+| input_corner_inp | MHz | 1.277 | 0.7229 | 0.7533 | 2.197 |  |
+| input_corner_inn | MHz | 1.375 | 0.9 | 0.9183 | 2.056 |  |
+| bias_settle_nbias | ns | 4.545 | 6.83 | 7.449 | 2.702 |  |
+| bias_settle_pbias | ns | 1.925 | 5.157 | 6.109 | 4.442 |  |
+| inputs_at_pulse_end | mV | 3.657 | 4.411 | 4.689 | 1.305 |  |
+| startup_slow_ramp | us | 986 | 982 | 982.4 | 987.6 |  |
+
+Every binding row is met on the schematic at every corner. model_agreement has no model yet and
+stands in signoff/pending. The 500 MHz stretch row is missed at slow and slow_cold, where the lag of
+B passes 90 degrees below 500 MHz and the port turns inductive; it gates nothing. Rows below startup
+are the project's own, taken from the plan's budgets and its review.
 
 ## Using the project
 
-Two commands do all the set-up on a fresh machine:
+Two commands do all the set-up on a fresh machine; both first install numpy, scipy, matplotlib and
+pytest from PyPI:
 
 - `make` runs every bench at the typical corner and prints the table above.
 - `make test` runs the Python tests, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending.
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy,
-matplotlib and pytest, and `signoff`, the sign-off command installed on the machine. Its last line
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command installed on the machine. Its last line
 is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending with its reason.
