@@ -44,15 +44,18 @@ XP14 fold pbias seg2 VDD sg13_lv_pmos w=7.3u l=0.3u
 * FLIPPED FOLLOWER
 * follower gm near 16 mS; its body effect caps A_f near 0.85
 XMF fold fgate out VSS sg13_lv_nmos w=80u l=0.13u ng=16
-* shunt sink, not segmented: its Vgs moves under 40 mV over the eight codes
+* shunt sink, not segmented: its gate moves from 0.60 to 0.67 V over the eight codes, which the
+* follower's drain has room for
 XMS out sink VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
 
 * AC COUPLING
-* 1 pF against about 60 fF on fgate gives 0.94; the follower's level is then set from VSS, not from drive
+* 1 pF against the switches and the follower on fgate passes 0.93; the follower's level is then set
+* from VSS, not from drive
 XCC fgate drive cap_cmim w=25.8u l=25.8u
 
 * FOLLOWER GATE BIAS
-* replica at 1/80 of the follower's density, so out sits at the replica's 0.25 V drop at every supply
+* replica at 1/80 of the follower's current at code 3, so out sits near the replica's I R drop at every
+* supply (0.30 V at code 0 to 0.26 V at code 7, typical), since the replica is not trimmed
 XPR rsrc pbias VDD VDD sg13_lv_pmos w=1u l=0.3u
 XPRS fref en_b rsrc VDD sg13_lv_pmos w=1u l=0.13u
 XTRP fref en_b rdiode VDD sg13_lv_pmos w=2u l=0.13u

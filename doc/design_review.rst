@@ -107,10 +107,10 @@ stands in signoff/pending.
        window.
      - blocks every corner
      - The follower's gate is AC-coupled from drive through 1 pF and its DC level comes from a
-       replica referred to VSS, so out sits at the replica's I R drop (about 0.27 V) at every
-       supply. A 25-times replica leg and a strong switch set the level during the wake pulse.
-       drive now rests at VDD through the load resistors while disabled, and the follower's gate
-       with it, so the coupling capacitor has little to recharge.
+       replica referred to VSS, so out sits at the replica's I R drop (0.22 to 0.29 V over the
+       four corners) at every supply. A 25-times replica leg and a strong switch set the level
+       during the wake pulse. While disabled, drive rests at VDD through the load resistors, and
+       the follower's gate with it, so the coupling capacitor has little to recharge.
      - wake bench prints out_bias_v at every corner, held between 0.1 and 0.4 V by a row of our
        own (out_bias).
    * - R2
@@ -159,5 +159,5 @@ not itself been through an independent review yet, which stands in signoff/pendi
   both the voltage and the resistor rise about 10% at ss and fall at ff, and the code-3 current then
   spreads 1.2% (sigma) over the samples and -3% to +4% over process. The gain that constant g_m was
   to hold is held at every corner by the amplifier_gain row instead.
-- The shunt sink is one device, not trimmed segments: over the eight codes its gate moves by under
-  40 mV, which the follower's drain has room for.
+- The shunt sink is one device, not trimmed segments: over the eight codes its gate moves from 0.60
+  to 0.67 V at typical, which the follower's drain has room for.
