@@ -2,11 +2,8 @@ CoupleDecap flipped-follower loop, broken at the shunt sink's gate
 .include $ROOT/cells/coupledecap.spice
 
 * THE MACRO'S BLOCKS, WIRED AS AT THE TOP LEVEL BUT FOR THE BREAK
-.param b0=0 b1=0 b2=0
 Vsup vdd 0 dc {vdd}
-Vtr0 trim0 0 {vdd*b0}
-Vtr1 trim1 0 {vdd*b1}
-Vtr2 trim2 0 {vdd*b2}
+.include $ROOT/benches/trim_pins.inc
 Ven en_src 0 dc {vdd}
 Xbuf en en_src vdd 0 sg13g2_buf_1
 Xcontrol vdd 0 en trim0 trim1 trim2 enable enable_b te0 te1 te2 clamp coupledecap_control
@@ -30,23 +27,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-let code = 0
-repeat 8
-  let bit2 = floor(code/4)
-  let bit1 = floor((code - 4*bit2)/2)
-  let bit0 = code - 4*bit2 - 2*bit1
-  set code_text = "$&code"
-  set bit0_text = "$&bit0"
-  set bit1_text = "$&bit1"
-  set bit2_text = "$&bit2"
-  alterparam b0=$bit0_text
-  alterparam b1=$bit1_text
-  alterparam b2=$bit2_text
+foreach code_text 0 1 2 3 4 5 6 7
+  alterparam code=$code_text
   reset
   ac dec 40 100k 20g
   let loop = -v(fold)/v(sink)
   wrdata loop_$code_text loop
-  let code = $code_text + 1
 end
 .endc
 .end

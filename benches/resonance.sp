@@ -3,22 +3,16 @@ CoupleDecap grid resonance, enabled against disabled
 
 .param ten=5n ton=1
 .include $ROOT/benches/enable_trim.inc
+.include $ROOT/benches/grid.inc
 
 * GRID WITH THE ENABLED MACRO
-* one segment: 100 pF fed through 0.4 ohm and 10 nH from an ideal supply
-Vgrid1 src1 0 dc {vdd}
-Rgrid1 src1 mid1 0.4
-Lgrid1 mid1 vdd 10n
-Cgrid1 vdd 0 100p
+Xgrid1 vdd grid_segment
 Iinj1 0 vdd dc 0 ac 1
 Vidd vdd pin1 0
 Xdut pin1 0 en trim0 trim1 trim2 coupledecap
 
 * GRID WITH THE DISABLED MACRO
-Vgrid2 src2 0 dc {vdd}
-Rgrid2 src2 mid2 0.4
-Lgrid2 mid2 grid2 10n
-Cgrid2 grid2 0 100p
+Xgrid2 grid2 grid_segment
 Iinj2 0 grid2 dc 0 ac 1
 Xoff grid2 0 0 grid2 grid2 grid2 coupledecap
 

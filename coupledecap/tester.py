@@ -27,34 +27,16 @@ set num_threads=1
 
 * every code at 1.2 V and 27 C, for the untrimmed current and the step sizes
 alterparam vdd=1.2
-alterparam ten=1
-reset
-option temp=27
-tran 100p 120n
-meas tran sweep_idle avg i(vidd) from=80n to=120n
-let sweep_idle_a = abs(sweep_idle)
-set sweep_idle_text = "$&sweep_idle_a"
 alterparam ten=5n
-let code = 0
-repeat 8
-  let bit2 = floor(code/4)
-  let bit1 = floor((code - 4*bit2)/2)
-  let bit0 = code - 4*bit2 - 2*bit1
-  set code_text = "$&code"
-  set bit0_text = "$&bit0"
-  set bit1_text = "$&bit1"
-  set bit2_text = "$&bit2"
-  alterparam b0=$bit0_text
-  alterparam b1=$bit1_text
-  alterparam b2=$bit2_text
+foreach code_text 0 1 2 3 4 5 6 7
+  alterparam code=$code_text
   reset
   option temp=27
   tran 100p 120n
   meas tran sweep_on avg i(vidd) from=80n to=120n
-  let sweep_ma = (abs(sweep_on) - $sweep_idle_text)*1e3
+  let sweep_ma = (abs(sweep_on) - $trim_idle)*1e3
   set sweep_text = "$&sweep_ma"
   echo "sweep $code_text $sweep_text"
-  let code = $code_text + 1
 end
 .endc
 .end

@@ -1,0 +1,9 @@
+* TRIM PINS
+* the code is one parameter, and its bits drive TRIM0..2 at VDD levels
+.param code=0
+.param b2={floor(code/4)}
+.param b1={floor((code - 4*b2)/2)}
+.param b0={code - 4*b2 - 2*b1}
+Vtr0 trim0 0 {vdd*b0}
+Vtr1 trim1 0 {vdd*b1}
+Vtr2 trim2 0 {vdd*b2}
