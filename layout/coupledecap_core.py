@@ -147,8 +147,175 @@ def draw_load():
     return cell
 
 
+# PULSE GENERATOR
+WAKE_WIDTH, WAKE_HEIGHT = 50.0, 20.4
+RAIL = 2.4
+NMOS_Y, PMOS_Y, GAP_Y = 8.0, 13.0, 11.8
+PITCH = 0.51         # finger pitch at l=0.13u
+EN_Y, WAKE_B_Y, DELAY1_Y, DELAY2_Y = 9.6, 13.6, 15.0, 16.6
+
+
+def strip(x, index):
+    return x + 0.15 + PITCH * index
+
+
+def hop(cell, cut, x, y):
+    """A single cut centred at x, y with 0.3 um landings on both metals."""
+    lower = METALS[CUTS.index(cut)]
+    upper = METALS[CUTS.index(cut) + 1]
+    rect(cell, lower, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, upper, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def wire(cell, metal, x1, y1, x2, y2, width=0.3):
+    """A straight wire between two centre points."""
+    half = width / 2
+    rect(cell, metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def rails(cell, width, height):
+    stack(cell, "Metal1", "Metal2", 0, 0, width, RAIL)
+    stack(cell, "Metal1", "Metal2", 0, height - RAIL, width, height)
+    device(cell, "ptap1", {"w": f"{width - 1:.2f}u", "l": "1u"}, 0.5, 0.7)
+    device(cell, "ntap1", {"w": f"{width - 1:.2f}u", "l": "1u"}, 0.5, height - 1.7)
+    rect(cell, "NWell", 0, PMOS_Y - 0.6, width, height)
+    label(cell, "Metal2", "VSS", 0, 0, 1.0, RAIL)
+    label(cell, "Metal2", "VDD", 0, height - RAIL, 1.0, height)
+
+
+def column(cell, x, nmos, pmos, n_roles, p_roles, height):
+    """An NMOS under a PMOS with joined gates, l=0.13u, gate pad left of the column in the gap.
+
+    Strips marked S go to their rail and the first D strips of both are joined through the gap."""
+    (n_width, n_fingers), (p_width, p_fingers) = nmos, pmos
+    n_top = NMOS_Y + n_width / n_fingers
+    p_top = PMOS_Y + p_width / p_fingers
+    device(cell, "nmos", {"w": f"{n_width:g}u", "l": "0.13u", "ng": str(n_fingers)}, x, NMOS_Y)
+    device(cell, "pmos", {"w": f"{p_width:g}u", "l": "0.13u", "ng": str(p_fingers)}, x, PMOS_Y)
+
+    # gates
+    for finger in range(n_fingers):
+        gate = x + 0.34 + PITCH * finger
+        rect(cell, "GatPoly", gate, n_top, gate + 0.13, GAP_Y + 0.2)
+    for finger in range(p_fingers):
+        gate = x + 0.34 + PITCH * finger
+        rect(cell, "GatPoly", gate, GAP_Y - 0.2, gate + 0.13, PMOS_Y)
+    last = x + 0.47 + PITCH * (max(n_fingers, p_fingers) - 1)
+    rect(cell, "GatPoly", x - 0.75, GAP_Y - 0.2, last, GAP_Y + 0.2)
+    rect(cell, "Cont", x - 0.58, GAP_Y - 0.08, x - 0.42, GAP_Y + 0.08)
+    rect(cell, "Metal1", x - 0.8, GAP_Y - 0.3, x - 0.2, GAP_Y + 0.3)
+
+    # sources and drains
+    for index, role in enumerate(n_roles):
+        centre = strip(x, index)
+        if role == "S":
+            rect(cell, "Metal1", centre - 0.08, RAIL - 0.4, centre + 0.08, NMOS_Y)
+    for index, role in enumerate(p_roles):
+        centre = strip(x, index)
+        if role == "S":
+            rect(cell, "Metal1", centre - 0.08, p_top, centre + 0.08, height - RAIL + 0.4)
+    if "D" in n_roles and "D" in p_roles:
+        centre = strip(x, n_roles.index("D"))
+        rect(cell, "Metal1", centre - 0.08, n_top, centre + 0.08, PMOS_Y)
+    return strip(x, 1), x - 0.5
+
+
+def link(cell, drain, pad):
+    """Drain line to the next column's gate pad, in the gap."""
+    rect(cell, "Metal1", drain - 0.08, GAP_Y - 0.15, pad, GAP_Y + 0.15)
+
+
+def resistor(cell, x, y, length):
+    """A horizontal rppd from x to x + length, centred on y; returns the centres of its heads."""
+    device(cell, "rppd", {"w": "0.5u", "l": f"{length:g}u"}, x, y + 0.25, rotation=3)
+    for head in (x - 0.28, x + length + 0.28):
+        hop(cell, "Via1", head, y)
+    return x - 0.28, x + length + 0.28
+
+
+def top_plate_riser(cell, x, y, track_y, plate_edge):
+    """TopMetal1 from a MIM's top plate at plate_edge out to a landing at x, y, down to Metal3 at track_y."""
+    rect(cell, "Metal5", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+    rect(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    if plate_edge[0] == "x":
+        rect(cell, "TopMetal1", x - 1.0, y - 1.0, plate_edge[1], y + 1.0)
+    else:
+        rect(cell, "TopMetal1", x - 1.0, plate_edge[1], x + 1.0, y + 1.0)
+    rect(cell, "Metal4", x - 0.82, min(y, track_y) - 0.82, x + 0.82, max(y, track_y) + 0.82)
+    cuts(cell, "Via4", x - 0.7, y - 0.7, x + 0.7, y + 0.7)
+    rect(cell, "Metal3", x - 0.82, track_y - 0.2, x + 0.82, track_y + 0.2)
+    cuts(cell, "Via3", x - 0.7, track_y - 0.1, x + 0.7, track_y + 0.1)
+
+
+def draw_wake():
+    cell = layout.create_cell("coupledecap_wake")
+    width, height = WAKE_WIDTH, WAKE_HEIGHT
+    rails(cell, width, height)
+
+    # delay stages and the squaring inverter
+    drive1, en_pad = column(cell, 4.0, (1, 1), (2, 1), "SD", "SD", height)
+    drive2, delay1_pad = column(cell, 6.6, (1, 1), (2, 1), "SD", "SD", height)
+    delay3, delay2_pad = column(cell, 9.2, (1, 1), (2, 1), "SD", "SD", height)
+
+    # pulse gate, delay3 side then en side; gate_mid between the NMOS pair, pulse_n over the PMOS pair
+    _, delay3_pad = column(cell, 11.8, (2, 1), (2, 1), "S-", "S-", height)
+    pulse_n, en_pad2 = column(cell, 14.4, (2, 1), (2, 1), "-D", "SD", height)
+    link(cell, delay3, delay3_pad)
+    rect(cell, "Metal1", strip(11.8, 1) - 0.08, NMOS_Y + 0.85, strip(14.4, 0) + 0.08, NMOS_Y + 1.15)
+    hop(cell, "Via1", strip(11.8, 1), PMOS_Y + 1.0)
+    hop(cell, "Via1", strip(14.4, 1), PMOS_Y + 1.0)
+    wire(cell, "Metal2", strip(11.8, 1), PMOS_Y + 1.0, strip(14.4, 1), PMOS_Y + 1.0)
+
+    # output buffer
+    pulse, pulse_n_pad = column(cell, 17.0, (1.5, 1), (3, 1), "SD", "SD", height)
+    wake_b, pulse_pad = column(cell, 19.6, (6, 2), (12, 3), "SDS", "SDSD", height)
+    link(cell, pulse_n, pulse_n_pad)
+    link(cell, pulse, pulse_pad)
+    for index in (1, 3):
+        hop(cell, "Via1", strip(19.6, index), WAKE_B_Y)
+    wire(cell, "Metal2", strip(19.6, 1), WAKE_B_Y, strip(19.6, 3) + 0.8, WAKE_B_Y)
+    hop(cell, "Via2", strip(19.6, 3) + 0.8, WAKE_B_Y)
+    wire(cell, "Metal3", strip(19.6, 3) + 0.8, WAKE_B_Y, width - 0.2, WAKE_B_Y, 0.4)
+    label(cell, "Metal3", "wake_b", width - 1.0, WAKE_B_Y - 0.2, width, WAKE_B_Y + 0.2)
+
+    # delay resistors, 21 k each
+    r1_near, r1_far = resistor(cell, 1.0, 6.2, 41)
+    r2_near, r2_far = resistor(cell, 3.0, 4.2, 41)
+    for drain, head, y in ((drive1, r1_near, 6.2), (drive2, r2_near, 4.2)):
+        hop(cell, "Via1", drain, GAP_Y)
+        wire(cell, "Metal2", drain, GAP_Y, drain, y)
+        wire(cell, "Metal2", head, y, drain, y)
+
+    # delay nodes
+    for pad, head, head_y, track in ((delay1_pad, r1_far, 6.2, DELAY1_Y), (delay2_pad, r2_far, 4.2, DELAY2_Y)):
+        hop(cell, "Via1", pad, GAP_Y)
+        wire(cell, "Metal2", pad, GAP_Y, pad, track)
+        hop(cell, "Via2", pad, track)
+        wire(cell, "Metal2", head, head_y, head, track)
+        hop(cell, "Via2", head, track)
+        wire(cell, "Metal3", pad, track, head, track, 0.4)
+
+    # enable
+    for pad in (en_pad, en_pad2):
+        hop(cell, "Via1", pad, GAP_Y)
+        wire(cell, "Metal2", pad, GAP_Y, pad, EN_Y)
+        hop(cell, "Via2", pad, EN_Y)
+    wire(cell, "Metal3", 0.2, EN_Y, en_pad2, EN_Y, 0.4)
+    label(cell, "Metal3", "en", 0, EN_Y - 0.2, 1.0, EN_Y + 0.2)
+
+    # delay capacitors, 0.22 pF each: C2 to VSS over the lower rail, C1 to VDD over the upper one
+    device(cell, "cmim", {"w": "12u", "l": "12u"}, 22.6, 0.6)
+    device(cell, "cmim", {"w": "12u", "l": "12u"}, 36.4, height - 12.6)
+    stack(cell, "Metal2", "Metal5", 22.5, 0.3, 34.1, RAIL - 0.3)
+    stack(cell, "Metal2", "Metal5", 36.3, height - RAIL + 0.3, 48.3, height - 0.3)
+    top_plate_riser(cell, 28.0, 16.6, DELAY2_Y, ("y", 12.0))
+    top_plate_riser(cell, 32.02, 15.0, DELAY1_Y, ("x", 37.2))
+    return cell
+
+
 def main(path, top_name="coupledecap_core"):
-    cells = {"coupledecap_load": draw_load()}
+    cells = {"coupledecap_load": draw_load(), "coupledecap_wake": draw_wake()}
     top = cells.get(top_name)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     options = db.SaveLayoutOptions()
