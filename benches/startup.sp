@@ -16,7 +16,7 @@ set num_threads=1
 .include $ROOT/benches/trim_search.inc
 
 op
-let bias = v(xdut.out)
+let bias = v(xdut.xcore.out)
 set bias_text = "$&bias"
 echo "out_bias_v = $bias_text"
 
@@ -24,11 +24,11 @@ echo "out_bias_v = $bias_text"
 alterparam ramp=1
 alterparam ten=1p
 reset
-save v(xdut.out) v(vdd)
+save v(xdut.xcore.out) v(vdd)
 tran 1n 12u 0 2n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata startup.txt v(xdut.out) v(vdd)
+wrdata startup.txt v(xdut.xcore.out) v(vdd)
 .endc
 .end

@@ -15,6 +15,12 @@ XM2p drive2 delay1 VDD VDD sg13_lv_pmos w=2u l=0.13u    ; as stage 1
 XR2 drive2 delay2 VSS rppd w=0.5u l=41u                 ; as stage 1
 XC2 delay2 VSS cap_cmim w=12u l=12u                     ; to VSS, so delay2 starts low on a fast supply ramp
 
+* RE-ARM
+* Enable low resets both delay nodes at once, so the next rising enable makes a full pulse however
+* short the low time was. Through the resistors alone the chain took about 20 ns to re-arm.
+XMr1 delay1 en VDD VDD sg13_lv_pmos w=1u l=0.13u     ; 0.22 pF to VDD in about 0.3 ns
+XMr2 delay2 drive1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; 0.22 pF to VSS in about 0.3 ns
+
 * DELAY STAGE 3
 XM3n delay3 delay2 VSS VSS sg13_lv_nmos w=1u l=0.13u    ; squares the slow edge of delay2
 XM3p delay3 delay2 VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 2:1 for a mid-rail threshold

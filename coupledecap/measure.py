@@ -364,6 +364,20 @@ def crossing_time(t, v, level, edge="rise", after=0.0):
     return float(times[index] + fraction * (times[index + 1] - times[index]))
 
 
+def crossing_times(t, v, level, edge="rise"):
+    """Times of every crossing of level on the given edge, in order, interpolated linearly."""
+    t = _scale("t", t)
+    v = _real("v", v)
+    _same_length(t=t, v=v)
+    level = _number("level", level)
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    offsets = v - level if edge == "rise" else level - v
+    hits = np.flatnonzero((offsets[:-1] < 0) & (offsets[1:] >= 0))
+    fractions = -offsets[hits] / (offsets[hits + 1] - offsets[hits])
+    return [float(x) for x in t[hits] + fractions * (t[hits + 1] - t[hits])]
+
+
 # LOOP
 
 def phase_margin(freq_hz, loop_gain):

@@ -62,7 +62,7 @@ def wake(config, out):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(t * 1e9, data["v(en)"], label="EN after the buffer")
     axis.plot(t * 1e9, data["v(xdut.wake_b)"], label="wake_b")
-    axis.plot(t * 1e9, data["v(xdut.out)"], label="out")
+    axis.plot(t * 1e9, data["v(xdut.xcore.out)"], label="out")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("V")
     axis.set_xlim(10, 60)

@@ -72,7 +72,7 @@ def droop(folder):
 
 def wake(folder):
     data = read_wrdata(folder / "wake.txt")
-    t, en, out = data["time"], data["v(en)"], data["v(xdut.out)"]
+    t, en, out = data["time"], data["v(en)"], data["v(xdut.xcore.out)"]
     inp, inn, tap = data["v(xdut.inp)"], data["v(xdut.inn)"], data["v(xdut.tap)"]
     wake_b, clamp = data["v(xdut.wake_b)"], data["v(xdut.clamp)"]
     half = 0.5 * en.max()
@@ -96,9 +96,29 @@ def wake(folder):
     _show("input_error_mv", max(abs(common), abs(differential)) * 1e3)
 
 
+def rewake(folder):
+    data = read_wrdata(folder / "rewake.txt")
+    t, en, out = data["time"], data["v(en)"], data["v(xdut.xcore.out)"]
+    half = 0.5 * en.max()
+    bias = _logged(folder, "out_bias_v")
+
+    # every rising EN after the first, each judged until EN falls again or the run ends
+    rises = measure.crossing_times(t, en, half, edge="rise")
+    falls = measure.crossing_times(t, en, half, edge="fall")
+    if len(rises) != 5 or len(falls) != 4:
+        raise ValueError(f"expected 5 rising and 4 falling EN edges, found {len(rises)} and {len(falls)}")
+    settles = []
+    for gap_ns, t_rise, t_stop in zip((5, 15, 40, 400), rises[1:], list(falls[1:]) + [t[-1]]):
+        window = t <= t_stop
+        settle = measure.settle_time(t[window], out[window], t_rise, bias, 0.02) * 1e9
+        settles.append(settle)
+        _show(f"settle_after_{gap_ns}_ns", settle)
+    _show("settle_ns", measure.worst(settles, "max"))
+
+
 def startup(folder):
     data = read_wrdata(folder / "startup.txt")
-    t, out = data["time"], data["v(xdut.out)"]
+    t, out = data["time"], data["v(xdut.xcore.out)"]
     bias = _logged(folder, "out_bias_v")
     _show("settle_us", measure.settle_time(t, out, 0.0, bias, 0.02) * 1e6)
 
@@ -122,7 +142,7 @@ def driver(folder):
     _show("worst_code", code)
 
 
-BENCHES = {"ac": ac, "droop": droop, "wake": wake, "startup": startup, "function": function, "driver": driver}
+BENCHES = {"ac": ac, "rewake": rewake, "droop": droop, "wake": wake, "startup": startup, "function": function, "driver": driver}
 
 
 def main(argv=None):
