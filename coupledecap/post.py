@@ -63,6 +63,14 @@ def droop(folder):
     _show("damping_ratio", measure.damping_ratio(t[ring], on[ring], t_step))
     _show("damping_ratio_disabled", measure.damping_ratio(t[ring], off[ring], t_step))
 
+    # the macro's own enable, from EN rising to the step
+    t_rise = measure.crossing_time(t, en, 0.5 * en.max(), edge="rise")
+    quiet = (t > t_rise - 4e-9) & (t < t_rise)
+    woken = (t >= t_rise) & (t < t_step)
+    if not quiet.any():
+        raise ValueError("no samples before EN rises")
+    _show("enable_step_mv", np.max(np.abs(on[woken] - np.mean(on[quiet]))) * 1e3)
+
     # level just before EN falls, then the largest excursion after it
     before = (t > t_fall - 40e-9) & (t < t_fall)
     after = t >= t_fall
