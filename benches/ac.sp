@@ -14,12 +14,11 @@ Xdut vdd 0 en trim0 trim1 trim2 coupledecap
 set num_threads=1
 .include $ROOT/benches/trim_search.inc
 
-ac dec 40 1meg 5g
+ac dec 40 1k 10g
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 let i_port = i(vidd)
-let i_load = (v(vdd) - v(xdut.xload.xc0.1))/55m + (v(vdd) - v(xdut.xload.xc1.1))/55m + (v(vdd) - v(xdut.xload.xc2.1))/55m + (v(vdd) - v(xdut.xload.xc3.1))/55m
-wrdata ac.txt v(vdd) i_port i_load
+wrdata ac.txt v(vdd) i_port v(xdut.xcore.out)
 .endc
 .end

@@ -1,11 +1,16 @@
 CoupleDecap amplifier gain, pair and tail terms apart
-.include $ROOT/cells/coupledecap.spice
+.include $ROOT/cells/coupledecap_amplifier.spice
+.include $ROOT/cells/coupledecap_driver.spice
+.include $ROOT/cells/coupledecap_load.spice
 
 * THE MACRO'S BLOCKS AT CODE 3, WITH PROBES INTO THE AMPLIFIER'S INPUT AND TAIL LINES
+* The amplifier and driver are the schematic's blocks, since the drawn core cannot be opened here.
 Vsup vdd 0 dc {vdd} ac 1
+.param code=3
+.include $ROOT/benches/trim_pins.inc
 Ven en_src 0 dc {vdd}
 Xbuf en en_src vdd 0 sg13g2_buf_1
-Xcontrol vdd 0 en 0 vdd vdd enable enable_b te0 te1 te2 clamp coupledecap_control
+Xcontrol vdd 0 en trim0 trim1 trim2 enable enable_b te0 te1 te2 clamp coupledecap_control
 Xbias vdd 0 enable enable_b vdd inp inn tap nbias pbias coupledecap_bias
 Vprobe_in inp inp_amp dc 0 ac 0
 Vprobe_tail nbias nbias_amp dc 0 ac 0

@@ -1,7 +1,11 @@
 CoupleDecap flipped-follower loop, broken at the shunt sink's gate
-.include $ROOT/cells/coupledecap.spice
+.include $ROOT/cells/coupledecap_wake.spice
+.include $ROOT/cells/coupledecap_amplifier.spice
+.include $ROOT/cells/coupledecap_driver.spice
+.include $ROOT/cells/coupledecap_load.spice
 
 * THE MACRO'S BLOCKS, WIRED AS AT THE TOP LEVEL BUT FOR THE BREAK
+* The core's blocks are the schematic's, since the loop cannot be broken inside the drawn core.
 Vsup vdd 0 dc {vdd}
 .include $ROOT/benches/trim_pins.inc
 Ven en_src 0 dc {vdd}

@@ -104,6 +104,37 @@ def ceff_from_impedance(freq_hz, z, f_hz):
     return -1.0 / (2 * math.pi * f_hz * reactance)
 
 
+def least_conductance(freq_hz, z):
+    """Smallest port conductance Re(1/Z) in siemens and its frequency, as (g_s, f_hz)."""
+    freq_hz = _frequencies("freq_hz", freq_hz)
+    z = _complex("z", z)
+    _same_length(freq_hz=freq_hz, z=z)
+    if np.any(z == 0):
+        raise ValueError("z is zero at some frequency")
+    conductance = (1 / z).real
+    index = int(np.argmin(conductance))
+    return float(conductance[index]), float(freq_hz[index])
+
+
+def first_inductive(freq_hz, z):
+    """First frequency at which Im Z turns from negative to zero or above, interpolated in log frequency.
+
+    Raises NoEvent when the port stays capacitive over the whole sweep.
+    """
+    freq_hz = _frequencies("freq_hz", freq_hz)
+    z = _complex("z", z)
+    _same_length(freq_hz=freq_hz, z=z)
+    if z.imag[0] >= 0:
+        raise ValueError("the port is not capacitive at the lowest frequency")
+    turns = np.flatnonzero((z.imag[:-1] < 0) & (z.imag[1:] >= 0))
+    if turns.size == 0:
+        raise NoEvent("the port stays capacitive over the whole sweep")
+    index = int(turns[0])
+    fraction = -z.imag[index] / (z.imag[index + 1] - z.imag[index])
+    grid = np.log(freq_hz)
+    return float(math.exp(grid[index] + fraction * (grid[index + 1] - grid[index])))
+
+
 def peak_impedance(freq_hz, zmag):
     """Largest |Z| in ohms and the frequency of that sample, as (peak_ohm, f_peak_hz)."""
     freq_hz = _frequencies("freq_hz", freq_hz)

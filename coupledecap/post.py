@@ -40,13 +40,26 @@ def _show(name, value):
 
 def ac(folder):
     data = read_wrdata(folder / "ac.txt")
-    freq, v, i_port, i_load = data["frequency"], data["v(vdd)"], data["i_port"], data["i_load"]
+    freq, v, i_port, v_out = data["frequency"], data["v(vdd)"], data["i_port"], data["v(xdut.xcore.out)"]
     z = measure.impedance(v, i_port)
     _show("ceff_150_pf", measure.ceff_from_impedance(freq, z, 150e6) * 1e12)
     _show("ceff_500_pf", measure.ceff_from_impedance(freq, z, 500e6) * 1e12)
     _show("ceff_30_pf", measure.ceff_from_impedance(freq, z, 30e6) * 1e12)
     _show("port_current_150_ma", abs(_at(freq, i_port, 150e6)) * 1e3)
-    _show("load_current_150_ma", abs(_at(freq, i_load, 150e6)) * 1e3)
+
+    # B, the voltage across the load over the supply's
+    boost = _at(freq, (v - v_out) / v, 150e6)
+    _show("boost_150", abs(boost))
+    _show("boost_150_lag_deg", -np.degrees(np.angle(boost)))
+
+    # passivity over the whole sweep, and where the port stops looking capacitive
+    conductance, f_least = measure.least_conductance(freq, z)
+    _show("port_conductance_ms", conductance * 1e3)
+    _show("port_conductance_least_mhz", f_least / 1e6)
+    try:
+        _show("port_inductive_mhz", measure.first_inductive(freq, z) / 1e6)
+    except measure.NoEvent:
+        _show("port_inductive_above_mhz", freq[-1] / 1e6)
 
 
 def droop(folder):
@@ -94,14 +107,21 @@ def wake(folder):
     _show("wake_pulse_ns", (t_end - t_pulse) * 1e9)
     _show("clamp_delay_ns", (t_clamp - t_en) * 1e9)
 
-    # inputs against the tap's enabled level, at the instant the pulse ends
+    # inputs against the tap's enabled level, 1 ns after the input switches and their dummies have
+    # all moved: the PMOS switches open as wake_b_local rises, the dummies close as wake_late falls
+    supply = en.max()
+    t_open = measure.crossing_time(t, data["v(xdut.xbias.wake_b_local)"], 0.9 * supply, edge="rise", after=t_end - 1e-9)
+    t_dummy = measure.crossing_time(t, data["v(xdut.xbias.wake_late)"], 0.1 * supply, edge="fall", after=t_end - 1e-9)
+    t_read = max(t_open, t_dummy) + 1e-9
     tap_final = tap[-1]
-    at_end = lambda x: float(np.interp(t_end, t, x))
-    common = 0.5 * (at_end(inp) + at_end(inn)) - tap_final
-    differential = at_end(inp) - at_end(inn)
+    at_read = lambda x: float(np.interp(t_read, t, x))
+    common = 0.5 * (at_read(inp) + at_read(inn)) - tap_final
+    differential = at_read(inp) - at_read(inn)
+    _show("input_read_after_pulse_ns", (t_read - t_end) * 1e9)
     _show("input_cm_error_mv", common * 1e3)
     _show("input_diff_error_mv", differential * 1e3)
-    _show("input_error_mv", max(abs(common), abs(differential)) * 1e3)
+    _show("input_cm_mv", abs(common) * 1e3)
+    _show("input_diff_mv", abs(differential) * 1e3)
 
 
 def rewake(folder):

@@ -9,9 +9,12 @@ from coupledecap.measure import (
     ceff_from_impedance,
     ceff_from_ripple,
     crossing_time,
+    crossing_times,
     damping_ratio,
     first_droop,
+    first_inductive,
     impedance,
+    least_conductance,
     peak_impedance,
     phase_margin,
     phasor,
@@ -474,3 +477,51 @@ def test_worst_in_both_orders():
 def test_worst_rejects_bad_input(values, kind):
     with pytest.raises(ValueError):
         worst(values, kind)
+
+
+# PORT
+
+def test_least_conductance_of_rc_port():
+    freq = np.logspace(3, 10, 141)
+    w = 2 * np.pi * freq
+    z = 50 + 1 / (1j * w * 20e-12)
+    conductance, f_least = least_conductance(freq, z)
+    assert f_least == pytest.approx(1e3)
+    assert conductance == pytest.approx((1 / z).real[0], rel=1e-9)
+    assert conductance > 0
+
+
+def test_least_conductance_finds_negative_in_both_orders():
+    freq = np.array([1e6, 1e7, 1e8, 1e9])
+    for z in ([1 - 1j, -50 - 10j, 2 - 1j, 3 - 2j], [3 - 2j, 2 - 1j, -50 - 10j, 1 - 1j]):
+        conductance, f_least = least_conductance(freq, np.array(z))
+        assert conductance < 0
+        assert f_least == freq[list(z).index(-50 - 10j)]
+
+
+def test_first_inductive_of_series_lc():
+    freq = np.logspace(6, 10, 401)
+    w = 2 * np.pi * freq
+    z = 0.1 + 1j * w * 1e-9 + 1 / (1j * w * 100e-12)
+    f_turn = 1 / (2 * np.pi * np.sqrt(1e-9 * 100e-12))
+    assert first_inductive(freq, z) == pytest.approx(f_turn, rel=1e-3)
+
+
+def test_first_inductive_stays_capacitive():
+    freq = np.logspace(6, 10, 41)
+    with pytest.raises(NoEvent):
+        first_inductive(freq, 1 / (1j * 2 * np.pi * freq * 1e-12))
+
+
+def test_first_inductive_rejects_inductive_start():
+    freq = np.logspace(6, 10, 41)
+    with pytest.raises(ValueError):
+        first_inductive(freq, 1j * 2 * np.pi * freq * 1e-9)
+
+
+def test_crossing_times_counts_every_edge():
+    t = np.linspace(0, 10, 10001)
+    v = np.sin(2 * np.pi * 0.5 * t)
+    assert crossing_times(t, v, 0.0, "rise") == pytest.approx([2, 4, 6, 8], abs=1e-3)
+    assert crossing_times(t, v, 0.0, "fall") == pytest.approx([1, 3, 5, 7, 9], abs=1e-3)
+    assert crossing_times(t, v, 2.0, "rise") == []

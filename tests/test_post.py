@@ -62,18 +62,78 @@ def test_unknown_bench(run_folder):
         post.main(["nobench"])
 
 
+# REWAKE
+
+def rewake_waveforms(settles=(12e-9, 3e-9, 6e-9, 9e-9), bias=0.27):
+    """EN high 60 ns, low 5, 15, 40 and 400 ns; after each rise out recovers as a tenth of a volt
+    decaying with a time constant that makes it enter 20 mV of the bias the given time later."""
+    t = np.linspace(0, 850e-9, 85001)
+    edges, now = [], 20e-9
+    for gap in (5e-9, 15e-9, 40e-9, 400e-9):
+        edges += [now, now + 60e-9]
+        now += 60e-9 + gap
+    edges.append(now)
+    rises, falls = edges[0::2], edges[1::2]
+    en = np.zeros_like(t)
+    for rise, fall in zip(rises, falls + [t[-1] + 1]):
+        en[(t >= rise) & (t < fall)] = 1.2
+    out = np.full_like(t, bias)
+    for rise, fall, settle in zip(rises[1:], falls[1:] + [t[-1] + 1], settles):
+        tau = settle / math.log(0.1 / 0.02)
+        span = (t >= rise) & (t < fall)
+        out[span] = bias - 0.1 * np.exp(-(t[span] - rise) / tau)
+    for fall, rise in zip(falls, rises[1:]):
+        out[(t >= fall) & (t < rise)] = 0.0
+    return {"time": t, "v(en)": en, "v(xdut.xcore.out)": out}
+
+
+def test_rewake_takes_worst_gap(run_folder, capsys):
+    write_wrdata(run_folder / "rewake.txt", rewake_waveforms())
+    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    post.main(["rewake"])
+    found = figures(capsys)
+    assert found["settle_after_5_ns"] == pytest.approx(12, abs=0.05)
+    assert found["settle_after_15_ns"] == pytest.approx(3, abs=0.05)
+    assert found["settle_after_400_ns"] == pytest.approx(9, abs=0.05)
+    assert found["settle_ns"] == pytest.approx(12, abs=0.05)
+
+
+def test_rewake_worst_in_other_order(run_folder, capsys):
+    write_wrdata(run_folder / "rewake.txt", rewake_waveforms(settles=(3e-9, 6e-9, 9e-9, 12e-9)))
+    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    post.main(["rewake"])
+    assert figures(capsys)["settle_ns"] == pytest.approx(12, abs=0.05)
+
+
+def test_rewake_needs_every_gap(run_folder):
+    columns = rewake_waveforms()
+    keep = columns["time"] < 300e-9
+    write_wrdata(run_folder / "rewake.txt", {name: values[keep] for name, values in columns.items()})
+    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    with pytest.raises(ValueError):
+        post.main(["rewake"])
+
+
 # WAKE
 
 def wake_waveforms(t_en=20e-9, tau=3e-9, bias=0.26):
     t = np.linspace(0, 120e-9, 12001)
     en = 1.2 * np.clip((t - t_en) / 0.1e-9 + 0.5, 0, 1)
     wake_b = np.where((t >= t_en + 1e-9) & (t < t_en + 9e-9), 0.0, 1.2)
+    wake_b_local = np.where((t >= t_en + 1.2e-9) & (t < t_en + 9.2e-9), 0.0, 1.2)
+    wake_late = np.where((t >= t_en + 1.4e-9) & (t < t_en + 9.4e-9), 1.2, 0.0)
     clamp = np.where(t >= t_en + 0.5e-9, 0.0, 1.2)
     start = t_en + 1e-9
     out = np.where(t >= start, bias * (1 - np.exp(-(t - start) / tau)), 0.0)
     tap = np.full_like(t, 0.84)
-    return {"time": t, "v(en)": en, "v(xdut.out)": out, "v(xdut.inp)": tap + 0.003, "v(xdut.inn)": tap + 0.001,
-            "v(xdut.tap)": tap, "v(xdut.wake_b)": wake_b, "v(xdut.clamp)": clamp}
+
+    # the switches' release charge moves the inputs until 10 ns after EN, then they sit 3 and 1 mV high
+    released = t >= t_en + 10e-9
+    inp = tap + np.where(released, 0.003, 0.010)
+    inn = tap + np.where(released, 0.001, -0.010)
+    return {"time": t, "v(en)": en, "v(xdut.xcore.out)": out, "v(xdut.inp)": inp, "v(xdut.inn)": inn,
+            "v(xdut.tap)": tap, "v(xdut.wake_b)": wake_b, "v(xdut.clamp)": clamp,
+            "v(xdut.xbias.wake_b_local)": wake_b_local, "v(xdut.xbias.wake_late)": wake_late}
 
 
 def test_wake_figures(run_folder, capsys):
@@ -86,13 +146,30 @@ def test_wake_figures(run_folder, capsys):
     assert found["settle_ns"] == pytest.approx(1 + 3 * math.log(13), abs=0.05)
     assert found["wake_pulse_ns"] == pytest.approx(8, abs=0.05)
     assert found["clamp_delay_ns"] == pytest.approx(0.5, abs=0.05)
+    # read 1 ns after wake_late falls, 9.4 ns after EN, so after the release
+    assert found["input_read_after_pulse_ns"] == pytest.approx(1.4, abs=0.05)
     assert found["input_cm_error_mv"] == pytest.approx(2, abs=0.01)
     assert found["input_diff_error_mv"] == pytest.approx(2, abs=0.01)
+    assert found["input_cm_mv"] == pytest.approx(2, abs=0.01)
+    assert found["input_diff_mv"] == pytest.approx(2, abs=0.01)
+
+
+def test_wake_input_errors_are_magnitudes(run_folder, capsys):
+    columns = wake_waveforms()
+    columns["v(xdut.inp)"], columns["v(xdut.inn)"] = columns["v(xdut.inn)"] - 0.006, columns["v(xdut.inp)"] - 0.006
+    write_wrdata(run_folder / "wake.txt", columns)
+    (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
+    post.main(["wake"])
+    found = figures(capsys)
+    assert found["input_cm_error_mv"] == pytest.approx(-4, abs=0.01)
+    assert found["input_diff_error_mv"] == pytest.approx(-2, abs=0.01)
+    assert found["input_cm_mv"] == pytest.approx(4, abs=0.01)
+    assert found["input_diff_mv"] == pytest.approx(2, abs=0.01)
 
 
 def test_wake_never_settles(run_folder):
     columns = wake_waveforms()
-    columns["v(xdut.out)"] = columns["v(xdut.out)"] * 0.8
+    columns["v(xdut.xcore.out)"] = columns["v(xdut.xcore.out)"] * 0.8
     write_wrdata(run_folder / "wake.txt", columns)
     (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
     with pytest.raises(NoEvent):
