@@ -104,6 +104,37 @@ def ceff_from_impedance(freq_hz, z, f_hz):
     return -1.0 / (2 * math.pi * f_hz * reactance)
 
 
+def least_conductance(freq_hz, z):
+    """Smallest port conductance Re(1/Z) in siemens and its frequency, as (g_s, f_hz)."""
+    freq_hz = _frequencies("freq_hz", freq_hz)
+    z = _complex("z", z)
+    _same_length(freq_hz=freq_hz, z=z)
+    if np.any(z == 0):
+        raise ValueError("z is zero at some frequency")
+    conductance = (1 / z).real
+    index = int(np.argmin(conductance))
+    return float(conductance[index]), float(freq_hz[index])
+
+
+def first_inductive(freq_hz, z):
+    """First frequency at which Im Z turns from negative to zero or above, interpolated in log frequency.
+
+    Raises NoEvent when the port stays capacitive over the whole sweep.
+    """
+    freq_hz = _frequencies("freq_hz", freq_hz)
+    z = _complex("z", z)
+    _same_length(freq_hz=freq_hz, z=z)
+    if z.imag[0] >= 0:
+        raise ValueError("the port is not capacitive at the lowest frequency")
+    turns = np.flatnonzero((z.imag[:-1] < 0) & (z.imag[1:] >= 0))
+    if turns.size == 0:
+        raise NoEvent("the port stays capacitive over the whole sweep")
+    index = int(turns[0])
+    fraction = -z.imag[index] / (z.imag[index + 1] - z.imag[index])
+    grid = np.log(freq_hz)
+    return float(math.exp(grid[index] + fraction * (grid[index + 1] - grid[index])))
+
+
 def peak_impedance(freq_hz, zmag):
     """Largest |Z| in ohms and the frequency of that sample, as (peak_ohm, f_peak_hz)."""
     freq_hz = _frequencies("freq_hz", freq_hz)
@@ -362,6 +393,20 @@ def crossing_time(t, v, level, edge="rise", after=0.0):
     index = int(hits[0])
     fraction = -offsets[index] / (offsets[index + 1] - offsets[index])
     return float(times[index] + fraction * (times[index + 1] - times[index]))
+
+
+def crossing_times(t, v, level, edge="rise"):
+    """Times of every crossing of level on the given edge, in order, interpolated linearly."""
+    t = _scale("t", t)
+    v = _real("v", v)
+    _same_length(t=t, v=v)
+    level = _number("level", level)
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    offsets = v - level if edge == "rise" else level - v
+    hits = np.flatnonzero((offsets[:-1] < 0) & (offsets[1:] >= 0))
+    fractions = -offsets[hits] / (offsets[hits + 1] - offsets[hits])
+    return [float(x) for x in t[hits] + fractions * (t[hits + 1] - t[hits])]
 
 
 # LOOP
