@@ -152,7 +152,7 @@ WAKE_WIDTH, WAKE_HEIGHT = 50.0, 20.4
 RAIL = 2.4
 NMOS_Y, PMOS_Y, GAP_Y = 8.0, 13.0, 11.8
 PITCH = 0.51         # finger pitch at l=0.13u
-EN_Y, WAKE_B_Y, DELAY1_Y, DELAY2_Y = 9.6, 13.6, 15.0, 16.6
+EN_Y, DRIVE1_Y, WAKE_B_Y, DELAY1_Y, DELAY2_Y = 9.6, 10.6, 13.6, 15.0, 16.6
 
 
 def strip(x, index):
@@ -294,15 +294,45 @@ def draw_wake():
         hop(cell, "Via2", pad, track)
         wire(cell, "Metal2", head, head_y, head, track)
         hop(cell, "Via2", head, track)
-        wire(cell, "Metal3", pad, track, head, track, 0.4)
+        wire(cell, "Metal3", min(pad, 22.5), track, head, track, 0.4)
 
     # enable
     for pad in (en_pad, en_pad2):
         hop(cell, "Via1", pad, GAP_Y)
         wire(cell, "Metal2", pad, GAP_Y, pad, EN_Y)
         hop(cell, "Via2", pad, EN_Y)
-    wire(cell, "Metal3", 0.2, EN_Y, en_pad2, EN_Y, 0.4)
+    wire(cell, "Metal3", 0.2, EN_Y, 22.5, EN_Y, 0.4)
     label(cell, "Metal3", "en", 0, EN_Y - 0.2, 1.0, EN_Y + 0.2)
+
+    # re-arm: delay1 to VDD while en is low, delay2 to VSS through a gate on drive1
+    device(cell, "pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, 23.0, PMOS_Y)
+    rect(cell, "GatPoly", 23.34, GAP_Y - 0.2, 23.47, PMOS_Y)
+    rect(cell, "GatPoly", 22.25, GAP_Y - 0.2, 23.47, GAP_Y + 0.2)
+    rect(cell, "Cont", 22.42, GAP_Y - 0.08, 22.58, GAP_Y + 0.08)
+    rect(cell, "Metal1", 22.2, GAP_Y - 0.3, 22.8, GAP_Y + 0.3)
+    rect(cell, "Metal1", strip(23.0, 0) - 0.08, PMOS_Y + 1.0, strip(23.0, 0) + 0.08, height - RAIL + 0.4)
+    rect(cell, "Metal1", strip(23.0, 1) - 0.08, PMOS_Y + 1.0, strip(23.0, 1) + 0.08, DELAY1_Y)
+    hop(cell, "Via1", strip(23.0, 1), DELAY1_Y)
+    hop(cell, "Via2", strip(23.0, 1), DELAY1_Y)
+    wire(cell, "Metal2", strip(23.0, 1), DELAY1_Y - 0.1, strip(23.0, 1), DELAY1_Y + 0.1)
+    hop(cell, "Via1", 22.5, GAP_Y)
+    wire(cell, "Metal2", 22.5, GAP_Y, 22.5, EN_Y)
+    hop(cell, "Via2", 22.5, EN_Y)
+
+    device(cell, "nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, 25.6, NMOS_Y)
+    rect(cell, "GatPoly", 25.94, NMOS_Y + 0.5, 26.07, DRIVE1_Y + 0.2)
+    rect(cell, "GatPoly", 24.85, DRIVE1_Y - 0.2, 26.07, DRIVE1_Y + 0.2)
+    rect(cell, "Cont", 25.02, DRIVE1_Y - 0.08, 25.18, DRIVE1_Y + 0.08)
+    rect(cell, "Metal1", 24.8, DRIVE1_Y - 0.3, 25.4, DRIVE1_Y + 0.3)
+    rect(cell, "Metal1", strip(25.6, 0) - 0.08, RAIL - 0.4, strip(25.6, 0) + 0.08, NMOS_Y)
+    hop(cell, "Via1", 25.1, DRIVE1_Y)
+    hop(cell, "Via2", 25.1, DRIVE1_Y)
+    wire(cell, "Metal2", 24.99, DRIVE1_Y, 25.21, DRIVE1_Y)
+    hop(cell, "Via1", strip(25.6, 1), NMOS_Y + 0.25)
+    wire(cell, "Metal2", strip(25.6, 1), NMOS_Y + 0.25, strip(25.6, 1), DELAY2_Y)
+    hop(cell, "Via2", strip(25.6, 1), DELAY2_Y)
+    hop(cell, "Via2", drive1, DRIVE1_Y)
+    wire(cell, "Metal3", drive1, DRIVE1_Y, 25.1, DRIVE1_Y, 0.4)
 
     # delay capacitors, 0.22 pF each: C2 to VSS over the lower rail, C1 to VDD over the upper one
     device(cell, "cmim", {"w": "12u", "l": "12u"}, 22.6, 0.6)
