@@ -1,12 +1,13 @@
 # CoupleDecap: benches, tests and sign-off
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/coupledecap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac resonance droop driver wake idd startup function trim amplifier
 RESULTS := build/results
 PACKAGES := build/.python-packages
 
-.PHONY: all results plots test pytest signoff pending clean
+.PHONY: all results plots layout test pytest signoff pending clean
 .NOTPARALLEL: test
 
 all: results plots
@@ -31,13 +32,16 @@ FORCE:
 plots: results
 	$(PYTHON) -m coupledecap.plots
 
-# nothing is compiled yet; the sign-off runs on the schematic
+# the drawn core, rebuilt on every call since it takes a second and a fault patches its script
+layout:
+	$(PYTHON_EXE) layout/coupledecap_core.py build/gds/coupledecap_core.gds
+
 test: pytest signoff pending
 
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q
 
-signoff: $(PACKAGES)
+signoff: $(PACKAGES) layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

@@ -1,5 +1,7 @@
 CoupleDecap supply-port impedance
 .include $ROOT/cells/coupledecap.spice
+.include $ROOT/cells/coupledecap_control.spice
+.include $ROOT/cells/coupledecap_bias.spice
 
 .param ten=5n ton=1
 .include $ROOT/benches/enable_trim.inc
