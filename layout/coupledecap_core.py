@@ -14,7 +14,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
 }
 LEVELS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUT_LEVELS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -594,16 +594,21 @@ def block_ports(cell):
 
 
 def free_span(cell, y1, y2, width, clearance=2.2):
-    """Widest x span of a block over y1..y2 with nothing from Metal3 up, for a supply stack."""
-    blocked = db.Region()
-    for name in ("Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"):
-        blocked += db.Region(cell.begin_shapes_rec(layer(name)))
-    blocked += db.Region(cell.begin_shapes_rec(layout.layer(36, 0)))
-    strip_box = db.Box(0, um(y1), um(width), um(y2))
-    free = db.Region(strip_box) - blocked.sized(um(clearance))
-    spans = sorted((polygon.bbox() for polygon in free.each()), key=lambda box: -box.width())
-    best = spans[0]
-    return best.left / 1000, best.right / 1000
+    """Widest x span of a block over y1..y2 with nothing from Metal3 up near it, for a supply stack."""
+    blocked = []
+    for name in ("Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "MIM"):
+        number, datatype = LAYERS[name]
+        for polygon in db.Region(cell.begin_shapes_rec(layout.layer(number, datatype))).merged().each():
+            box = polygon.bbox().to_dtype(layout.dbu)
+            if box.bottom < y2 + clearance and box.top > y1 - clearance:
+                blocked.append((box.left - clearance, box.right + clearance))
+    spans, start = [], 0.0
+    for left, right in sorted(blocked):
+        if left > start:
+            spans.append((start, left))
+        start = max(start, right)
+    spans.append((start, width))
+    return max(spans, key=lambda span: span[1] - span[0])
 
 
 class Core:
@@ -706,8 +711,19 @@ def assemble():
     cuts(cell, "Via3", trunk_gap + 0.6, vss_y - 1.4, trunk_gap + 3.4, vss_y + 1.4)
     stack(cell, "Metal2", "Metal4", trunk_gap + 0.5, bus_bottom + 0.5, trunk_gap + 3.5, row_bottom - 0.5)
 
+    # inner nets that benches probe
+    pin(cell, "Metal4", "out", channel - 7.0, foot + 2.0, channel - 6.0, foot + 3.0, port=False)
+    amplifier_drive = block_ports(amplifier)["drive"]
+    pin(cell, "Metal3", "drive", *shifted(amplifier_drive, placed["amplifier"]), port=False)
+
     core.finish_tracks()
     return cell
+
+
+def shifted(box, placement):
+    """A block's box in core coordinates."""
+    _, x, y, _, _ = placement
+    return box.left + x, box.bottom + y, box.right + x, box.top + y
 
 
 def main(path, top_name="coupledecap_core"):
