@@ -12,6 +12,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "psd": (14, 0), "extblock": (111, 0),
     "m1pin": (8, 2), "m1text": (8, 25), "m2pin": (10, 2), "m2text": (10, 25), "m3pin": (30, 2), "m3text": (30, 25),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
@@ -42,8 +43,8 @@ def via(cell, x1, y1, x2, y2, bottom, top):
         box(cell, metal, x1, y1, x2, y2)
     for metal in levels[:-1]:
         size, space, margin = (0.42, 0.42, 0.42) if metal == "m5" else (0.19, 0.29, 0.05)
-        columns = int((x2 - x1 - 2 * margin + space) // (size + space))
-        rows = int((y2 - y1 - 2 * margin + space) // (size + space))
+        columns = int(round((x2 - x1 - 2 * margin + space) / (size + space), 6))
+        rows = int(round((y2 - y1 - 2 * margin + space) / (size + space), 6))
         left = (x1 + x2 - columns * (size + space) + space) / 2
         low = (y1 + y2 - rows * (size + space) + space) / 2
         for i in range(columns):
@@ -53,19 +54,31 @@ def via(cell, x1, y1, x2, y2, bottom, top):
                 box(cell, VIAS[metal], x, y, x + size, y + size)
 
 
+def pad(cell, x, y, bottom, top):
+    """A 0.4 um via stack with its left edge at x and its centre at y."""
+    via(cell, x, y - 0.2, x + 0.4, y + 0.2, bottom, top)
+
+
+def tie(cell, x, y1, y2):
+    """A Metal1 strip extension, as wide as the device's own strip."""
+    box(cell, "m1", x - 0.08, y1, x + 0.08, y2)
+
+
 def port(cell, name, x1, y1, x2, y2):
     box(cell, "m3", x1, y1, x2, y2)
     box(cell, "m3pin", x1, y1, x2, y2)
     label(cell, "m3", name, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
-def rails(cell, width, height):
+def rails(cell, width, height, ntap=False):
     """VDD along the top edge and VSS along the bottom, Metal1 and Metal2 joined by vias."""
     for name, y in (("VSS", 0), ("VDD", height - RAIL)):
         via(cell, 0, y, width, y + RAIL, "m1", "m2")
         box(cell, "m2pin", 0, y, width, y + RAIL)
         label(cell, "m2", name, width / 2, y + RAIL / 2)
     place(cell, "ptap1", width - 0.5, RAIL / 2 - 0.5, 90, w="1u", l=f"{width - 1:.2f}u")
+    if ntap:
+        place(cell, "ntap1", width - 0.5, height - RAIL / 2 - 0.5, 90, w="1u", l=f"{width - 1:.2f}u")
 
 
 class Mos:
@@ -101,7 +114,7 @@ class Mos:
         for k in strips:
             x = self.strips[k]
             box(self.cell, "m1", x - 0.105, y1, x + 0.105, y2)
-            rows = int((y2 - y1 - 0.1 + 0.22) // 0.41)
+            rows = int(round((y2 - y1 - 0.1 + 0.22) / 0.41, 6))
             low = (y1 + y2 - rows * 0.41 + 0.22) / 2
             for j in range(rows):
                 y = round(low + j * 0.41, 3)
@@ -224,9 +237,309 @@ def draw_amplifier(layout):
     return cell
 
 
+# DRIVER
+# 92.5 x 32.0 um; Metal3 stubs, 0.4 um wide unless noted
+# port    edge   y centre (um)
+# drive   left   16.0, 2.0 um wide
+# out     right  4.2, 2.0 um wide
+# fold    right  6.8, 2.0 um wide
+# sink    right  9.6, 2.0 um wide
+# te0     right  12.0
+# te1     right  13.0
+# te2     right  14.0
+# wake_b  right  15.0
+# en_b    right  16.0
+# pbias   right  17.0
+# en      right  22.24
+
+def draw_driver(layout):
+    cell = layout.create_cell("coupledecap_driver")
+    width, height = 92.5, 32.0
+    top = height - RAIL
+    rails(cell, width, height, ntap=True)
+
+    # lanes: Metal4 runs along x, Metal3 drops along y
+    def lane(y, x1, x2=width - 0.6):
+        box(cell, "m4", x1, y - 0.2, x2, y + 0.2)
+
+    def drop(x, y1, y2):
+        box(cell, "m3", x, min(y1, y2) - 0.2, x + 0.4, max(y1, y2) + 0.2)
+        pad(cell, x, y2, "m3", "m4")
+
+    # REPLICA AND WAKE-LEG RESISTORS
+    # 28 pieces along x, dummies at both ends and the replica in the middle; the wake leg is 25
+    # replica pieces in parallel, so that it matches the replica piece for piece
+    x0, pitch = 1.7, 0.9
+    for i in range(28):
+        y = 3.0 + i * pitch
+        place(cell, "rppd", x0 + 24, y, 90, w="0.5u", l="24u")
+        if i in (0, 27):
+            box(cell, "m1", x0 - 0.43, y + 0.02, x0 + 24.43, y + 0.48)
+        elif i != 13:
+            box(cell, "via1", x0 + 24.185, y + 0.155, x0 + 24.375, y + 0.345)
+    box(cell, "m1", 0.5, RAIL - 0.1, x0 - 0.13, 27.8)
+    box(cell, "psd", x0 - 0.61, 2.8, x0 + 24.61, 28.0)
+    box(cell, "extblock", x0 - 0.61, 2.8, x0 + 24.61, 28.0)
+    box(cell, "m2", 25.75, 3.92, 26.4, 26.88)                       # vrepw
+    y_rep = 3.0 + 13 * pitch
+    box(cell, "m1", x0 + 24.13, y_rep + 0.02, 27.1, y_rep + 0.48)   # vrep
+    pad(cell, 26.7, y_rep + 0.25, "m1", "m3")
+    drop(26.7, y_rep + 0.25, 9.0)
+
+    # coupling capacitor over the resistors, drive below and fgate above
+    place(cell, "cmim", 0.8, 3.1, w="25.8u", l="25.8u")
+    via(cell, 0.4, 15.0, 2.4, 17.0, "m3", "m5")
+    port(cell, "drive", 0, 15.0, 2.4, 17.0)
+    box(cell, "tm1", 26.0, 17.6, 65.9, 19.3)
+    box(cell, "tm1", 64.1, 8.6, 65.9, 19.3)
+    via(cell, 32.6, 17.6, 34.3, 19.3, "m2", "tm1")
+    via(cell, 64.1, 8.6, 65.9, 10.3, "m3", "tm1")
+
+    # REPLICA AND WAKE LEG
+    # each row holds the 25-finger wake device and its one-finger replica at the right
+    xc, xr = 28.2, 46.2
+    x_pbias, x_enb, x_en, x_fref = 48.2, 48.85, 49.5, 50.15
+    box(cell, "nwell", 27.0, 17.61, 51.0, height - 0.3)
+    box(cell, "psd", xc - 0.18, 22.64, xr + 1.16, 28.9)
+
+    source = Mos(cell, "pmos", xc, 27.6, 25, 0.3, 25)               # XPW
+    source_rep = Mos(cell, "pmos", xr, 27.6, 1, 0.3)                 # XPR
+    for device in (source, source_rep):
+        for x in device.strips[0::2]:
+            tie(cell, x, device.top, top + 0.1)
+    source.bar(range(1, 26, 2), 27.95, 28.25)
+    source_rep.bar([1], 27.95, 28.25)
+    source.heads(range(25), "bottom", x2=source_rep.gates[0])
+    y = source_rep.heads([0], "bottom", x2=x_pbias + 0.4)
+    pad(cell, x_pbias, y, "m1", "m3")
+    drop(x_pbias, y, 17.0)
+
+    switch = Mos(cell, "pmos", xc, 25.6, 25, 0.13, 25)              # XPWS
+    switch_rep = Mos(cell, "pmos", xr, 25.6, 1, 0.13)                # XPRS
+    switch.bar(range(0, 26, 2), 26.25, 26.55)
+    switch_rep.bar([0], 26.25, 26.55)
+    switch.bar(range(1, 26, 2), 25.65, 25.95, x2=x_fref + 0.4)
+    switch_rep.bar([1], 25.65, 25.95)
+    box(cell, "m2", xc + 0.5, 26.25, xc + 12.5, 28.25)              # wsrc
+    box(cell, "m2", xr, 26.25, xr + 0.98, 28.25)                    # rsrc
+
+    gate = Mos(cell, "pmos", xc, 22.94, 50, 0.13, 25)               # XTWP
+    gate_rep = Mos(cell, "pmos", xr, 22.94, 2, 0.13)                 # XTRP
+    gate.bar(range(1, 26, 2), 24.14, 24.84)
+    gate_rep.bar([1], 24.14, 24.84)
+    box(cell, "m2", xc + 0.5, 24.14, xc + 12.5, 25.95)              # fref
+    box(cell, "m2", xr + 0.51, 24.14, xr + 0.81, 25.95)
+    gate.bar(range(0, 26, 2), 23.04, 23.74)                         # wdiode
+    gate_rep.bar([0], 23.04, 23.74, x1=xr - 0.3)                     # rdiode
+
+    # the two rows share their gate contacts between them
+    switch.heads(range(25), "bottom", x1=27.4)
+    y = gate.heads(range(25), "top", x1=27.4)                       # wake_b_late
+    pad(cell, 27.4, y, "m1", "m4")
+    switch_rep.heads([0], "bottom")
+    y = gate_rep.heads([0], "top", x2=x_enb + 0.4) - 0.15            # en_b
+    pad(cell, x_enb, y, "m1", "m3")
+    drop(x_enb, y, 16.0)
+
+    gate_n = Mos(cell, "nmos", xc, 11.2, 25, 0.13, 25)              # XTWN
+    gate_n_rep = Mos(cell, "nmos", xr, 11.2, 1, 0.13)                # XTRN
+    gate_n.bar(range(0, 26, 2), 11.85, 12.15)
+    gate_n_rep.bar([0], 11.85, 12.15, x1=xr - 0.3)
+    gate_n.bar(range(1, 26, 2), 11.25, 11.55, x2=x_fref + 0.4)
+    gate_n_rep.bar([1], 11.25, 11.55)
+    y = gate_n.heads(range(25), "bottom", x1=27.4)                  # wake_late
+    pad(cell, 27.4, y, "m1", "m4")
+    y = gate_n_rep.heads([0], "bottom", x2=x_en + 0.4)               # en
+    pad(cell, x_en, y, "m1", "m3")
+    drop(x_en, y, 22.24)
+
+    diode = Mos(cell, "nmos", xc, 8.8, 25, 0.13, 25)                # XMW
+    diode_rep = Mos(cell, "nmos", xr, 8.8, 1, 0.13)                  # XMR
+    diode.heads(range(25), "top", x1=diode.strips[0] - 0.08)
+    diode_rep.heads([0], "top", x1=diode_rep.strips[0] - 0.08)
+    for x in diode.strips[0::2] + diode_rep.strips[:1]:
+        tie(cell, x, diode.top, diode.top + 0.3)
+    diode.bar(range(0, 26, 2), 9.45, 9.75)
+    diode_rep.bar([0], 9.45, 9.75, x1=xr - 0.3)
+    diode.bar(range(1, 26, 2), 8.85, 9.15, x1=25.75)                # vrepw
+    diode_rep.bar([1], 8.85, 9.15, x2=xr + 1.2)                      # vrep
+    pad(cell, xr + 0.8, 9.0, "m2", "m4")
+    lane(9.0, 26.7, xr + 1.2)
+
+    # diode lines and fref
+    for x in (xc + 0.9, xr - 0.25):
+        box(cell, "m3", x, 9.45, x + 0.4, 23.74)
+        for y1, y2 in ((23.04, 23.74), (11.85, 12.15), (9.45, 9.75)):
+            via(cell, x, y1, x + 0.4, y2, "m2", "m3")
+    box(cell, "m3", x_fref, 11.25, x_fref + 0.4, 25.95)
+    for y1, y2 in ((25.65, 25.95), (20.84, 21.74), (13.4, 14.3), (11.25, 11.55)):
+        via(cell, x_fref, y1, x_fref + 0.4, y2, "m2", "m3")
+
+    # FOLLOWER GATE SWITCHES
+    # XDMP, XSWP and XDMP again on one diffusion: fgate fgate fref fgate fref fgate fgate
+    xp = 35.3
+    strong = Mos(cell, "pmos", xp, 17.94, 24, 0.13, 6)
+    strong.bar([0, 1, 3, 5, 6], 18.04, 18.94, x1=32.6, x2=41.2)    # fgate
+    strong.bar([2, 4], 20.84, 21.74, x2=x_fref + 0.4)              # fref
+    y_wake = strong.heads([0, 5], "top", x1=xp - 0.6)
+    pad(cell, xp - 0.6, y_wake, "m1", "m3")
+    y = strong.heads([1, 2, 3, 4], "bottom", x2=xp + 3.96)         # wake_b
+    pad(cell, xp + 3.56, y, "m1", "m3")
+    drop(xp + 3.56, y, 15.0)
+
+    # XDMN takes its gate from the shared contact of the wake_b fingers above it
+    dummy_n = Mos(cell, "nmos", xp + 0.51, 15.28, 2, 0.13)
+    strong_n = Mos(cell, "nmos", xp + 2.44, 13.28, 4, 0.13)          # XSWN
+    dummy_n.heads([0], "top")
+    dummy_n.bar([0, 1], 16.3, 17.2)
+    strong_n.bar([0], 16.3, 17.2, x1=dummy_n.strips[1])
+    strong_n.bar([1], 13.4, 14.3, x2=x_fref + 0.4)
+    box(cell, "m2", dummy_n.left, 16.3, dummy_n.right, 18.94)
+    y = strong_n.heads([0], "bottom", x1=strong_n.left - 0.6)       # wake
+    pad(cell, strong_n.left - 0.6, y, "m1", "m3")
+    box(cell, "m3", xp - 0.6, y - 0.2, strong_n.left - 0.2, y + 0.2)
+    box(cell, "m3", xp - 0.6, y - 0.2, xp - 0.2, y_wake + 0.2)
+    pad(cell, xp - 0.6, 20.4, "m3", "m4")
+
+    weak = Mos(cell, "pmos", 39.9, 21.44, 0.3, 0.6)                   # XMWK
+    weak.bar([0], 21.44, 21.74)
+    box(cell, "m1", weak.strips[0] - 0.105, 21.2, weak.strips[0] + 0.105, 21.74)
+    tie(cell, weak.strips[1], 18.04, 21.44)
+    weak.bar([1], 18.04, 18.94)
+    y = weak.heads([0], "top", x2=41.78) + 0.06                     # VSS
+    pad(cell, 41.38, y, "m1", "m3")
+    box(cell, "m3", 41.38, 0.6, 41.78, y + 0.2)
+    via(cell, 41.38, 0.6, 41.78, 1.8, "m2", "m3")
+
+    pullup = Mos(cell, "pmos", 32.7, 20.84, 1, 0.13)                  # XPU
+    tie(cell, pullup.strips[0], 18.2, 20.84)
+    pullup.bar([0], 18.2, 18.9)
+    pullup.bar([1], 21.44, 21.74, x1=31.8)
+    via(cell, 31.8, 21.44, 32.2, 21.84, "m2", "m3")
+    box(cell, "m3", 31.8, 21.44, 32.2, 30.8)
+    via(cell, 31.8, 29.8, 32.2, 30.8, "m2", "m3")
+    y = pullup.heads([0], "top", x2=34.31)                          # en
+    pad(cell, 33.91, y, "m1", "m4")
+    lane(y, 33.91)
+
+    # LOCAL INVERTERS
+    # stacked, NMOS under PMOS on one poly line; order keeps the te*_b tracks from crossing
+    box(cell, "nwell", 51.0, 19.29, width - 0.3, height - 0.3)
+    inverters = []
+    for k, (wp, wn) in enumerate([(2, 1), (4, 2), (2, 1), (0.6, 0.3), (0.6, 0.3), (0.6, 0.3)]):
+        n = Mos(cell, "nmos", 52.0 + 2 * k, 18.4 - wn, wn, 0.13)
+        p = Mos(cell, "pmos", 52.0 + 2 * k, 19.6, wp, 0.13)
+        g, d = n.gates[0], n.strips[1]
+        tie(cell, n.strips[0], RAIL - 0.1, n.bottom)
+        tie(cell, p.strips[0], p.top, top + 0.1)
+        box(cell, "poly", g - 0.065, 18.4, g + 0.065, 19.6)
+        box(cell, "poly", g - 0.62, 18.8, g + 0.065, 19.2)
+        box(cell, "cont", g - 0.52, 18.92, g - 0.36, 19.08)
+        box(cell, "m1", g - 1.005, 18.8, g - 0.2, 19.2)
+        pad(cell, g - 1.005, 19.0, "m1", "m3")
+        box(cell, "m1", d - 0.08, 18.4, d + 0.08, 19.6)
+        pad(cell, d - 0.08, 19.0, "m1", "m3")
+        inverters.append((g - 1.005, d - 0.08))
+    (wake_in, wake), (wake_in2, late_b), (late_in, late), te2, te1, te0 = inverters
+
+    box(cell, "m3", wake, 18.8, wake_in2 + 0.4, 19.2)
+    drop(wake + 0.4, 19.0, 20.4)
+    lane(20.4, xp - 0.6, wake + 0.8)
+    box(cell, "m3", late_b, 18.8, late_in + 0.4, 19.2)
+    drop(late_b + 0.4, 19.0, 25.34)
+    lane(25.34, 27.4, late_b + 0.8)
+    drop(late, 19.0, 10.8)
+    lane(10.8, 27.4, late + 0.4)
+    drop(wake_in, 19.0, 15.0)
+    lane(15.0, xp + 3.56)
+
+    # FOLLOWER AND SHUNT SINK
+    # one diffusion, out fold out ... out VSS out ..., so that out, fold and VSS stay short and wide
+    xb = 64.0
+    box(cell, "nwell", 64.6, 11.69, width - 0.3, height - 0.3)
+    pulldown = Mos(cell, "nmos", xb, 5.8, 2, 0.13)                  # XPD
+    follower = Mos(cell, "nmos", xb + 2.4, 3.2, 120, 0.13, 24)      # XMF and XMS
+    tie(cell, pulldown.strips[0], RAIL - 0.1, pulldown.bottom)
+    for k in range(17, 24, 2):
+        tie(cell, follower.strips[k], RAIL - 0.1, follower.bottom)
+    follower.bar(range(0, 25, 2), 3.3, 5.1, x2=80.6)                # out
+    follower.bar(range(1, 16, 2), 5.6, 8.1, x1=pulldown.strips[1], x2=80.6)    # fold
+    pulldown.bar([1], 5.9, 7.7)
+    y = follower.heads(range(16), "top", x1=follower.left - 0.6)    # fgate
+    pad(cell, follower.left - 0.6, y, "m1", "m3")
+    y = follower.heads(range(16, 24), "top", x2=follower.right + 0.6)
+    pad(cell, follower.right + 0.2, y, "m1", "m3")
+    port(cell, "sink", follower.right + 0.2, y - 0.2, width, y + 1.8)
+    via(cell, 79.6, 3.3, 80.6, 5.1, "m2", "m3")
+    port(cell, "out", 79.6, 3.2, width, 5.2)
+    via(cell, 79.6, 5.8, 80.6, 7.8, "m2", "m3")
+    port(cell, "fold", 79.6, 5.8, width, 7.8)
+    y = pulldown.heads([0], "top", x1=pulldown.left - 0.6)          # en_b
+    pad(cell, pulldown.left - 0.6, y, "m1", "m3")
+    drop(pulldown.left - 0.6, y, 16.0)
+
+    # SOURCE UNITS AND SWITCHES
+    xu = 65.0
+    units = [Mos(cell, "pmos", xu + k * 1.5, 12.0, 7.3, 0.3) for k in range(17)]
+    box(cell, "psd", xu - 0.18, 11.7, units[-1].right + 0.18, 19.6)
+    y = units[1].heads([0], "bottom", x1=xu - 0.7, x2=units[15].gates[0])     # pbias
+    for unit in units[2:16]:
+        unit.heads([0], "bottom")
+    pad(cell, xu - 0.7, y, "m1", "m3")
+    drop(xu - 0.7, y, 17.0)
+    for unit in units[1:16]:
+        unit.bar([1], 12.1, 13.1)
+    box(cell, "m2", units[1].strips[1] - 0.15, 12.1, units[15].strips[1] + 0.15, 13.1)
+    box(cell, "m2", 68.5, 5.6, 75.0, 13.1)                          # fold
+    for unit in (units[0], units[16]):
+        unit.heads([0], "top")
+        box(cell, "m1", unit.left, unit.top - 0.5, unit.right, top + 0.1)
+
+    groups = [units[1:5], units[5:9], units[9:10], units[10:12], units[12:16]]
+    sizes = [(24, 4), (24, 4), (6, 1), (12, 2), (24, 4)]
+    switches = []
+    for group, (w, ng) in zip(groups, sizes):
+        centre = (group[0].left + group[-1].right) / 2
+        switch = Mos(cell, "pmos", round(centre - (0.3 + ng * 0.51) / 2, 2), 21.6, w, 0.13, ng)
+        switches.append(switch)
+        for x in switch.strips[0::2]:
+            tie(cell, x, switch.top, top + 0.1)
+        for unit in group:
+            unit.bar([0], 18.2, 19.2)
+        box(cell, "m2", group[0].strips[0] - 0.15, 18.2, group[-1].strips[0] + 0.15, 19.2)
+        switch.bar(range(1, ng + 1, 2), 21.7, 22.7)
+        box(cell, "m2", switch.left + 0.05, 18.2, switch.strips[-1] + 0.15, 22.7)
+
+    box(cell, "psd", switches[0].left - 0.18, 21.3, switches[-1].right + 0.18, 27.9)
+    x = switches[0].left - 0.6
+    for switch in switches[:2]:
+        y = switch.heads(range(len(switch.gates)), "bottom", x1=x)   # en_b
+    pad(cell, x, y, "m1", "m3")
+    drop(x, y, 16.0)
+    for switch, output, track in zip(switches[2:], (te0[1], te1[1], te2[1]), (24.5, 25.5, 26.5)):
+        x = switch.left - 0.6
+        y = switch.heads(range(len(switch.gates)), "bottom", x1=x)
+        pad(cell, x, y, "m1", "m3")
+        box(cell, "m3", x, y - 0.2, x + 0.4, track + 0.2)
+        box(cell, "m3", output, track - 0.2, x + 0.4, track + 0.2)
+        box(cell, "m3", output, 18.8, output + 0.4, track + 0.2)
+
+    # PORTS ON THE RIGHT EDGE
+    for name, y, x in (("te0", 12.0, te0[0]), ("te1", 13.0, te1[0]), ("te2", 14.0, te2[0]),
+                       ("wake_b", 15.0, None), ("en_b", 16.0, x_enb), ("pbias", 17.0, x_pbias),
+                       ("en", 22.24, None)):
+        if x is not None:
+            if name.startswith("te"):
+                drop(x, 19.0, y)
+            lane(y, x)
+        port(cell, name, width - 1.0, y - 0.2, width, y + 0.2)
+        pad(cell, width - 1.0, y, "m3", "m4")
+    return cell
+
+
 def main():
     os.makedirs("build/gds", exist_ok=True)
-    for draw in (draw_amplifier,):
+    for draw in (draw_amplifier, draw_driver):
         layout = db.Layout()
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
