@@ -84,6 +84,9 @@ def rails(cell, width, height, ntap=False):
 class Mos:
     """A kit nmos or pmos with vertical fingers; strips and gates are x centres."""
 
+    # The positions repeat the PCell's own arithmetic (0.16 um contacts 0.11 um from the gate), which
+    # holds for fingers of 0.3 um or more.
+
     def __init__(self, cell, kind, x, y, w, l, ng=1):
         self.cell = cell
         self.finger = round(w / ng, 3)
@@ -142,7 +145,7 @@ def draw_amplifier(layout):
     width, height = 29.9, 30.3
     rails(cell, width, height)
 
-    # tail units, one dummy at each end
+    # TAIL UNITS
     pitch, x0, y0 = 1.5, 2.9, 3.2
     units = [Mos(cell, "nmos", x0 + k * pitch, y0, 5.5, 0.3) for k in range(17)]
     for unit in units:
@@ -156,7 +159,8 @@ def draw_amplifier(layout):
     via(cell, 1.9, nbias_y - 0.2, 2.3, nbias_y + 0.2, "m1", "m3")
     port(cell, "nbias", 0, nbias_y - 0.2, 2.3, nbias_y + 0.2)
 
-    # tail switches, each above its own group of units
+    # TAIL SWITCHES
+    # each above its own group of units
     groups = [units[1:5], units[5:9], units[9:10], units[10:12], units[12:16]]
     sizes = [(16, 4), (16, 4), (4, 1), (8, 2), (16, 4)]
     y_switch = 9.7
@@ -173,7 +177,7 @@ def draw_amplifier(layout):
         switch.bar(range(1, ng + 1, 2), 12.8, 13.6)
     box(cell, "m2", switches[0].strips[1], 12.8, switches[-1].strips[-2], 13.6)
 
-    # switch gates to ports on the left edge
+    # switch gates to the left edge
     tracks = [("en", [0, 1], 7.0), ("te0", [2], 5.8), ("te1", [3], 4.6), ("te2", [4], 3.4)]
     for name, index, track in tracks:
         first = switches[index[0]]
@@ -184,7 +188,8 @@ def draw_amplifier(layout):
         box(cell, "m3", x, track - 0.2, x + 0.4, y_gate + 0.2)
         port(cell, name, 0, track - 0.2, x + 0.4, track + 0.2)
 
-    # pair, 12 fingers in ABBA order on a common source, drains at the ends for XM1
+    # PAIR
+    # 12 fingers in ABBA order on a common source, XM1 drains at both ends
     y_pair = 15.2
     main = Mos(cell, "nmos", 9.29, y_pair, 60, 0.13, 12)
     dummies = [Mos(cell, "nmos", main.left - 1.72, y_pair, 10, 0.13, 2),
@@ -201,7 +206,7 @@ def draw_amplifier(layout):
     via(cell, main.left + 0.97, inp_y - 0.2, main.left + 1.37, inp_y + 0.2, "m1", "m3")
     port(cell, "inp", 0, inp_y - 0.2, main.left + 1.37, inp_y + 0.2)
 
-    # pair dummies shorted to VSS columns at both sides
+    # dummies tied to VSS columns at both sides
     for dummy in dummies:
         dummy.heads([0, 1], "bottom")
         box(cell, "m1", dummy.left, y_pair - 0.46, dummy.right, dummy.top)
@@ -211,7 +216,8 @@ def draw_amplifier(layout):
         box(cell, "m1", x, RAIL - 0.1, x + 1.0, 18.2)
         place(cell, "ptap1", x, 3.0, w="1u", l="14u")
 
-    # load resistors in ABBA order, a shorted dummy at each end
+    # LOADS
+    # two parallel pieces each, in ABBA order, a shorted dummy at each end
     y_res = 21.7
     centre = (main.left + main.right) / 2
     for i, offset in enumerate([-5, -3, -1, 1, 3, 5]):
@@ -227,7 +233,7 @@ def draw_amplifier(layout):
     via(cell, centre - 0.2, 17.5, centre + 0.2, 17.9, "m2", "m3")
     box(cell, "m3", centre - 0.2, 17.5, centre + 0.2, y_res - 0.08)
 
-    # drive to the right edge and to the capacitor's top plate
+    # DRIVE CAPACITOR
     via(cell, 17.9, 19.05, 18.6, 20.05, "m2", "m3")
     port(cell, "drive", 17.9, 18.3, width, 20.5)
     place(cell, "cmim", 20.0, 21.6, w="8u", l="8u")
@@ -241,15 +247,15 @@ def draw_amplifier(layout):
 # 92.5 x 32.0 um; Metal3 stubs, 0.4 um wide unless noted
 # port    edge   y centre (um)
 # drive   left   16.0, 2.0 um wide
-# out     right  4.2, 2.0 um wide
-# fold    right  6.8, 2.0 um wide
-# sink    right  9.6, 2.0 um wide
-# te0     right  12.0
-# te1     right  13.0
-# te2     right  14.0
-# wake_b  right  15.0
-# en_b    right  16.0
-# pbias   right  17.0
+# out     right  4.3, 2.0 um wide
+# sink    right  8.8, 2.0 um wide
+# fold    right  11.2, 2.0 um wide
+# te0     right  12.8
+# te1     right  13.8
+# te2     right  14.8
+# wake_b  right  15.8
+# en_b    right  16.8
+# pbias   right  17.8
 # en      right  22.24
 
 def draw_driver(layout):
@@ -257,6 +263,7 @@ def draw_driver(layout):
     width, height = 92.5, 32.0
     top = height - RAIL
     rails(cell, width, height, ntap=True)
+    rows = {"te0": 12.8, "te1": 13.8, "te2": 14.8, "wake_b": 15.8, "en_b": 16.8, "pbias": 17.8}
 
     # lanes: Metal4 runs along x, Metal3 drops along y
     def lane(y, x1, x2=width - 0.6):
@@ -312,7 +319,7 @@ def draw_driver(layout):
     source.heads(range(25), "bottom", x2=source_rep.gates[0])
     y = source_rep.heads([0], "bottom", x2=x_pbias + 0.4)
     pad(cell, x_pbias, y, "m1", "m3")
-    drop(x_pbias, y, 17.0)
+    drop(x_pbias, y, rows["pbias"])
 
     switch = Mos(cell, "pmos", xc, 25.6, 25, 0.13, 25)              # XPWS
     switch_rep = Mos(cell, "pmos", xr, 25.6, 1, 0.13)                # XPRS
@@ -339,7 +346,7 @@ def draw_driver(layout):
     switch_rep.heads([0], "bottom")
     y = gate_rep.heads([0], "top", x2=x_enb + 0.4) - 0.15            # en_b
     pad(cell, x_enb, y, "m1", "m3")
-    drop(x_enb, y, 16.0)
+    drop(x_enb, y, rows["en_b"])
 
     gate_n = Mos(cell, "nmos", xc, 11.2, 25, 0.13, 25)              # XTWN
     gate_n_rep = Mos(cell, "nmos", xr, 11.2, 1, 0.13)                # XTRN
@@ -385,7 +392,7 @@ def draw_driver(layout):
     pad(cell, xp - 0.6, y_wake, "m1", "m3")
     y = strong.heads([1, 2, 3, 4], "bottom", x2=xp + 3.96)         # wake_b
     pad(cell, xp + 3.56, y, "m1", "m3")
-    drop(xp + 3.56, y, 15.0)
+    drop(xp + 3.56, y, rows["wake_b"])
 
     # XDMN takes its gate from the shared contact of the wake_b fingers above it
     dummy_n = Mos(cell, "nmos", xp + 0.51, 15.28, 2, 0.13)
@@ -450,8 +457,8 @@ def draw_driver(layout):
     lane(25.34, 27.4, late_b + 0.8)
     drop(late, 19.0, 10.8)
     lane(10.8, 27.4, late + 0.4)
-    drop(wake_in, 19.0, 15.0)
-    lane(15.0, xp + 3.56)
+    drop(wake_in, 19.0, rows["wake_b"])
+    lane(rows["wake_b"], xp + 3.56)
 
     # FOLLOWER AND SHUNT SINK
     # one diffusion, out fold out ... out VSS out ..., so that out, fold and VSS stay short and wide
@@ -460,23 +467,33 @@ def draw_driver(layout):
     pulldown = Mos(cell, "nmos", xb, 5.8, 2, 0.13)                  # XPD
     follower = Mos(cell, "nmos", xb + 2.4, 3.2, 120, 0.13, 24)      # XMF and XMS
     tie(cell, pulldown.strips[0], RAIL - 0.1, pulldown.bottom)
-    for k in range(17, 24, 2):
-        tie(cell, follower.strips[k], RAIL - 0.1, follower.bottom)
-    follower.bar(range(0, 25, 2), 3.3, 5.1, x2=80.6)                # out
-    follower.bar(range(1, 16, 2), 5.6, 8.1, x1=pulldown.strips[1], x2=80.6)    # fold
+
+    # a Metal2 line on every strip, so that no Metal1 strip carries more than its share of one finger
+    for k in range(25):
+        follower.bar([k], 3.3, 8.1)
+        x = follower.strips[k]
+        if k % 2 == 0:                                              # out
+            via(cell, x - 0.15, 3.4, x + 0.15, 7.1, "m2", "m3")
+        elif k < 16:                                                # fold
+            box(cell, "m2", x - 0.15, 3.3, x + 0.15, 10.05)
+        else:                                                       # VSS
+            box(cell, "m2", x - 0.15, RAIL - 0.1, x + 0.15, 8.1)
+    box(cell, "m3", follower.left, 3.3, 80.0, 7.2)
+    port(cell, "out", 79.0, 3.3, width, 5.3)
     pulldown.bar([1], 5.9, 7.7)
+    box(cell, "m2", pulldown.strips[1] - 0.15, 5.9, pulldown.strips[1] + 0.15, 10.05)
+    box(cell, "m2", pulldown.strips[1] - 0.15, 9.05, 81.0, 10.05)  # fold
+    box(cell, "m2", 80.0, 9.05, 81.0, 11.0)
+    via(cell, 80.0, 10.2, 81.0, 11.0, "m2", "m3")
+    port(cell, "fold", 80.0, 10.2, width, 12.2)
     y = follower.heads(range(16), "top", x1=follower.left - 0.6)    # fgate
     pad(cell, follower.left - 0.6, y, "m1", "m3")
     y = follower.heads(range(16, 24), "top", x2=follower.right + 0.6)
     pad(cell, follower.right + 0.2, y, "m1", "m3")
-    port(cell, "sink", follower.right + 0.2, y - 0.2, width, y + 1.8)
-    via(cell, 79.6, 3.3, 80.6, 5.1, "m2", "m3")
-    port(cell, "out", 79.6, 3.2, width, 5.2)
-    via(cell, 79.6, 5.8, 80.6, 7.8, "m2", "m3")
-    port(cell, "fold", 79.6, 5.8, width, 7.8)
+    port(cell, "sink", follower.right + 0.2, y - 0.8, width, y + 1.2)
     y = pulldown.heads([0], "top", x1=pulldown.left - 0.6)          # en_b
     pad(cell, pulldown.left - 0.6, y, "m1", "m3")
-    drop(pulldown.left - 0.6, y, 16.0)
+    drop(pulldown.left - 0.6, y, rows["en_b"])
 
     # SOURCE UNITS AND SWITCHES
     xu = 65.0
@@ -486,11 +503,11 @@ def draw_driver(layout):
     for unit in units[2:16]:
         unit.heads([0], "bottom")
     pad(cell, xu - 0.7, y, "m1", "m3")
-    drop(xu - 0.7, y, 17.0)
+    drop(xu - 0.7, y, rows["pbias"])
     for unit in units[1:16]:
         unit.bar([1], 12.1, 13.1)
     box(cell, "m2", units[1].strips[1] - 0.15, 12.1, units[15].strips[1] + 0.15, 13.1)
-    box(cell, "m2", 68.5, 5.6, 75.0, 13.1)                          # fold
+    box(cell, "m2", 68.5, 9.05, 75.0, 13.1)                         # fold
     for unit in (units[0], units[16]):
         unit.heads([0], "top")
         box(cell, "m1", unit.left, unit.top - 0.5, unit.right, top + 0.1)
@@ -502,12 +519,15 @@ def draw_driver(layout):
         centre = (group[0].left + group[-1].right) / 2
         switch = Mos(cell, "pmos", round(centre - (0.3 + ng * 0.51) / 2, 2), 21.6, w, 0.13, ng)
         switches.append(switch)
-        for x in switch.strips[0::2]:
-            tie(cell, x, switch.top, top + 0.1)
+        for k in range(ng + 1):
+            if k % 2 == 0:                                          # VDD
+                switch.bar([k], 22.95, 27.5)
+                box(cell, "m2", switch.strips[k] - 0.15, 22.95, switch.strips[k] + 0.15, top + 0.1)
+            else:
+                switch.bar([k], 21.7, 27.5)
         for unit in group:
             unit.bar([0], 18.2, 19.2)
         box(cell, "m2", group[0].strips[0] - 0.15, 18.2, group[-1].strips[0] + 0.15, 19.2)
-        switch.bar(range(1, ng + 1, 2), 21.7, 22.7)
         box(cell, "m2", switch.left + 0.05, 18.2, switch.strips[-1] + 0.15, 22.7)
 
     box(cell, "psd", switches[0].left - 0.18, 21.3, switches[-1].right + 0.18, 27.9)
@@ -515,7 +535,7 @@ def draw_driver(layout):
     for switch in switches[:2]:
         y = switch.heads(range(len(switch.gates)), "bottom", x1=x)   # en_b
     pad(cell, x, y, "m1", "m3")
-    drop(x, y, 16.0)
+    drop(x, y, rows["en_b"])
     for switch, output, track in zip(switches[2:], (te0[1], te1[1], te2[1]), (24.5, 25.5, 26.5)):
         x = switch.left - 0.6
         y = switch.heads(range(len(switch.gates)), "bottom", x1=x)
@@ -525,9 +545,10 @@ def draw_driver(layout):
         box(cell, "m3", output, 18.8, output + 0.4, track + 0.2)
 
     # PORTS ON THE RIGHT EDGE
-    for name, y, x in (("te0", 12.0, te0[0]), ("te1", 13.0, te1[0]), ("te2", 14.0, te2[0]),
-                       ("wake_b", 15.0, None), ("en_b", 16.0, x_enb), ("pbias", 17.0, x_pbias),
-                       ("en", 22.24, None)):
+    rows["en"] = 22.24
+    starts = {"te0": te0[0], "te1": te1[0], "te2": te2[0], "en_b": x_enb, "pbias": x_pbias}
+    for name, y in rows.items():
+        x = starts.get(name)
         if x is not None:
             if name.startswith("te"):
                 drop(x, 19.0, y)
