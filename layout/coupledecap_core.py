@@ -349,6 +349,7 @@ LAYERS.update({
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "psd": (14, 0), "extblock": (111, 0),
     "m1pin": (8, 2), "m1text": (8, 25), "m2pin": (10, 2), "m2text": (10, 25), "m3pin": (30, 2), "m3text": (30, 25),
 })
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
@@ -378,8 +379,8 @@ def via(cell, x1, y1, x2, y2, bottom, top):
         box(cell, metal, x1, y1, x2, y2)
     for metal in levels[:-1]:
         size, space, margin = (0.42, 0.42, 0.42) if metal == "m5" else (0.19, 0.29, 0.05)
-        columns = int((x2 - x1 - 2 * margin + space) // (size + space))
-        rows = int((y2 - y1 - 2 * margin + space) // (size + space))
+        columns = int(round((x2 - x1 - 2 * margin + space) / (size + space), 6))
+        rows = int(round((y2 - y1 - 2 * margin + space) / (size + space), 6))
         left = (x1 + x2 - columns * (size + space) + space) / 2
         low = (y1 + y2 - rows * (size + space) + space) / 2
         for i in range(columns):
@@ -389,23 +390,38 @@ def via(cell, x1, y1, x2, y2, bottom, top):
                 box(cell, VIAS[metal], x, y, x + size, y + size)
 
 
+def pad(cell, x, y, bottom, top):
+    """A 0.4 um via stack with its left edge at x and its centre at y."""
+    via(cell, x, y - 0.2, x + 0.4, y + 0.2, bottom, top)
+
+
+def tie(cell, x, y1, y2):
+    """A Metal1 strip extension, as wide as the device's own strip."""
+    box(cell, "m1", x - 0.08, y1, x + 0.08, y2)
+
+
 def port(cell, name, x1, y1, x2, y2):
     box(cell, "m3", x1, y1, x2, y2)
     box(cell, "m3pin", x1, y1, x2, y2)
     label(cell, "m3", name, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
-def rails(cell, width, height):
+def rails(cell, width, height, ntap=False):
     """VDD along the top edge and VSS along the bottom, Metal1 and Metal2 joined by vias."""
     for name, y in (("VSS", 0), ("VDD", height - RAIL)):
         via(cell, 0, y, width, y + RAIL, "m1", "m2")
         box(cell, "m2pin", 0, y, width, y + RAIL)
         label(cell, "m2", name, width / 2, y + RAIL / 2)
     place(cell, "ptap1", width - 0.5, RAIL / 2 - 0.5, 90, w="1u", l=f"{width - 1:.2f}u")
+    if ntap:
+        place(cell, "ntap1", width - 0.5, height - RAIL / 2 - 0.5, 90, w="1u", l=f"{width - 1:.2f}u")
 
 
 class Mos:
     """A kit nmos or pmos with vertical fingers; strips and gates are x centres."""
+
+    # The positions repeat the PCell's own arithmetic (0.16 um contacts 0.11 um from the gate), which
+    # holds for fingers of 0.3 um or more.
 
     def __init__(self, cell, kind, x, y, w, l, ng=1):
         self.cell = cell
@@ -437,7 +453,7 @@ class Mos:
         for k in strips:
             x = self.strips[k]
             box(self.cell, "m1", x - 0.105, y1, x + 0.105, y2)
-            rows = int((y2 - y1 - 0.1 + 0.22) // 0.41)
+            rows = int(round((y2 - y1 - 0.1 + 0.22) / 0.41, 6))
             low = (y1 + y2 - rows * 0.41 + 0.22) / 2
             for j in range(rows):
                 y = round(low + j * 0.41, 3)
@@ -465,7 +481,7 @@ def draw_amplifier(layout):
     width, height = 29.9, 30.3
     rails(cell, width, height)
 
-    # tail units, one dummy at each end
+    # TAIL UNITS
     pitch, x0, y0 = 1.5, 2.9, 3.2
     units = [Mos(cell, "nmos", x0 + k * pitch, y0, 5.5, 0.3) for k in range(17)]
     for unit in units:
@@ -479,7 +495,8 @@ def draw_amplifier(layout):
     via(cell, 1.9, nbias_y - 0.2, 2.3, nbias_y + 0.2, "m1", "m3")
     port(cell, "nbias", 0, nbias_y - 0.2, 2.3, nbias_y + 0.2)
 
-    # tail switches, each above its own group of units
+    # TAIL SWITCHES
+    # each above its own group of units
     groups = [units[1:5], units[5:9], units[9:10], units[10:12], units[12:16]]
     sizes = [(16, 4), (16, 4), (4, 1), (8, 2), (16, 4)]
     y_switch = 9.7
@@ -496,7 +513,7 @@ def draw_amplifier(layout):
         switch.bar(range(1, ng + 1, 2), 12.8, 13.6)
     box(cell, "m2", switches[0].strips[1], 12.8, switches[-1].strips[-2], 13.6)
 
-    # switch gates to ports on the left edge
+    # switch gates to the left edge
     tracks = [("en", [0, 1], 7.0), ("te0", [2], 5.8), ("te1", [3], 4.6), ("te2", [4], 3.4)]
     for name, index, track in tracks:
         first = switches[index[0]]
@@ -507,7 +524,8 @@ def draw_amplifier(layout):
         box(cell, "m3", x, track - 0.2, x + 0.4, y_gate + 0.2)
         port(cell, name, 0, track - 0.2, x + 0.4, track + 0.2)
 
-    # pair, 12 fingers in ABBA order on a common source, drains at the ends for XM1
+    # PAIR
+    # 12 fingers in ABBA order on a common source, XM1 drains at both ends
     y_pair = 15.2
     main = Mos(cell, "nmos", 9.29, y_pair, 60, 0.13, 12)
     dummies = [Mos(cell, "nmos", main.left - 1.72, y_pair, 10, 0.13, 2),
@@ -524,7 +542,7 @@ def draw_amplifier(layout):
     via(cell, main.left + 0.97, inp_y - 0.2, main.left + 1.37, inp_y + 0.2, "m1", "m3")
     port(cell, "inp", 0, inp_y - 0.2, main.left + 1.37, inp_y + 0.2)
 
-    # pair dummies shorted to VSS columns at both sides
+    # dummies tied to VSS columns at both sides
     for dummy in dummies:
         dummy.heads([0, 1], "bottom")
         box(cell, "m1", dummy.left, y_pair - 0.46, dummy.right, dummy.top)
@@ -534,7 +552,8 @@ def draw_amplifier(layout):
         box(cell, "m1", x, RAIL - 0.1, x + 1.0, 18.2)
         place(cell, "ptap1", x, 3.0, w="1u", l="14u")
 
-    # load resistors in ABBA order, a shorted dummy at each end
+    # LOADS
+    # two parallel pieces each, in ABBA order, a shorted dummy at each end
     y_res = 21.7
     centre = (main.left + main.right) / 2
     for i, offset in enumerate([-5, -3, -1, 1, 3, 5]):
@@ -550,7 +569,7 @@ def draw_amplifier(layout):
     via(cell, centre - 0.2, 17.5, centre + 0.2, 17.9, "m2", "m3")
     box(cell, "m3", centre - 0.2, 17.5, centre + 0.2, y_res - 0.08)
 
-    # drive to the right edge and to the capacitor's top plate
+    # DRIVE CAPACITOR
     via(cell, 17.9, 19.05, 18.6, 20.05, "m2", "m3")
     port(cell, "drive", 17.9, 18.3, width, 20.5)
     place(cell, "cmim", 20.0, 21.6, w="8u", l="8u")
@@ -560,9 +579,325 @@ def draw_amplifier(layout):
     return cell
 
 
+# DRIVER
+# 92.5 x 32.0 um; Metal3 stubs, 0.4 um wide unless noted
+# port    edge   y centre (um)
+# drive   left   16.0, 2.0 um wide
+# out     right  4.3, 2.0 um wide
+# sink    right  8.8, 2.0 um wide
+# fold    right  11.2, 2.0 um wide
+# te0     right  12.8
+# te1     right  13.8
+# te2     right  14.8
+# wake_b  right  15.8
+# en_b    right  16.8
+# pbias   right  17.8
+# en      right  22.24
+
+def draw_driver(layout):
+    cell = layout.create_cell("coupledecap_driver")
+    width, height = 92.5, 32.0
+    top = height - RAIL
+    rails(cell, width, height, ntap=True)
+    rows = {"te0": 12.8, "te1": 13.8, "te2": 14.8, "wake_b": 15.8, "en_b": 16.8, "pbias": 17.8}
+
+    # lanes: Metal4 runs along x, Metal3 drops along y
+    def lane(y, x1, x2=width - 0.6):
+        box(cell, "m4", x1, y - 0.2, x2, y + 0.2)
+
+    def drop(x, y1, y2):
+        box(cell, "m3", x, min(y1, y2) - 0.2, x + 0.4, max(y1, y2) + 0.2)
+        pad(cell, x, y2, "m3", "m4")
+
+    # REPLICA AND WAKE-LEG RESISTORS
+    # 28 pieces along x, dummies at both ends and the replica in the middle; the wake leg is 25
+    # replica pieces in parallel, so that it matches the replica piece for piece
+    x0, pitch = 1.7, 0.9
+    for i in range(28):
+        y = 3.0 + i * pitch
+        place(cell, "rppd", x0 + 24, y, 90, w="0.5u", l="24u")
+        if i in (0, 27):
+            box(cell, "m1", x0 - 0.43, y + 0.02, x0 + 24.43, y + 0.48)
+        elif i != 13:
+            box(cell, "via1", x0 + 24.185, y + 0.155, x0 + 24.375, y + 0.345)
+    box(cell, "m1", 0.5, RAIL - 0.1, x0 - 0.13, 27.8)
+    box(cell, "psd", x0 - 0.61, 2.8, x0 + 24.61, 28.0)
+    box(cell, "extblock", x0 - 0.61, 2.8, x0 + 24.61, 28.0)
+    box(cell, "m2", 25.75, 3.92, 26.4, 26.88)                       # vrepw
+    y_rep = 3.0 + 13 * pitch
+    box(cell, "m1", x0 + 24.13, y_rep + 0.02, 27.1, y_rep + 0.48)   # vrep
+    pad(cell, 26.7, y_rep + 0.25, "m1", "m3")
+    drop(26.7, y_rep + 0.25, 9.0)
+
+    # coupling capacitor over the resistors, drive below and fgate above
+    place(cell, "cmim", 0.8, 3.1, w="25.8u", l="25.8u")
+    via(cell, 0.4, 15.0, 2.4, 17.0, "m3", "m5")
+    port(cell, "drive", 0, 15.0, 2.4, 17.0)
+    box(cell, "tm1", 26.0, 17.6, 65.9, 19.3)
+    box(cell, "tm1", 64.1, 8.6, 65.9, 19.3)
+    via(cell, 32.6, 17.6, 34.3, 19.3, "m2", "tm1")
+    via(cell, 64.1, 8.6, 65.9, 10.3, "m3", "tm1")
+
+    # REPLICA AND WAKE LEG
+    # each row holds the 25-finger wake device and its one-finger replica at the right
+    xc, xr = 28.2, 46.2
+    x_pbias, x_enb, x_en, x_fref = 48.2, 48.85, 49.5, 50.15
+    box(cell, "nwell", 27.0, 17.61, 51.0, height - 0.3)
+    box(cell, "psd", xc - 0.18, 22.64, xr + 1.16, 28.9)
+
+    source = Mos(cell, "pmos", xc, 27.6, 25, 0.3, 25)               # XPW
+    source_rep = Mos(cell, "pmos", xr, 27.6, 1, 0.3)                 # XPR
+    for device in (source, source_rep):
+        for x in device.strips[0::2]:
+            tie(cell, x, device.top, top + 0.1)
+    source.bar(range(1, 26, 2), 27.95, 28.25)
+    source_rep.bar([1], 27.95, 28.25)
+    source.heads(range(25), "bottom", x2=source_rep.gates[0])
+    y = source_rep.heads([0], "bottom", x2=x_pbias + 0.4)
+    pad(cell, x_pbias, y, "m1", "m3")
+    drop(x_pbias, y, rows["pbias"])
+
+    switch = Mos(cell, "pmos", xc, 25.6, 25, 0.13, 25)              # XPWS
+    switch_rep = Mos(cell, "pmos", xr, 25.6, 1, 0.13)                # XPRS
+    switch.bar(range(0, 26, 2), 26.25, 26.55)
+    switch_rep.bar([0], 26.25, 26.55)
+    switch.bar(range(1, 26, 2), 25.65, 25.95, x2=x_fref + 0.4)
+    switch_rep.bar([1], 25.65, 25.95)
+    box(cell, "m2", xc + 0.5, 26.25, xc + 12.5, 28.25)              # wsrc
+    box(cell, "m2", xr, 26.25, xr + 0.98, 28.25)                    # rsrc
+
+    gate = Mos(cell, "pmos", xc, 22.94, 50, 0.13, 25)               # XTWP
+    gate_rep = Mos(cell, "pmos", xr, 22.94, 2, 0.13)                 # XTRP
+    gate.bar(range(1, 26, 2), 24.14, 24.84)
+    gate_rep.bar([1], 24.14, 24.84)
+    box(cell, "m2", xc + 0.5, 24.14, xc + 12.5, 25.95)              # fref
+    box(cell, "m2", xr + 0.51, 24.14, xr + 0.81, 25.95)
+    gate.bar(range(0, 26, 2), 23.04, 23.74)                         # wdiode
+    gate_rep.bar([0], 23.04, 23.74, x1=xr - 0.3)                     # rdiode
+
+    # the two rows share their gate contacts between them
+    switch.heads(range(25), "bottom", x1=27.4)
+    y = gate.heads(range(25), "top", x1=27.4)                       # wake_b_late
+    pad(cell, 27.4, y, "m1", "m4")
+    switch_rep.heads([0], "bottom")
+    y = gate_rep.heads([0], "top", x2=x_enb + 0.4) - 0.15            # en_b
+    pad(cell, x_enb, y, "m1", "m3")
+    drop(x_enb, y, rows["en_b"])
+
+    gate_n = Mos(cell, "nmos", xc, 11.2, 25, 0.13, 25)              # XTWN
+    gate_n_rep = Mos(cell, "nmos", xr, 11.2, 1, 0.13)                # XTRN
+    gate_n.bar(range(0, 26, 2), 11.85, 12.15)
+    gate_n_rep.bar([0], 11.85, 12.15, x1=xr - 0.3)
+    gate_n.bar(range(1, 26, 2), 11.25, 11.55, x2=x_fref + 0.4)
+    gate_n_rep.bar([1], 11.25, 11.55)
+    y = gate_n.heads(range(25), "bottom", x1=27.4)                  # wake_late
+    pad(cell, 27.4, y, "m1", "m4")
+    y = gate_n_rep.heads([0], "bottom", x2=x_en + 0.4)               # en
+    pad(cell, x_en, y, "m1", "m3")
+    drop(x_en, y, 22.24)
+
+    diode = Mos(cell, "nmos", xc, 8.8, 25, 0.13, 25)                # XMW
+    diode_rep = Mos(cell, "nmos", xr, 8.8, 1, 0.13)                  # XMR
+    diode.heads(range(25), "top", x1=diode.strips[0] - 0.08)
+    diode_rep.heads([0], "top", x1=diode_rep.strips[0] - 0.08)
+    for x in diode.strips[0::2] + diode_rep.strips[:1]:
+        tie(cell, x, diode.top, diode.top + 0.3)
+    diode.bar(range(0, 26, 2), 9.45, 9.75)
+    diode_rep.bar([0], 9.45, 9.75, x1=xr - 0.3)
+    diode.bar(range(1, 26, 2), 8.85, 9.15, x1=25.75)                # vrepw
+    diode_rep.bar([1], 8.85, 9.15, x2=xr + 1.2)                      # vrep
+    pad(cell, xr + 0.8, 9.0, "m2", "m4")
+    lane(9.0, 26.7, xr + 1.2)
+
+    # diode lines and fref
+    for x in (xc + 0.9, xr - 0.25):
+        box(cell, "m3", x, 9.45, x + 0.4, 23.74)
+        for y1, y2 in ((23.04, 23.74), (11.85, 12.15), (9.45, 9.75)):
+            via(cell, x, y1, x + 0.4, y2, "m2", "m3")
+    box(cell, "m3", x_fref, 11.25, x_fref + 0.4, 25.95)
+    for y1, y2 in ((25.65, 25.95), (20.84, 21.74), (13.4, 14.3), (11.25, 11.55)):
+        via(cell, x_fref, y1, x_fref + 0.4, y2, "m2", "m3")
+
+    # FOLLOWER GATE SWITCHES
+    # XDMP, XSWP and XDMP again on one diffusion: fgate fgate fref fgate fref fgate fgate
+    xp = 35.3
+    strong = Mos(cell, "pmos", xp, 17.94, 24, 0.13, 6)
+    strong.bar([0, 1, 3, 5, 6], 18.04, 18.94, x1=32.6, x2=41.2)    # fgate
+    strong.bar([2, 4], 20.84, 21.74, x2=x_fref + 0.4)              # fref
+    y_wake = strong.heads([0, 5], "top", x1=xp - 0.6)
+    pad(cell, xp - 0.6, y_wake, "m1", "m3")
+    y = strong.heads([1, 2, 3, 4], "bottom", x2=xp + 3.96)         # wake_b
+    pad(cell, xp + 3.56, y, "m1", "m3")
+    drop(xp + 3.56, y, rows["wake_b"])
+
+    # XDMN takes its gate from the shared contact of the wake_b fingers above it
+    dummy_n = Mos(cell, "nmos", xp + 0.51, 15.28, 2, 0.13)
+    strong_n = Mos(cell, "nmos", xp + 2.44, 13.28, 4, 0.13)          # XSWN
+    dummy_n.heads([0], "top")
+    dummy_n.bar([0, 1], 16.3, 17.2)
+    strong_n.bar([0], 16.3, 17.2, x1=dummy_n.strips[1])
+    strong_n.bar([1], 13.4, 14.3, x2=x_fref + 0.4)
+    box(cell, "m2", dummy_n.left, 16.3, dummy_n.right, 18.94)
+    y = strong_n.heads([0], "bottom", x1=strong_n.left - 0.6)       # wake
+    pad(cell, strong_n.left - 0.6, y, "m1", "m3")
+    box(cell, "m3", xp - 0.6, y - 0.2, strong_n.left - 0.2, y + 0.2)
+    box(cell, "m3", xp - 0.6, y - 0.2, xp - 0.2, y_wake + 0.2)
+    pad(cell, xp - 0.6, 20.4, "m3", "m4")
+
+    weak = Mos(cell, "pmos", 39.9, 21.44, 0.3, 0.6)                   # XMWK
+    weak.bar([0], 21.44, 21.74)
+    box(cell, "m1", weak.strips[0] - 0.105, 21.2, weak.strips[0] + 0.105, 21.74)
+    tie(cell, weak.strips[1], 18.04, 21.44)
+    weak.bar([1], 18.04, 18.94)
+    y = weak.heads([0], "top", x2=41.78) + 0.06                     # VSS
+    pad(cell, 41.38, y, "m1", "m3")
+    box(cell, "m3", 41.38, 0.6, 41.78, y + 0.2)
+    via(cell, 41.38, 0.6, 41.78, 1.8, "m2", "m3")
+
+    pullup = Mos(cell, "pmos", 32.7, 20.84, 1, 0.13)                  # XPU
+    tie(cell, pullup.strips[0], 18.2, 20.84)
+    pullup.bar([0], 18.2, 18.9)
+    pullup.bar([1], 21.44, 21.74, x1=31.8)
+    via(cell, 31.8, 21.44, 32.2, 21.84, "m2", "m3")
+    box(cell, "m3", 31.8, 21.44, 32.2, 30.8)
+    via(cell, 31.8, 29.8, 32.2, 30.8, "m2", "m3")
+    y = pullup.heads([0], "top", x2=34.31)                          # en
+    pad(cell, 33.91, y, "m1", "m4")
+    lane(y, 33.91)
+
+    # LOCAL INVERTERS
+    # stacked, NMOS under PMOS on one poly line; order keeps the te*_b tracks from crossing
+    box(cell, "nwell", 51.0, 19.29, width - 0.3, height - 0.3)
+    inverters = []
+    for k, (wp, wn) in enumerate([(2, 1), (4, 2), (2, 1), (0.6, 0.3), (0.6, 0.3), (0.6, 0.3)]):
+        n = Mos(cell, "nmos", 52.0 + 2 * k, 18.4 - wn, wn, 0.13)
+        p = Mos(cell, "pmos", 52.0 + 2 * k, 19.6, wp, 0.13)
+        g, d = n.gates[0], n.strips[1]
+        tie(cell, n.strips[0], RAIL - 0.1, n.bottom)
+        tie(cell, p.strips[0], p.top, top + 0.1)
+        box(cell, "poly", g - 0.065, 18.4, g + 0.065, 19.6)
+        box(cell, "poly", g - 0.62, 18.8, g + 0.065, 19.2)
+        box(cell, "cont", g - 0.52, 18.92, g - 0.36, 19.08)
+        box(cell, "m1", g - 1.005, 18.8, g - 0.2, 19.2)
+        pad(cell, g - 1.005, 19.0, "m1", "m3")
+        box(cell, "m1", d - 0.08, 18.4, d + 0.08, 19.6)
+        pad(cell, d - 0.08, 19.0, "m1", "m3")
+        inverters.append((g - 1.005, d - 0.08))
+    (wake_in, wake), (wake_in2, late_b), (late_in, late), te2, te1, te0 = inverters
+
+    box(cell, "m3", wake, 18.8, wake_in2 + 0.4, 19.2)
+    drop(wake + 0.4, 19.0, 20.4)
+    lane(20.4, xp - 0.6, wake + 0.8)
+    box(cell, "m3", late_b, 18.8, late_in + 0.4, 19.2)
+    drop(late_b + 0.4, 19.0, 25.34)
+    lane(25.34, 27.4, late_b + 0.8)
+    drop(late, 19.0, 10.8)
+    lane(10.8, 27.4, late + 0.4)
+    drop(wake_in, 19.0, rows["wake_b"])
+    lane(rows["wake_b"], xp + 3.56)
+
+    # FOLLOWER AND SHUNT SINK
+    # one diffusion, out fold out ... out VSS out ..., so that out, fold and VSS stay short and wide
+    xb = 64.0
+    box(cell, "nwell", 64.6, 11.69, width - 0.3, height - 0.3)
+    pulldown = Mos(cell, "nmos", xb, 5.8, 2, 0.13)                  # XPD
+    follower = Mos(cell, "nmos", xb + 2.4, 3.2, 120, 0.13, 24)      # XMF and XMS
+    tie(cell, pulldown.strips[0], RAIL - 0.1, pulldown.bottom)
+
+    # a Metal2 line on every strip, so that no Metal1 strip carries more than its share of one finger
+    for k in range(25):
+        follower.bar([k], 3.3, 8.1)
+        x = follower.strips[k]
+        if k % 2 == 0:                                              # out
+            via(cell, x - 0.15, 3.4, x + 0.15, 7.1, "m2", "m3")
+        elif k < 16:                                                # fold
+            box(cell, "m2", x - 0.15, 3.3, x + 0.15, 10.05)
+        else:                                                       # VSS
+            box(cell, "m2", x - 0.15, RAIL - 0.1, x + 0.15, 8.1)
+    box(cell, "m3", follower.left, 3.3, 80.0, 7.2)
+    port(cell, "out", 79.0, 3.3, width, 5.3)
+    pulldown.bar([1], 5.9, 7.7)
+    box(cell, "m2", pulldown.strips[1] - 0.15, 5.9, pulldown.strips[1] + 0.15, 10.05)
+    box(cell, "m2", pulldown.strips[1] - 0.15, 9.05, 81.0, 10.05)  # fold
+    box(cell, "m2", 80.0, 9.05, 81.0, 11.0)
+    via(cell, 80.0, 10.2, 81.0, 11.0, "m2", "m3")
+    port(cell, "fold", 80.0, 10.2, width, 12.2)
+    y = follower.heads(range(16), "top", x1=follower.left - 0.6)    # fgate
+    pad(cell, follower.left - 0.6, y, "m1", "m3")
+    y = follower.heads(range(16, 24), "top", x2=follower.right + 0.6)
+    pad(cell, follower.right + 0.2, y, "m1", "m3")
+    port(cell, "sink", follower.right + 0.2, y - 0.8, width, y + 1.2)
+    y = pulldown.heads([0], "top", x1=pulldown.left - 0.6)          # en_b
+    pad(cell, pulldown.left - 0.6, y, "m1", "m3")
+    drop(pulldown.left - 0.6, y, rows["en_b"])
+
+    # SOURCE UNITS AND SWITCHES
+    xu = 65.0
+    units = [Mos(cell, "pmos", xu + k * 1.5, 12.0, 7.3, 0.3) for k in range(17)]
+    box(cell, "psd", xu - 0.18, 11.7, units[-1].right + 0.18, 19.6)
+    y = units[1].heads([0], "bottom", x1=xu - 0.7, x2=units[15].gates[0])     # pbias
+    for unit in units[2:16]:
+        unit.heads([0], "bottom")
+    pad(cell, xu - 0.7, y, "m1", "m3")
+    drop(xu - 0.7, y, rows["pbias"])
+    for unit in units[1:16]:
+        unit.bar([1], 12.1, 13.1)
+    box(cell, "m2", units[1].strips[1] - 0.15, 12.1, units[15].strips[1] + 0.15, 13.1)
+    box(cell, "m2", 68.5, 9.05, 75.0, 13.1)                         # fold
+    for unit in (units[0], units[16]):
+        unit.heads([0], "top")
+        box(cell, "m1", unit.left, unit.top - 0.5, unit.right, top + 0.1)
+
+    groups = [units[1:5], units[5:9], units[9:10], units[10:12], units[12:16]]
+    sizes = [(24, 4), (24, 4), (6, 1), (12, 2), (24, 4)]
+    switches = []
+    for group, (w, ng) in zip(groups, sizes):
+        centre = (group[0].left + group[-1].right) / 2
+        switch = Mos(cell, "pmos", round(centre - (0.3 + ng * 0.51) / 2, 2), 21.6, w, 0.13, ng)
+        switches.append(switch)
+        for k in range(ng + 1):
+            if k % 2 == 0:                                          # VDD
+                switch.bar([k], 22.95, 27.5)
+                box(cell, "m2", switch.strips[k] - 0.15, 22.95, switch.strips[k] + 0.15, top + 0.1)
+            else:
+                switch.bar([k], 21.7, 27.5)
+        for unit in group:
+            unit.bar([0], 18.2, 19.2)
+        box(cell, "m2", group[0].strips[0] - 0.15, 18.2, group[-1].strips[0] + 0.15, 19.2)
+        box(cell, "m2", switch.left + 0.05, 18.2, switch.strips[-1] + 0.15, 22.7)
+
+    box(cell, "psd", switches[0].left - 0.18, 21.3, switches[-1].right + 0.18, 27.9)
+    x = switches[0].left - 0.6
+    for switch in switches[:2]:
+        y = switch.heads(range(len(switch.gates)), "bottom", x1=x)   # en_b
+    pad(cell, x, y, "m1", "m3")
+    drop(x, y, rows["en_b"])
+    for switch, output, track in zip(switches[2:], (te0[1], te1[1], te2[1]), (24.5, 25.5, 26.5)):
+        x = switch.left - 0.6
+        y = switch.heads(range(len(switch.gates)), "bottom", x1=x)
+        pad(cell, x, y, "m1", "m3")
+        box(cell, "m3", x, y - 0.2, x + 0.4, track + 0.2)
+        box(cell, "m3", output, track - 0.2, x + 0.4, track + 0.2)
+        box(cell, "m3", output, 18.8, output + 0.4, track + 0.2)
+
+    # PORTS ON THE RIGHT EDGE
+    rows["en"] = 22.24
+    starts = {"te0": te0[0], "te1": te1[0], "te2": te2[0], "en_b": x_enb, "pbias": x_pbias}
+    for name, y in rows.items():
+        x = starts.get(name)
+        if x is not None:
+            if name.startswith("te"):
+                drop(x, 19.0, y)
+            lane(y, x)
+        port(cell, name, width - 1.0, y - 0.2, width, y + 0.2)
+        pad(cell, width - 1.0, y, "m3", "m4")
+    return cell
+
+
 # CORE
 GAP = 8.0                 # between blocks, for the trunks of their edge ports
-DRIVER_GAP = 12.0         # between amplifier and driver, also for the load's VSS and clamp
+DRIVER_GAP = 12.0         # between amplifier and driver, also for drive and the load's VSS and clamp
+RIGHT_GAP = 10.0          # right of the driver, for out and the driver's ports
 MARGIN = 6.0              # left of the row, for the trunk of the wake's en
 CHANNEL_HEIGHT = 10.0     # between the row and the array
 BUS = 4.0                 # VSS bus under the row
@@ -638,49 +973,50 @@ class Core:
 
 def assemble():
     load = draw_load()
-    wake = draw_wake()
-    amplifier = draw_amplifier(layout)
-    blocks = [("wake", wake), ("amplifier", amplifier)]
+    blocks = [("wake", draw_wake(), GAP), ("amplifier", draw_amplifier(layout), DRIVER_GAP),
+              ("driver", draw_driver(layout), RIGHT_GAP)]
     core = Core()
     cell = core.cell
 
     # ROW
+    # tops aligned, so every VDD rail meets the routing channel; VSS rails reach down to the bus
     bus_bottom = len(TRACKS) + 1.0
     row_bottom = bus_bottom + BUS
-    tallest = max(extent(block)[1] for _, block in blocks)
+    tallest = max(extent(block)[1] for _, block, _ in blocks)
     top = row_bottom + tallest
     placed = {}
     x = MARGIN
-    for name, block in blocks:
+    for name, block, gap in blocks:
         width, height = extent(block)
         placed[name] = (block, x, top - height, width, height)
         core.place(block, x, top - height)
-        x += width + GAP
-    row_right = x - GAP
+        x += width + gap
+    row_right = x
 
-    # VSS bus, and each shorter block's rail down to it
-    stack(cell, "Metal1", "Metal2", 0, bus_bottom, row_right + MARGIN, row_bottom)
+    stack(cell, "Metal1", "Metal2", 0, bus_bottom, row_right, row_bottom)
     for block, x, y, width, height in placed.values():
         if y > row_bottom:
             rect(cell, "Metal2", x, row_bottom - 0.5, x + width, y + 0.5)
     pin(cell, "Metal2", "VSS", 0, bus_bottom, 1.2, row_bottom)
 
-    # array above the routing channel
-    array_x, array_y = MARGIN, top + CHANNEL_HEIGHT
+    # array over the driver, flush with the row's right end
+    array_x, array_y = row_right - (2 * PLATE + CHANNEL), top + CHANNEL_HEIGHT
     core.place(load, array_x, array_y)
 
-    # VDD from the array's top plates down to each block's rail
+    # VDD: a TopMetal1 band over the routing channel joins the top plates to a stack on each block's rail
+    rect(cell, "TopMetal1", MARGIN, top + 2.0, row_right, array_y + 2.0)
     for block, x, y, width, height in placed.values():
         left, right = free_span(block, height - RAIL, height, width)
         left, right = x + left, x + min(right, left + 12.0)
         stack(cell, "Metal2", "TopMetal1", left, top - RAIL + 0.2, right, top - 0.2)
-        rect(cell, "TopMetal1", left, top - RAIL + 0.2, right, array_y + 2.0)
-    pin(cell, "TopMetal1", "VDD", array_x + 2.0, array_y + 10.0, array_x + 8.0, array_y + 16.0)
+        rect(cell, "TopMetal1", left, top - RAIL + 0.2, right, top + 3.0)
+    pin(cell, "TopMetal1", "VDD", MARGIN + 1.0, top + 3.0, MARGIN + 5.0, top + 7.0)
 
     # EDGE PORTS
+    # trunks in the gap beside each edge; the driver's right gap keeps its first 3 um for out
     for name, (block, x, y, width, height) in placed.items():
         ports = block_ports(block)
-        gap_left, gap_right = x - GAP, x + width
+        first = 3.5 if name == "driver" else 1.0
         left_ports = sorted((net, box) for net, box in ports.items() if box.left < 0.05)
         right_ports = sorted((net, box) for net, box in ports.items() if box.right > width - 0.05)
         for index, (net, box) in enumerate(left_ports):
@@ -690,31 +1026,53 @@ def assemble():
         for index, (net, box) in enumerate(right_ports):
             net = BLOCK_NETS.get(net, net)
             if net in core.tracks:
-                core.trunk(net, x + width, y + box.center().y, x + width + 1.0 + 0.8 * index, box.height())
+                core.trunk(net, x + width, y + box.center().y, x + width + first + 0.8 * index, box.height())
+
+    # DRIVE, OUT AND FOLD
+    amplifier_ports = {net: shifted(box, placed["amplifier"]) for net, box in block_ports(placed["amplifier"][0]).items()}
+    driver_ports = {net: shifted(box, placed["driver"]) for net, box in block_ports(placed["driver"][0]).items()}
+    gap_left = amplifier_ports["drive"][2]
+    start, end = amplifier_ports["drive"], driver_ports["drive"]
+    jog = gap_left + 6.0
+    rect(cell, "Metal3", start[0], start[1], jog + 2.0, start[3])
+    rect(cell, "Metal4", jog, min(start[1], end[1]), jog + 2.0, max(start[3], end[3]))
+    cuts(cell, "Via3", jog + 0.1, start[1] + 0.1, jog + 1.9, start[3] - 0.1)
+    cuts(cell, "Via3", jog + 0.1, end[1] + 0.1, jog + 1.9, end[3] - 0.1)
+    rect(cell, "Metal3", jog, end[1], end[2], end[3])
+    pin(cell, "Metal3", "drive", *start, port=False)
+
+    # out rises beside the driver to a Metal5 tab under the lower right unit's bottom plate
+    out = driver_ports["out"]
+    riser = (out[2] + 0.5, out[2] + 3.0)
+    rect(cell, "Metal3", out[0], out[1], riser[1], out[3])
+    cuts(cell, "Via3", riser[0] + 0.1, out[1] + 0.1, riser[1] - 0.1, out[3] - 0.1)
+    rect(cell, "Metal4", riser[0], out[1], riser[1], array_y + 0.5)
+    rect(cell, "Metal5", riser[0], array_y - 3.0, riser[1], array_y + 0.5)
+    cuts(cell, "Via4", riser[0] + 0.1, array_y - 2.9, riser[1] - 0.1, array_y - 0.1)
+    pin(cell, "Metal4", "out", riser[0], array_y - 6.0, riser[1], array_y - 5.0, port=False)
+
+    # the driver's fold and sink ports are one net in the core
+    fold, sink = driver_ports["fold"], driver_ports["sink"]
+    rect(cell, "Metal3", fold[2] - 0.5, min(fold[1], sink[1]), fold[2] + 2.5, max(fold[3], sink[3]))
+    pin(cell, "Metal3", "fold", *fold, port=False)
 
     # LOAD NETS
     # clamp and the switches' VSS leave the channel's foot through the routing channel to the gap after the amplifier
     channel = array_x + PLATE + CHANNEL / 2 + 2.4
     foot = array_y + 1.0
-    trunk_gap = placed["amplifier"][1] + placed["amplifier"][3]
     clamp_y = top + 3.0
     rect(cell, "Metal1", channel - 6.30, clamp_y - 0.3, channel - 5.71, foot + 0.5)
     hop(cell, "Via1", channel - 6.0, clamp_y)
     hop(cell, "Via2", channel - 6.0, clamp_y)
     wire(cell, "Metal2", channel - 6.2, clamp_y, channel - 5.8, clamp_y)
-    core.trunk("clamp", channel - 6.0, clamp_y, trunk_gap + 4.3)
+    core.trunk("clamp", channel - 6.0, clamp_y, gap_left + 4.3)
 
     vss_y = top + 7.0
     rect(cell, "Metal3", channel - 2.60, vss_y - 1.5, channel + 1.45, foot + 0.5)
-    rect(cell, "Metal3", channel - 2.60, vss_y - 1.5, trunk_gap + 3.5, vss_y + 1.5)
-    rect(cell, "Metal4", trunk_gap + 0.5, bus_bottom + 0.5, trunk_gap + 3.5, vss_y + 1.5)
-    cuts(cell, "Via3", trunk_gap + 0.6, vss_y - 1.4, trunk_gap + 3.4, vss_y + 1.4)
-    stack(cell, "Metal2", "Metal4", trunk_gap + 0.5, bus_bottom + 0.5, trunk_gap + 3.5, row_bottom - 0.5)
-
-    # inner nets that benches probe
-    pin(cell, "Metal4", "out", channel - 7.0, foot + 2.0, channel - 6.0, foot + 3.0, port=False)
-    amplifier_drive = block_ports(amplifier)["drive"]
-    pin(cell, "Metal3", "drive", *shifted(amplifier_drive, placed["amplifier"]), port=False)
+    rect(cell, "Metal3", gap_left + 0.5, vss_y - 1.5, channel + 1.45, vss_y + 1.5)
+    rect(cell, "Metal4", gap_left + 0.5, bus_bottom + 0.5, gap_left + 3.5, vss_y + 1.5)
+    cuts(cell, "Via3", gap_left + 0.6, vss_y - 1.4, gap_left + 3.4, vss_y + 1.4)
+    stack(cell, "Metal2", "Metal4", gap_left + 0.5, bus_bottom + 0.5, gap_left + 3.5, row_bottom - 0.5)
 
     core.finish_tracks()
     return cell
@@ -730,7 +1088,9 @@ def main(path, top_name="coupledecap_core"):
     if top_name == "coupledecap_core":
         top = assemble()
     else:
-        top = {"coupledecap_load": draw_load, "coupledecap_wake": draw_wake}[top_name]()
+        blocks = {"coupledecap_load": draw_load, "coupledecap_wake": draw_wake,
+                  "coupledecap_amplifier": lambda: draw_amplifier(layout), "coupledecap_driver": lambda: draw_driver(layout)}
+        top = blocks[top_name]()
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     options = db.SaveLayoutOptions()
     options.add_cell(top.cell_index())
