@@ -21,5 +21,6 @@ while not layers.at_end():
     layers.next()
 
 view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
 view.zoom_fit()
 view.save_image("doc/layout.png", 700, 760)
