@@ -901,7 +901,9 @@ RIGHT_GAP = 10.0          # right of the driver, for out and the driver's ports
 MARGIN = 6.0              # left of the row, for the trunk of the wake's en
 CHANNEL_HEIGHT = 10.0     # between the row and the array
 BUS = 4.0                 # VSS bus under the row
-TRACKS = ["clamp", "wake_b", "te2", "te1", "te0", "enable_b", "enable", "pbias", "nbias", "inn", "inp"]
+# port tracks under the row, bottom up; the bias and input lines keep 2 um from the logic lines
+TRACKS = {"inp": 1.0, "inn": 2.0, "nbias": 3.0, "pbias": 4.0,
+          "enable": 6.0, "enable_b": 7.0, "te0": 8.0, "te1": 9.0, "te2": 10.0, "clamp": 11.0, "wake_b": 12.0}
 BLOCK_NETS = {"en": "enable", "en_b": "enable_b"}
 
 
@@ -949,7 +951,7 @@ def free_span(cell, y1, y2, width, clearance=2.2):
 class Core:
     def __init__(self):
         self.cell = layout.create_cell("coupledecap_core")
-        self.tracks = {name: 1.0 + index * 1.0 for index, name in enumerate(TRACKS)}
+        self.tracks = dict(TRACKS)
         self.reach = {name: 2.0 for name in TRACKS}
 
     def place(self, block, x, y):
@@ -980,7 +982,7 @@ def assemble():
 
     # ROW
     # tops aligned, so every VDD rail meets the routing channel; VSS rails reach down to the bus
-    bus_bottom = len(TRACKS) + 1.0
+    bus_bottom = max(TRACKS.values()) + 1.5
     row_bottom = bus_bottom + BUS
     tallest = max(extent(block)[1] for _, block, _ in blocks)
     top = row_bottom + tallest
