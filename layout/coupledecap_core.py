@@ -895,10 +895,9 @@ def draw_driver(layout):
 
 
 # CORE
-GAP = 8.0                 # between blocks, for the trunks of their edge ports
 DRIVER_GAP = 12.0         # between amplifier and driver, also for drive and the load's VSS and clamp
 RIGHT_GAP = 10.0          # right of the driver, for out and the driver's ports
-MARGIN = 6.0              # left of the row, for the trunk of the wake's en
+MARGIN = 8.5              # left of the row, for the trunks of the amplifier's and the pulse generator's ports
 CHANNEL_HEIGHT = 10.0     # between the row and the array
 BUS = 4.0                 # VSS bus under the row
 # port tracks under the row, bottom up; the bias and input lines keep 2 um from the logic lines
@@ -975,8 +974,8 @@ class Core:
 
 def assemble():
     load = draw_load()
-    blocks = [("wake", draw_wake(), GAP), ("amplifier", draw_amplifier(layout), DRIVER_GAP),
-              ("driver", draw_driver(layout), RIGHT_GAP)]
+    wake = draw_wake()
+    blocks = [("amplifier", draw_amplifier(layout), DRIVER_GAP), ("driver", draw_driver(layout), RIGHT_GAP)]
     core = Core()
     cell = core.cell
 
@@ -1006,7 +1005,8 @@ def assemble():
     core.place(load, array_x, array_y)
 
     # VDD: a TopMetal1 band over the routing channel joins the top plates to a stack on each block's rail
-    rect(cell, "TopMetal1", MARGIN, top + 2.0, row_right, array_y + 2.0)
+    rect(cell, "TopMetal1", MARGIN, top + 2.0, row_right, top + 8.0)
+    rect(cell, "TopMetal1", array_x + 1.0, top + 2.0, row_right, array_y + 2.0)
     for block, x, y, width, height in placed.values():
         left, right = free_span(block, height - RAIL, height, width)
         left, right = x + left, x + min(right, left + 12.0)
@@ -1075,6 +1075,32 @@ def assemble():
     rect(cell, "Metal4", gap_left + 0.5, bus_bottom + 0.5, gap_left + 3.5, vss_y + 1.5)
     cuts(cell, "Via3", gap_left + 0.6, vss_y - 1.4, gap_left + 3.4, vss_y + 1.4)
     stack(cell, "Metal2", "Metal4", gap_left + 0.5, bus_bottom + 0.5, gap_left + 3.5, row_bottom - 0.5)
+
+    # PULSE GENERATOR
+    # turned a quarter, left of the array: VSS rail on its left, VDD rail against the array,
+    # en at its top end and wake_b at its foot
+    wake_x, wake_y = 1.5, array_y
+    cell.insert(db.CellInstArray(wake.cell_index(), db.Trans(3, False, um(wake_x), um(wake_y + WAKE_WIDTH))))
+
+    def turned(x, y):
+        return wake_x + y, wake_y + WAKE_WIDTH - x
+
+    rect(cell, "Metal2", wake_x, row_bottom - 0.5, wake_x + RAIL, wake_y + 0.5)
+    left, right = free_span(wake, WAKE_HEIGHT - RAIL, WAKE_HEIGHT, WAKE_WIDTH)
+    right = min(right, left + 12.0)
+    low, high = turned(right, 0)[1], turned(left, 0)[1]
+    rail = turned(0, WAKE_HEIGHT - RAIL)[0]
+    stack(cell, "Metal2", "TopMetal1", rail + 0.2, low, rail + RAIL - 0.2, high)
+    rect(cell, "TopMetal1", rail + 0.2, low, array_x + 3.0, high)
+
+    ports = block_ports(wake)
+    en_x, en_y = turned(ports["en"].center().x, ports["en"].center().y)
+    wake_b_x, wake_b_y = turned(ports["wake_b"].center().x, ports["wake_b"].center().y)
+    for net, x, y, level, trunk in (("enable", en_x, en_y, top + 5.0, 1.9), ("wake_b", wake_b_x, wake_b_y, top + 7.0, 1.1)):
+        hop(cell, "Via3", x, y)
+        wire(cell, "Metal4", x, y, x, level, 0.4)
+        hop(cell, "Via3", x, level)
+        core.trunk(net, x, level, trunk)
 
     core.finish_tracks()
     return cell
