@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -45,7 +44,7 @@ def device(cell, kind, params, x, y, rotation=0, mirror=False):
 
 def cuts(cell, name, x1, y1, x2, y2):
     """Fill a box with cuts, centred, at the array pitch of the layer."""
-    size, space, margin = {"Cont": (0.16, 0.20, 0.0), "TopVia1": (0.42, 0.42, 0.0)}.get(name, (0.19, 0.29, 0.0))
+    size, space = {"Cont": (0.16, 0.20), "TopVia1": (0.42, 0.42)}.get(name, (0.19, 0.29))
     columns = max(1, int((x2 - x1 - size) / (size + space) + 1e-6) + 1)
     rows = max(1, int((y2 - y1 - size) / (size + space) + 1e-6) + 1)
     x0 = x1 + (x2 - x1 - (columns * size + (columns - 1) * space)) / 2
@@ -258,7 +257,8 @@ def draw_wake():
     drive2, delay1_pad = column(cell, 6.6, (1, 1), (2, 1), "SD", "SD", height)
     delay3, delay2_pad = column(cell, 9.2, (1, 1), (2, 1), "SD", "SD", height)
 
-    # pulse gate, delay3 side then en side; gate_mid between the NMOS pair, pulse_n over the PMOS pair
+    # pulse gate
+    # the delay3 pair comes first, so gate_mid joins the NMOS strips and pulse_n the PMOS strips
     _, delay3_pad = column(cell, 11.8, (2, 1), (2, 1), "S-", "S-", height)
     pulse_n, en_pad2 = column(cell, 14.4, (2, 1), (2, 1), "-D", "SD", height)
     link(cell, delay3, delay3_pad)
@@ -304,7 +304,7 @@ def draw_wake():
     wire(cell, "Metal3", 0.2, EN_Y, 22.5, EN_Y, 0.4)
     pin(cell, "Metal3", "en", 0, EN_Y - 0.2, 1.0, EN_Y + 0.2)
 
-    # re-arm: delay1 to VDD while en is low, delay2 to VSS through a gate on drive1
+    # re-arm devices
     device(cell, "pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, 23.0, PMOS_Y)
     rect(cell, "GatPoly", 23.34, GAP_Y - 0.2, 23.47, PMOS_Y)
     rect(cell, "GatPoly", 22.25, GAP_Y - 0.2, 23.47, GAP_Y + 0.2)
@@ -334,7 +334,8 @@ def draw_wake():
     hop(cell, "Via2", drive1, DRIVE1_Y)
     wire(cell, "Metal3", drive1, DRIVE1_Y, 25.1, DRIVE1_Y, 0.4)
 
-    # delay capacitors, 0.22 pF each: C2 to VSS over the lower rail, C1 to VDD over the upper one
+    # delay capacitors
+    # C2 sits over the VSS rail and C1 over the VDD rail, so their bottom plates drop straight onto them
     device(cell, "cmim", {"w": "12u", "l": "12u"}, 22.6, 0.6)
     device(cell, "cmim", {"w": "12u", "l": "12u"}, 36.4, height - 12.6)
     stack(cell, "Metal2", "Metal5", 22.5, 0.3, 34.1, RAIL - 0.3)
@@ -900,7 +901,8 @@ RIGHT_GAP = 10.0          # right of the driver, for out and the driver's ports
 MARGIN = 8.5              # left of the row, for the trunks of the amplifier's and the pulse generator's ports
 CHANNEL_HEIGHT = 10.0     # between the row and the array
 BUS = 4.0                 # VSS bus under the row
-# port tracks under the row, bottom up; the bias and input lines keep 2 um from the logic lines
+# port tracks under the row, bottom up
+# the bias and input lines keep 2 um from the logic lines, to halve their coupling
 TRACKS = {"inp": 1.0, "inn": 2.0, "nbias": 3.0, "pbias": 4.0,
           "enable": 6.0, "enable_b": 7.0, "te0": 8.0, "te1": 9.0, "te2": 10.0, "clamp": 11.0, "wake_b": 12.0}
 BLOCK_NETS = {"en": "enable", "en_b": "enable_b"}
@@ -980,7 +982,7 @@ def assemble():
     cell = core.cell
 
     # ROW
-    # tops aligned, so every VDD rail meets the routing channel; VSS rails reach down to the bus
+    # tops aligned, so every VDD rail meets the routing channel and the VSS rails reach down to the bus
     bus_bottom = max(TRACKS.values()) + 1.5
     row_bottom = bus_bottom + BUS
     tallest = max(extent(block)[1] for _, block, _ in blocks)
@@ -1004,7 +1006,8 @@ def assemble():
     array_x, array_y = row_right - (2 * PLATE + CHANNEL), top + CHANNEL_HEIGHT
     core.place(load, array_x, array_y)
 
-    # VDD: a TopMetal1 band over the routing channel joins the top plates to a stack on each block's rail
+    # VDD band over the routing channel
+    # it joins the top plates to a stack on each block's rail
     rect(cell, "TopMetal1", MARGIN, top + 2.0, row_right, top + 8.0)
     rect(cell, "TopMetal1", array_x + 1.0, top + 2.0, row_right, array_y + 2.0)
     for block, x, y, width, height in placed.values():
@@ -1015,7 +1018,8 @@ def assemble():
     pin(cell, "TopMetal1", "VDD", MARGIN + 1.0, top + 3.0, MARGIN + 5.0, top + 7.0)
 
     # EDGE PORTS
-    # trunks in the gap beside each edge; the driver's right gap keeps its first 3 um for out
+    # trunks in the gap beside each edge
+    # the driver's right gap keeps its first 3 um for out
     for name, (block, x, y, width, height) in placed.items():
         ports = block_ports(block)
         first = 3.5 if name == "driver" else 1.0
