@@ -6,7 +6,7 @@ BENCHES := ac resonance droop driver wake idd startup function trim amplifier
 RESULTS := build/results
 PACKAGES := build/.python-packages
 
-.PHONY: all results plots test pytest signoff pending clean
+.PHONY: all results plots test pytest signoff pending crossings corners clean
 .NOTPARALLEL: test
 
 all: results plots
@@ -30,6 +30,15 @@ FORCE:
 # doc/*.png, drawn from the typical runs that results leaves in build/
 plots: results
 	$(PYTHON) -m coupledecap.plots
+
+# records outside CI: each block's shortest bench at the crossings, and 30 samples at each process corner
+crossings: $(PACKAGES)
+	@mkdir -p doc/records
+	$(PYTHON) -m coupledecap.records crossings
+
+corners: $(PACKAGES)
+	@mkdir -p doc/records
+	$(PYTHON) -m coupledecap.records corners
 
 # nothing is compiled yet; the sign-off runs on the schematic
 test: pytest signoff pending

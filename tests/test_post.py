@@ -278,3 +278,32 @@ def test_parse_session():
 def test_parse_refuses_incomplete_sessions(log):
     with pytest.raises(ValueError):
         tester.parse(log)
+
+
+DRIFT_LOG = "".join(f"drift {vdd:g} {temp:g} {2.3 + 0.1 * vdd + 0.001 * temp}\n" for vdd, temp in tester.DRIFT_POINTS)
+
+
+def test_parse_drift():
+    currents = tester.parse_drift(DRIFT_LOG)
+    assert currents[(1.08, -20.0)] == pytest.approx(2.3 + 0.108 - 0.02)
+    assert currents[(1.32, 85.0)] == pytest.approx(2.3 + 0.132 + 0.085)
+
+
+@pytest.mark.parametrize("log", [DRIFT_LOG.replace("drift 1.2 27", "drift 1.2 28"), DRIFT_LOG.splitlines(True)[0] * 9,
+                                 "\n".join(DRIFT_LOG.splitlines()[1:])])
+def test_parse_drift_refuses_incomplete_sweeps(log):
+    with pytest.raises(ValueError):
+        tester.parse_drift(log)
+
+
+def test_tester_refuses_unknown_mode():
+    with pytest.raises(SystemExit):
+        tester.main(["sideways"])
+
+
+def test_parse_session_of_one_code():
+    log = "code = 4\ntrimmed_ma = 2.38\nsweep 3 2.2\n"
+    code, trimmed, sweep = tester.parse(log, [3])
+    assert (code, trimmed, sweep) == (4, pytest.approx(2.38), [pytest.approx(2.2)])
+    with pytest.raises(ValueError):
+        tester.parse(log)
