@@ -141,7 +141,7 @@ def corners_markdown(text, table):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv == ["crossings"]:
-        text = simulate("records/crossings.toml", CROSSING_BENCHES, CROSSINGS, "build/records/crossings")
+        text = simulate("records/crossings.toml", CROSSING_BENCHES, CROSSINGS, "build/records/crossings", samples=0)
         Path(ROOT, "doc/records/crossings.md").write_text(crossings_markdown(text))
     elif argv == ["corners"]:
         out = "build/records/corners"

@@ -8,6 +8,7 @@ from pathlib import Path
 TABLE = [
     ("ac", "ceff_150_pf", "Effective capacitance at 150 MHz", "pF", "at least 40"),
     ("ac", "ceff_500_pf", "Effective capacitance at 500 MHz", "pF", "at least 30 (stretch)"),
+    ("ac", "port_conductance_ms", "Least port conductance, 1 kHz to 10 GHz", "mS", "above 0 (project row)"),
     ("function", "ceff_pf", "Effective capacitance from a 150 MHz ripple, after wake", "pF", "at least 40"),
     ("resonance", "peak_reduction_db", "Peak grid impedance reduction", "dB", "at least 6"),
     ("resonance", "peak_enabled_ohm", "Peak grid impedance, enabled", "ohm", ""),
@@ -15,12 +16,15 @@ TABLE = [
     ("droop", "droop_reduction_pct", "First droop reduction, 4 mA step", "%", "at least 8"),
     ("droop", "damping_ratio", "Damping ratio of the grid ring, enabled", "", "at least 0.03"),
     ("droop", "damping_ratio_disabled", "Damping ratio of the grid ring, disabled", "", ""),
-    ("droop", "disable_step_mv", "Supply step when EN falls", "mV", ""),
+    ("droop", "enable_step_mv", "Supply step when EN rises", "mV", "at most 17 (project row)"),
+    ("droop", "disable_step_mv", "Supply step when EN falls", "mV", "at most 17 (project row)"),
     ("driver", "phase_margin_deg", "Driver loop phase margin, worst code", "deg", "at least 45"),
     ("driver", "crossover_mhz", "Driver loop crossover at that code", "MHz", ""),
     ("wake", "settle_ns", "Wake time, EN to out within 20 mV", "ns", "at most 20"),
     ("wake", "out_bias_v", "Output bias", "V", ""),
-    ("wake", "input_error_mv", "Input error against the tap at the pulse end", "mV", ""),
+    ("wake", "input_cm_mv", "Inputs' common-mode error after the wake pulse", "mV", "at most 5 (project row)"),
+    ("wake", "input_diff_mv", "Inputs' differential error after the wake pulse", "mV", "at most 2 (project row)"),
+    ("rewake", "settle_ns", "Wake after an EN low of 5 to 400 ns, worst", "ns", "at most 20 (project row)"),
     ("idd", "disabled_ua", "Disabled supply current", "uA", "at most 5 (fast, 85 C)"),
     ("idd", "max_code_ma", "Enabled supply current at code 7", "mA", "at most 5"),
     ("trim", "trimmed_ma", "Trimmed current, enabled minus disabled", "mA", "2.16 to 2.64"),
@@ -76,22 +80,29 @@ def corners(text):
     return "\n".join(lines)
 
 
-def main(paths):
-    benches = {}
-    for path in paths:
-        bench, found = figures(Path(path).read_text(errors="replace"))
-        benches[bench] = found
-    print("| Figure | Typical | Unit | Limit |")
-    print("|---|---|---|---|")
+def main(folders):
+    """The typical table, one column for each folder of 'signoff sim' logs (BENCH.log)."""
+    columns = []
+    for folder in folders:
+        benches = {}
+        for bench in sorted({bench for bench, *_ in TABLE}):
+            path = Path(folder) / f"{bench}.log"
+            if path.is_file():
+                benches[bench] = figures(path.read_text(errors="replace"))[1]
+        columns.append((Path(folder).name, benches))
+    print("| Figure | " + " | ".join(name.capitalize() for name, _ in columns) + " | Unit | Limit |")
+    print("|---|" + "---|" * len(columns) + "---|---|")
     missing = []
     for bench, name, what, unit, limit in TABLE:
-        value = benches.get(bench, {}).get(name)
-        if value is None:
-            missing.append(f"{bench}.{name}")
-            shown = "not measured"
-        else:
-            shown = f"{value:.4g}"
-        print(f"| {what} | {shown} | {unit} | {limit} |")
+        shown = []
+        for column, benches in columns:
+            value = benches.get(bench, {}).get(name)
+            if value is None:
+                missing.append(f"{column}: {bench}.{name}")
+                shown.append("not measured")
+            else:
+                shown.append(f"{value:.4g}")
+        print(f"| {what} | " + " | ".join(shown) + f" | {unit} | {limit} |")
     if missing:
         print(f"not measured: {', '.join(missing)}")
         return 1

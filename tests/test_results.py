@@ -28,12 +28,14 @@ def test_summary_missing():
 
 
 def test_table_flags_missing_figures(tmp_path, capsys):
-    path = tmp_path / "ac.log"
-    path.write_text(LOG)
-    assert results.main([str(path)]) == 1
+    for column, value in (("schematic", "94.58"), ("extracted", "88.1")):
+        (tmp_path / column).mkdir()
+        (tmp_path / column / "ac.log").write_text(LOG.replace("94.58", value))
+    assert results.main([str(tmp_path / "schematic"), str(tmp_path / "extracted")]) == 1
     out = capsys.readouterr().out
-    assert "| Effective capacitance at 150 MHz | 94.58 | pF |" in out
-    assert "not measured: " in out and "droop.droop_reduction_pct" in out
+    assert "| Figure | Schematic | Extracted | Unit | Limit |" in out
+    assert "| Effective capacitance at 150 MHz | 94.58 | 88.1 | pF |" in out
+    assert "not measured: " in out and "schematic: droop.droop_reduction_pct" in out
 
 
 VALUES = """row,where,value,unit,netlist
