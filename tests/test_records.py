@@ -10,16 +10,34 @@ Not a sign-off. Schematic of coupledecap_control; runs in build/records/crossing
 """
 
 
-def test_summaries_keep_figures_and_failures():
+def test_summaries_keep_each_line():
     found = records.summaries(LOG, ["wake", "trim"], ["slow_cold", "fast_hot_low", "fast_mos_wcs"])
-    assert found["wake", "slow_cold"] == {"code": 6, "settle_ns": 9.5, "out_bias_v": 0.223}
-    assert found["trim", "fast_mos_wcs"]["trimmed_ma"] == pytest.approx(2.41)
+    assert found["wake", "slow_cold"].startswith("code=6")
+    assert found["trim", "fast_mos_wcs"].startswith("code=1")
     assert "exited with 1" in found["wake", "fast_hot_low"]
 
 
-def test_crossings_markdown_lists_failures_and_rows():
-    text = records.crossings_markdown(LOG)
-    assert "| settle_ns | 9.5 |" in text
+def test_printed_figures_from_every_log(tmp_path):
+    (tmp_path / "run.log").write_text("code = 6\nk_inp               =  9.28e-01 from= 1e-09\nout_bias_v = 0.223\n")
+    (tmp_path / "post.log").write_text("settle_ns = 9.5\nsettle_ns = 9.7\nnoise\n")
+    found = records.printed(tmp_path)
+    assert found == {"code": [6.0], "out_bias_v": [0.223], "settle_ns": [9.5, 9.7]}
+
+
+def test_nominal_folder_skips_samples_and_longer_names(tmp_path):
+    for name in ("slow_cold", "slow_cold_sample_1", "slow_temp_27_vdd_1.2", "fast_hot_low"):
+        (tmp_path / name).mkdir()
+    assert records.nominal_folder(tmp_path, "slow_cold").name == "slow_cold"
+    assert records.nominal_folder(tmp_path, "slow").name == "slow_temp_27_vdd_1.2"
+    assert records.nominal_folder(tmp_path, "fast") is None
+
+
+def test_crossings_markdown_lists_failures_and_rows(tmp_path):
+    folder = tmp_path / "wake" / "slow_cold"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("settle_ns = 9.5\n")
+    text = records.crossings_markdown(LOG, tmp_path)
+    assert "| settle_ns | 9.5 |  |  |  |" in text
     assert "- wake at fast_hot_low: the command of bench wake exited with 1" in text
     assert "- wake at fast_mos_wcs: no figures printed" in text
     assert "- wake, met on the schematic: 9.5 ns (at most 20) at slow_cold" in text
