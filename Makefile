@@ -7,7 +7,7 @@ BENCHES := ac resonance droop driver wake idd startup function trim amplifier
 RESULTS := build/results
 PACKAGES := build/.python-packages
 
-.PHONY: all results plots layout test pytest signoff pending clean
+.PHONY: all results plots layout test pytest signoff pending crossings corners clean
 .NOTPARALLEL: test
 
 all: results plots
@@ -35,6 +35,15 @@ plots: results
 # the drawn core, rebuilt on every call since it takes a second and a fault patches its script
 layout:
 	$(PYTHON_EXE) layout/coupledecap_core.py build/gds/coupledecap_core.gds
+
+# records outside CI: each block's shortest bench at the crossings, and 30 samples at each process corner
+crossings: $(PACKAGES)
+	@mkdir -p doc/records
+	$(PYTHON) -m coupledecap.records crossings
+
+corners: $(PACKAGES)
+	@mkdir -p doc/records
+	$(PYTHON) -m coupledecap.records corners
 
 test: pytest signoff pending
 
