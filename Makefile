@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/coupledecap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac resonance droop driver wake idd startup function trim amplifier
+BENCHES := ac resonance droop driver wake rewake idd startup function trim amplifier
 RESULTS := build/results
 PACKAGES := build/.python-packages
 
@@ -17,20 +17,25 @@ $(PACKAGES):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 	@mkdir -p $(dir $@) && touch $@
 
-# every bench at the typical corner, then the table of figures
-results: $(PACKAGES) $(BENCHES:%=$(RESULTS)/%.log)
-	$(PYTHON) -m coupledecap.results $(BENCHES:%=$(RESULTS)/%.log)
+# every bench at the typical corner, on the schematic and on the extracted core, then the table
+results: $(PACKAGES) $(BENCHES:%=$(RESULTS)/schematic/%.log) $(BENCHES:%=$(RESULTS)/extracted/%.log)
+	$(PYTHON) -m coupledecap.results $(RESULTS)/schematic $(RESULTS)/extracted
 
 # a missed row makes signoff sim exit 1; the table still shows it, and a missing figure fails below
-$(RESULTS)/%.log: FORCE
-	@mkdir -p $(RESULTS)
-	-signoff sim $(CONFIG) $* --corner typical > $@ 2>&1
+$(RESULTS)/schematic/%.log: FORCE
+	@mkdir -p $(dir $@)
+	-signoff sim $(CONFIG) $* --corner typical --schematic --out $(RESULTS)/runs/schematic/$* > $@ 2>&1
+
+$(RESULTS)/extracted/%.log: FORCE layout
+	@mkdir -p $(dir $@)
+	-signoff sim $(CONFIG) $* --corner typical --out $(RESULTS)/runs/extracted/$* > $@ 2>&1
 
 FORCE:
 
-# doc/*.png, drawn from the typical runs that results leaves in build/
-plots: results
+# doc/*.png, drawn from the typical runs that results leaves in build/, and the layout's picture
+plots: results layout
 	$(PYTHON) -m coupledecap.plots
+	klayout -zz -r layout/layout_png.py
 
 # the drawn core, rebuilt on every call since it takes a second and a fault patches its script
 layout:
