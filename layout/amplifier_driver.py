@@ -263,9 +263,9 @@ def draw_driver(layout):
     width, height = 92.5, 32.0
     top = height - RAIL
     rails(cell, width, height, ntap=True)
-    rows = {"te0": 12.8, "te1": 13.8, "te2": 14.8, "wake_b": 15.8, "en_b": 16.8, "pbias": 17.8}
+    tracks = {"te0": 12.8, "te1": 13.8, "te2": 14.8, "wake_b": 15.8, "en_b": 16.8, "pbias": 17.8}
 
-    # lanes: Metal4 runs along x, Metal3 drops along y
+    # Metal4 lanes along x, Metal3 drops along y
     def lane(y, x1, x2=width - 0.6):
         box(cell, "m4", x1, y - 0.2, x2, y + 0.2)
 
@@ -274,8 +274,8 @@ def draw_driver(layout):
         pad(cell, x, y2, "m3", "m4")
 
     # REPLICA AND WAKE-LEG RESISTORS
-    # 28 pieces along x, dummies at both ends and the replica in the middle; the wake leg is 25
-    # replica pieces in parallel, so that it matches the replica piece for piece
+    # The wake leg is 25 replica pieces in parallel, so that it matches the replica piece for piece.
+    # The replica sits in the middle of the array and a dummy closes each end.
     x0, pitch = 1.7, 0.9
     for i in range(28):
         y = 3.0 + i * pitch
@@ -293,7 +293,8 @@ def draw_driver(layout):
     pad(cell, 26.7, y_rep + 0.25, "m1", "m3")
     drop(26.7, y_rep + 0.25, 9.0)
 
-    # coupling capacitor over the resistors, drive below and fgate above
+    # COUPLING CAPACITOR
+    # over the resistors, drive on the bottom plate and fgate on the top
     place(cell, "cmim", 0.8, 3.1, w="25.8u", l="25.8u")
     via(cell, 0.4, 15.0, 2.4, 17.0, "m3", "m5")
     port(cell, "drive", 0, 15.0, 2.4, 17.0)
@@ -319,7 +320,7 @@ def draw_driver(layout):
     source.heads(range(25), "bottom", x2=source_rep.gates[0])
     y = source_rep.heads([0], "bottom", x2=x_pbias + 0.4)
     pad(cell, x_pbias, y, "m1", "m3")
-    drop(x_pbias, y, rows["pbias"])
+    drop(x_pbias, y, tracks["pbias"])
 
     switch = Mos(cell, "pmos", xc, 25.6, 25, 0.13, 25)              # XPWS
     switch_rep = Mos(cell, "pmos", xr, 25.6, 1, 0.13)                # XPRS
@@ -346,7 +347,7 @@ def draw_driver(layout):
     switch_rep.heads([0], "bottom")
     y = gate_rep.heads([0], "top", x2=x_enb + 0.4) - 0.15            # en_b
     pad(cell, x_enb, y, "m1", "m3")
-    drop(x_enb, y, rows["en_b"])
+    drop(x_enb, y, tracks["en_b"])
 
     gate_n = Mos(cell, "nmos", xc, 11.2, 25, 0.13, 25)              # XTWN
     gate_n_rep = Mos(cell, "nmos", xr, 11.2, 1, 0.13)                # XTRN
@@ -392,7 +393,7 @@ def draw_driver(layout):
     pad(cell, xp - 0.6, y_wake, "m1", "m3")
     y = strong.heads([1, 2, 3, 4], "bottom", x2=xp + 3.96)         # wake_b
     pad(cell, xp + 3.56, y, "m1", "m3")
-    drop(xp + 3.56, y, rows["wake_b"])
+    drop(xp + 3.56, y, tracks["wake_b"])
 
     # XDMN takes its gate from the shared contact of the wake_b fingers above it
     dummy_n = Mos(cell, "nmos", xp + 0.51, 15.28, 2, 0.13)
@@ -430,7 +431,8 @@ def draw_driver(layout):
     lane(y, 33.91)
 
     # LOCAL INVERTERS
-    # stacked, NMOS under PMOS on one poly line; order keeps the te*_b tracks from crossing
+    # stacked, NMOS under PMOS on one poly line
+    # XI2, XI1 and XI0 go from left to right, so that their te*_b tracks do not cross.
     box(cell, "nwell", 51.0, 19.29, width - 0.3, height - 0.3)
     inverters = []
     for k, (wp, wn) in enumerate([(2, 1), (4, 2), (2, 1), (0.6, 0.3), (0.6, 0.3), (0.6, 0.3)]):
@@ -457,8 +459,8 @@ def draw_driver(layout):
     lane(25.34, 27.4, late_b + 0.8)
     drop(late, 19.0, 10.8)
     lane(10.8, 27.4, late + 0.4)
-    drop(wake_in, 19.0, rows["wake_b"])
-    lane(rows["wake_b"], xp + 3.56)
+    drop(wake_in, 19.0, tracks["wake_b"])
+    lane(tracks["wake_b"], xp + 3.56)
 
     # FOLLOWER AND SHUNT SINK
     # one diffusion, out fold out ... out VSS out ..., so that out, fold and VSS stay short and wide
@@ -493,7 +495,7 @@ def draw_driver(layout):
     port(cell, "sink", follower.right + 0.2, y - 0.8, width, y + 1.2)
     y = pulldown.heads([0], "top", x1=pulldown.left - 0.6)          # en_b
     pad(cell, pulldown.left - 0.6, y, "m1", "m3")
-    drop(pulldown.left - 0.6, y, rows["en_b"])
+    drop(pulldown.left - 0.6, y, tracks["en_b"])
 
     # SOURCE UNITS AND SWITCHES
     xu = 65.0
@@ -503,7 +505,7 @@ def draw_driver(layout):
     for unit in units[2:16]:
         unit.heads([0], "bottom")
     pad(cell, xu - 0.7, y, "m1", "m3")
-    drop(xu - 0.7, y, rows["pbias"])
+    drop(xu - 0.7, y, tracks["pbias"])
     for unit in units[1:16]:
         unit.bar([1], 12.1, 13.1)
     box(cell, "m2", units[1].strips[1] - 0.15, 12.1, units[15].strips[1] + 0.15, 13.1)
@@ -535,7 +537,7 @@ def draw_driver(layout):
     for switch in switches[:2]:
         y = switch.heads(range(len(switch.gates)), "bottom", x1=x)   # en_b
     pad(cell, x, y, "m1", "m3")
-    drop(x, y, rows["en_b"])
+    drop(x, y, tracks["en_b"])
     for switch, output, track in zip(switches[2:], (te0[1], te1[1], te2[1]), (24.5, 25.5, 26.5)):
         x = switch.left - 0.6
         y = switch.heads(range(len(switch.gates)), "bottom", x1=x)
@@ -545,9 +547,9 @@ def draw_driver(layout):
         box(cell, "m3", output, 18.8, output + 0.4, track + 0.2)
 
     # PORTS ON THE RIGHT EDGE
-    rows["en"] = 22.24
+    tracks["en"] = 22.24
     starts = {"te0": te0[0], "te1": te1[0], "te2": te2[0], "en_b": x_enb, "pbias": x_pbias}
-    for name, y in rows.items():
+    for name, y in tracks.items():
         x = starts.get(name)
         if x is not None:
             if name.startswith("te"):
