@@ -129,7 +129,8 @@ class Mos:
 
 
 # AMPLIFIER
-# 29.9 x 30.3 um; Metal3 stubs, 0.4 um wide unless noted
+# 29.9 x 32.0 um, the driver's height, so that the two cells abut on their rails and drive
+# Metal3 stubs, 0.4 um wide unless noted
 # port   edge   y centre (um)
 # inp    left   20.6
 # inn    left   14.8
@@ -142,7 +143,7 @@ class Mos:
 
 def draw_amplifier(layout):
     cell = layout.create_cell("coupledecap_amplifier")
-    width, height = 29.9, 30.3
+    width, height = 29.9, 32.0
     rails(cell, width, height)
 
     # TAIL UNITS
@@ -223,6 +224,7 @@ def draw_amplifier(layout):
     for i, offset in enumerate([-5, -3, -1, 1, 3, 5]):
         x = centre + offset - 0.5
         place(cell, "rppd", x, y_res, w="1u", l="6u")
+        box(cell, "m1", x + 0.02, y_res + 6.13, x + 0.98, height - RAIL + 0.1)
         if i in (0, 5):
             box(cell, "m1", x + 0.02, y_res - 0.43, x + 0.98, y_res + 6.43)
         elif i in (1, 4):
@@ -236,17 +238,17 @@ def draw_amplifier(layout):
     # DRIVE CAPACITOR
     via(cell, 17.9, 19.05, 18.6, 20.05, "m2", "m3")
     port(cell, "drive", 17.9, 18.3, width, 20.5)
-    place(cell, "cmim", 20.0, 21.6, w="8u", l="8u")
-    box(cell, "tm1", 22.0, 18.0, 25.0, 22.5)
+    place(cell, "cmim", 20.0, 23.0, w="8u", l="8u")
+    box(cell, "tm1", 22.0, 18.0, 25.0, 23.9)
     via(cell, 22.4, 18.3, 24.6, 20.5, "m3", "tm1")
-    via(cell, 19.6, height - RAIL + 0.2, 28.4, height - 0.2, "m2", "m5")
+    via(cell, 19.6, height - RAIL + 0.2, 28.4, height - 0.4, "m2", "m5")
     return cell
 
 
 # DRIVER
 # 92.5 x 32.0 um; Metal3 stubs, 0.4 um wide unless noted
 # port    edge   y centre (um)
-# drive   left   16.0, 2.0 um wide
+# drive   left   19.4, 2.2 um wide, level with the amplifier's
 # out     right  4.3, 2.0 um wide
 # sink    right  8.8, 2.0 um wide
 # fold    right  11.2, 2.0 um wide
@@ -296,8 +298,8 @@ def draw_driver(layout):
     # COUPLING CAPACITOR
     # over the resistors, drive on the bottom plate and fgate on the top
     place(cell, "cmim", 0.8, 3.1, w="25.8u", l="25.8u")
-    via(cell, 0.4, 15.0, 2.4, 17.0, "m3", "m5")
-    port(cell, "drive", 0, 15.0, 2.4, 17.0)
+    via(cell, 0.4, 18.3, 2.4, 20.5, "m3", "m5")
+    port(cell, "drive", 0, 18.3, 2.4, 20.5)
     box(cell, "tm1", 26.0, 17.6, 65.9, 19.3)
     box(cell, "tm1", 64.1, 8.6, 65.9, 19.3)
     via(cell, 32.6, 17.6, 34.3, 19.3, "m2", "tm1")
