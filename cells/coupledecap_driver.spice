@@ -62,7 +62,7 @@ XTRP fref en_b rdiode VDD sg13_lv_pmos w=2u l=0.13u
 XTRN fref en rdiode VSS sg13_lv_nmos w=1u l=0.13u
 XMR rdiode rdiode vrep VSS sg13_lv_nmos w=1u l=0.13u
 XRR vrep VSS VSS rppd w=0.5u l=24u
-* wake leg: 25 copies of the replica, finger for finger, switches included, so its level matches to a few mV
+* wake leg: 25 copies of the replica, finger for finger, switches included, so its level matches to under 1 mV
 * it brings fref near 600 ohm for the pulse; the diode is cut off by its own switch, not at its foot,
 * because a floating foot would pull charge out of fref after the pulse
 XPW wsrc pbias VDD VDD sg13_lv_pmos w=25u l=0.3u ng=25
@@ -70,7 +70,32 @@ XPWS fref wake_b_late wsrc VDD sg13_lv_pmos w=25u l=0.13u ng=25
 XTWP fref wake_b_late wdiode VDD sg13_lv_pmos w=50u l=0.13u ng=25
 XTWN fref wake_late wdiode VSS sg13_lv_nmos w=25u l=0.13u ng=25
 XMW wdiode wdiode vrepw VSS sg13_lv_nmos w=25u l=0.13u ng=25
-XRW vrepw VSS VSS rppd w=12.5u l=24u
+* 25 resistor pieces as drawn; one 12.5u-wide resistor put the leg 3 to 5 mV above the replica
+XRW0 vrepw VSS VSS rppd w=0.5u l=24u
+XRW1 vrepw VSS VSS rppd w=0.5u l=24u
+XRW2 vrepw VSS VSS rppd w=0.5u l=24u
+XRW3 vrepw VSS VSS rppd w=0.5u l=24u
+XRW4 vrepw VSS VSS rppd w=0.5u l=24u
+XRW5 vrepw VSS VSS rppd w=0.5u l=24u
+XRW6 vrepw VSS VSS rppd w=0.5u l=24u
+XRW7 vrepw VSS VSS rppd w=0.5u l=24u
+XRW8 vrepw VSS VSS rppd w=0.5u l=24u
+XRW9 vrepw VSS VSS rppd w=0.5u l=24u
+XRW10 vrepw VSS VSS rppd w=0.5u l=24u
+XRW11 vrepw VSS VSS rppd w=0.5u l=24u
+XRW12 vrepw VSS VSS rppd w=0.5u l=24u
+XRW13 vrepw VSS VSS rppd w=0.5u l=24u
+XRW14 vrepw VSS VSS rppd w=0.5u l=24u
+XRW15 vrepw VSS VSS rppd w=0.5u l=24u
+XRW16 vrepw VSS VSS rppd w=0.5u l=24u
+XRW17 vrepw VSS VSS rppd w=0.5u l=24u
+XRW18 vrepw VSS VSS rppd w=0.5u l=24u
+XRW19 vrepw VSS VSS rppd w=0.5u l=24u
+XRW20 vrepw VSS VSS rppd w=0.5u l=24u
+XRW21 vrepw VSS VSS rppd w=0.5u l=24u
+XRW22 vrepw VSS VSS rppd w=0.5u l=24u
+XRW23 vrepw VSS VSS rppd w=0.5u l=24u
+XRW24 vrepw VSS VSS rppd w=0.5u l=24u
 * weak gate, a corner of a few MHz with the coupling capacitor, so a level error left by the pulse decays in tens of ns
 XMWK fgate VSS fref VDD sg13_lv_pmos w=0.3u l=0.6u
 * strong switch for the pulse; the PMOS carries it at 1.08 V, where the NMOS barely conducts
