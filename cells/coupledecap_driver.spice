@@ -63,12 +63,14 @@ XTRN fref en rdiode VSS sg13_lv_nmos w=1u l=0.13u
 XMR rdiode rdiode vrep VSS sg13_lv_nmos w=1u l=0.13u
 XRR vrep VSS VSS rppd w=0.5u l=24u
 * wake leg: 25 copies of the replica, finger for finger, switches included, so its level matches to under 1 mV
-* it brings fref near 600 ohm for the pulse; the diode is cut off by its own switch, not at its foot,
-* because a floating foot would pull charge out of fref after the pulse
+* It holds its own node wref near 600 ohm for the pulse, and only the strong switch joins wref to fgate.
+* Its switches throw 0.2 to 0.4 V onto wref as they open; on fref that kick reached fgate through the
+* weak gate. The diode is cut off by its own switch, not at its foot, because a floating foot would pull
+* charge out of wref after the pulse.
 XPW wsrc pbias VDD VDD sg13_lv_pmos w=25u l=0.3u ng=25
-XPWS fref wake_b_late wsrc VDD sg13_lv_pmos w=25u l=0.13u ng=25
-XTWP fref wake_b_late wdiode VDD sg13_lv_pmos w=50u l=0.13u ng=25
-XTWN fref wake_late wdiode VSS sg13_lv_nmos w=25u l=0.13u ng=25
+XPWS wref wake_b_late wsrc VDD sg13_lv_pmos w=25u l=0.13u ng=25
+XTWP wref wake_b_late wdiode VDD sg13_lv_pmos w=50u l=0.13u ng=25
+XTWN wref wake_late wdiode VSS sg13_lv_nmos w=25u l=0.13u ng=25
 XMW wdiode wdiode vrepw VSS sg13_lv_nmos w=25u l=0.13u ng=25
 * 25 resistor pieces as drawn; one 12.5u-wide resistor put the leg 3 to 5 mV above the replica
 XRW0 vrepw VSS VSS rppd w=0.5u l=24u
@@ -99,8 +101,8 @@ XRW24 vrepw VSS VSS rppd w=0.5u l=24u
 * weak gate, a corner of a few MHz with the coupling capacitor, so a level error left by the pulse decays in tens of ns
 XMWK fgate VSS fref VDD sg13_lv_pmos w=0.3u l=0.6u
 * strong switch for the pulse; the PMOS carries it at 1.08 V, where the NMOS barely conducts
-XSWP fgate wake_b fref VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XSWN fgate wake fref VSS sg13_lv_nmos w=4u l=0.13u
+XSWP fgate wake_b wref VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XSWN fgate wake wref VSS sg13_lv_nmos w=4u l=0.13u
 * half-size dummies take back the channel charge that the switch releases
 XDMP fgate wake fgate VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XDMN fgate wake_b fgate VSS sg13_lv_nmos w=2u l=0.13u
