@@ -129,7 +129,8 @@ class Mos:
 
 
 # AMPLIFIER
-# 29.9 x 30.3 um; Metal3 stubs, 0.4 um wide unless noted
+# 29.9 x 32.0 um, the driver's height, so that the two cells abut on their rails and drive
+# Metal3 stubs, 0.4 um wide unless noted
 # port   edge   y centre (um)
 # inp    left   20.6
 # inn    left   14.8
@@ -142,7 +143,7 @@ class Mos:
 
 def draw_amplifier(layout):
     cell = layout.create_cell("coupledecap_amplifier")
-    width, height = 29.9, 30.3
+    width, height = 29.9, 32.0
     rails(cell, width, height)
 
     # TAIL UNITS
@@ -223,6 +224,7 @@ def draw_amplifier(layout):
     for i, offset in enumerate([-5, -3, -1, 1, 3, 5]):
         x = centre + offset - 0.5
         place(cell, "rppd", x, y_res, w="1u", l="6u")
+        box(cell, "m1", x + 0.02, y_res + 6.13, x + 0.98, height - RAIL + 0.1)
         if i in (0, 5):
             box(cell, "m1", x + 0.02, y_res - 0.43, x + 0.98, y_res + 6.43)
         elif i in (1, 4):
@@ -236,17 +238,17 @@ def draw_amplifier(layout):
     # DRIVE CAPACITOR
     via(cell, 17.9, 19.05, 18.6, 20.05, "m2", "m3")
     port(cell, "drive", 17.9, 18.3, width, 20.5)
-    place(cell, "cmim", 20.0, 21.6, w="8u", l="8u")
-    box(cell, "tm1", 22.0, 18.0, 25.0, 22.5)
+    place(cell, "cmim", 20.0, 23.0, w="8u", l="8u")
+    box(cell, "tm1", 22.0, 18.0, 25.0, 23.9)
     via(cell, 22.4, 18.3, 24.6, 20.5, "m3", "tm1")
-    via(cell, 19.6, height - RAIL + 0.2, 28.4, height - 0.2, "m2", "m5")
+    via(cell, 19.6, height - RAIL + 0.2, 28.4, height - 0.4, "m2", "m5")
     return cell
 
 
 # DRIVER
 # 92.5 x 32.0 um; Metal3 stubs, 0.4 um wide unless noted
 # port    edge   y centre (um)
-# drive   left   16.0, 2.0 um wide
+# drive   left   19.4, 2.2 um wide, level with the amplifier's
 # out     right  4.3, 2.0 um wide
 # sink    right  8.8, 2.0 um wide
 # fold    right  11.2, 2.0 um wide
@@ -263,9 +265,9 @@ def draw_driver(layout):
     width, height = 92.5, 32.0
     top = height - RAIL
     rails(cell, width, height, ntap=True)
-    rows = {"te0": 12.8, "te1": 13.8, "te2": 14.8, "wake_b": 15.8, "en_b": 16.8, "pbias": 17.8}
+    tracks = {"te0": 12.8, "te1": 13.8, "te2": 14.8, "wake_b": 15.8, "en_b": 16.8, "pbias": 17.8}
 
-    # lanes: Metal4 runs along x, Metal3 drops along y
+    # Metal4 lanes along x, Metal3 drops along y
     def lane(y, x1, x2=width - 0.6):
         box(cell, "m4", x1, y - 0.2, x2, y + 0.2)
 
@@ -274,8 +276,8 @@ def draw_driver(layout):
         pad(cell, x, y2, "m3", "m4")
 
     # REPLICA AND WAKE-LEG RESISTORS
-    # 28 pieces along x, dummies at both ends and the replica in the middle; the wake leg is 25
-    # replica pieces in parallel, so that it matches the replica piece for piece
+    # The wake leg is 25 replica pieces in parallel, so that it matches the replica piece for piece.
+    # The replica sits in the middle of the array and a dummy closes each end.
     x0, pitch = 1.7, 0.9
     for i in range(28):
         y = 3.0 + i * pitch
@@ -293,10 +295,11 @@ def draw_driver(layout):
     pad(cell, 26.7, y_rep + 0.25, "m1", "m3")
     drop(26.7, y_rep + 0.25, 9.0)
 
-    # coupling capacitor over the resistors, drive below and fgate above
+    # COUPLING CAPACITOR
+    # over the resistors, drive on the bottom plate and fgate on the top
     place(cell, "cmim", 0.8, 3.1, w="25.8u", l="25.8u")
-    via(cell, 0.4, 15.0, 2.4, 17.0, "m3", "m5")
-    port(cell, "drive", 0, 15.0, 2.4, 17.0)
+    via(cell, 0.4, 18.3, 2.4, 20.5, "m3", "m5")
+    port(cell, "drive", 0, 18.3, 2.4, 20.5)
     box(cell, "tm1", 26.0, 17.6, 65.9, 19.3)
     box(cell, "tm1", 64.1, 8.6, 65.9, 19.3)
     via(cell, 32.6, 17.6, 34.3, 19.3, "m2", "tm1")
@@ -306,6 +309,7 @@ def draw_driver(layout):
     # each row holds the 25-finger wake device and its one-finger replica at the right
     xc, xr = 28.2, 46.2
     x_pbias, x_enb, x_en, x_fref = 48.2, 48.85, 49.5, 50.15
+    x_wref = 42.1
     box(cell, "nwell", 27.0, 17.61, 51.0, height - 0.3)
     box(cell, "psd", xc - 0.18, 22.64, xr + 1.16, 28.9)
 
@@ -319,14 +323,14 @@ def draw_driver(layout):
     source.heads(range(25), "bottom", x2=source_rep.gates[0])
     y = source_rep.heads([0], "bottom", x2=x_pbias + 0.4)
     pad(cell, x_pbias, y, "m1", "m3")
-    drop(x_pbias, y, rows["pbias"])
+    drop(x_pbias, y, tracks["pbias"])
 
     switch = Mos(cell, "pmos", xc, 25.6, 25, 0.13, 25)              # XPWS
     switch_rep = Mos(cell, "pmos", xr, 25.6, 1, 0.13)                # XPRS
     switch.bar(range(0, 26, 2), 26.25, 26.55)
     switch_rep.bar([0], 26.25, 26.55)
-    switch.bar(range(1, 26, 2), 25.65, 25.95, x2=x_fref + 0.4)
-    switch_rep.bar([1], 25.65, 25.95)
+    switch.bar(range(1, 26, 2), 25.65, 25.95, x2=x_wref + 0.4)      # wref
+    switch_rep.bar([1], 25.65, 25.95, x2=x_fref + 0.4)              # fref
     box(cell, "m2", xc + 0.5, 26.25, xc + 12.5, 28.25)              # wsrc
     box(cell, "m2", xr, 26.25, xr + 0.98, 28.25)                    # rsrc
 
@@ -334,7 +338,7 @@ def draw_driver(layout):
     gate_rep = Mos(cell, "pmos", xr, 22.94, 2, 0.13)                 # XTRP
     gate.bar(range(1, 26, 2), 24.14, 24.84)
     gate_rep.bar([1], 24.14, 24.84)
-    box(cell, "m2", xc + 0.5, 24.14, xc + 12.5, 25.95)              # fref
+    box(cell, "m2", xc + 0.5, 24.14, xc + 12.5, 25.95)              # wref
     box(cell, "m2", xr + 0.51, 24.14, xr + 0.81, 25.95)
     gate.bar(range(0, 26, 2), 23.04, 23.74)                         # wdiode
     gate_rep.bar([0], 23.04, 23.74, x1=xr - 0.3)                     # rdiode
@@ -346,14 +350,14 @@ def draw_driver(layout):
     switch_rep.heads([0], "bottom")
     y = gate_rep.heads([0], "top", x2=x_enb + 0.4) - 0.15            # en_b
     pad(cell, x_enb, y, "m1", "m3")
-    drop(x_enb, y, rows["en_b"])
+    drop(x_enb, y, tracks["en_b"])
 
     gate_n = Mos(cell, "nmos", xc, 11.2, 25, 0.13, 25)              # XTWN
     gate_n_rep = Mos(cell, "nmos", xr, 11.2, 1, 0.13)                # XTRN
     gate_n.bar(range(0, 26, 2), 11.85, 12.15)
     gate_n_rep.bar([0], 11.85, 12.15, x1=xr - 0.3)
-    gate_n.bar(range(1, 26, 2), 11.25, 11.55, x2=x_fref + 0.4)
-    gate_n_rep.bar([1], 11.25, 11.55)
+    gate_n.bar(range(1, 26, 2), 11.25, 11.55, x2=x_wref + 0.4)
+    gate_n_rep.bar([1], 11.25, 11.55, x2=x_fref + 0.4)
     y = gate_n.heads(range(25), "bottom", x1=27.4)                  # wake_late
     pad(cell, 27.4, y, "m1", "m4")
     y = gate_n_rep.heads([0], "bottom", x2=x_en + 0.4)               # en
@@ -373,26 +377,31 @@ def draw_driver(layout):
     pad(cell, xr + 0.8, 9.0, "m2", "m4")
     lane(9.0, 26.7, xr + 1.2)
 
-    # diode lines and fref
+    # diode lines, fref and wref
+    # wref takes its own line left of the replica column and never meets fref, since the wake leg's
+    # switches kick it by up to 0.4 V as they open
     for x in (xc + 0.9, xr - 0.25):
         box(cell, "m3", x, 9.45, x + 0.4, 23.74)
         for y1, y2 in ((23.04, 23.74), (11.85, 12.15), (9.45, 9.75)):
             via(cell, x, y1, x + 0.4, y2, "m2", "m3")
     box(cell, "m3", x_fref, 11.25, x_fref + 0.4, 25.95)
-    for y1, y2 in ((25.65, 25.95), (20.84, 21.74), (13.4, 14.3), (11.25, 11.55)):
+    for y1, y2 in ((25.65, 25.95), (20.84, 21.74), (11.25, 11.55)):
         via(cell, x_fref, y1, x_fref + 0.4, y2, "m2", "m3")
+    box(cell, "m3", x_wref, 11.25, x_wref + 0.4, 25.95)
+    for y1, y2 in ((25.65, 25.95), (19.6, 20.5), (13.4, 14.3), (11.25, 11.55)):
+        via(cell, x_wref, y1, x_wref + 0.4, y2, "m2", "m3")
 
     # FOLLOWER GATE SWITCHES
-    # XDMP, XSWP and XDMP again on one diffusion: fgate fgate fref fgate fref fgate fgate
+    # XDMP, XSWP and XDMP again on one diffusion: fgate fgate wref fgate wref fgate fgate
     xp = 35.3
     strong = Mos(cell, "pmos", xp, 17.94, 24, 0.13, 6)
     strong.bar([0, 1, 3, 5, 6], 18.04, 18.94, x1=32.6, x2=41.2)    # fgate
-    strong.bar([2, 4], 20.84, 21.74, x2=x_fref + 0.4)              # fref
+    strong.bar([2, 4], 19.6, 20.5, x2=x_wref + 0.4)                # wref
     y_wake = strong.heads([0, 5], "top", x1=xp - 0.6)
     pad(cell, xp - 0.6, y_wake, "m1", "m3")
     y = strong.heads([1, 2, 3, 4], "bottom", x2=xp + 3.96)         # wake_b
     pad(cell, xp + 3.56, y, "m1", "m3")
-    drop(xp + 3.56, y, rows["wake_b"])
+    drop(xp + 3.56, y, tracks["wake_b"])
 
     # XDMN takes its gate from the shared contact of the wake_b fingers above it
     dummy_n = Mos(cell, "nmos", xp + 0.51, 15.28, 2, 0.13)
@@ -400,7 +409,7 @@ def draw_driver(layout):
     dummy_n.heads([0], "top")
     dummy_n.bar([0, 1], 16.3, 17.2)
     strong_n.bar([0], 16.3, 17.2, x1=dummy_n.strips[1])
-    strong_n.bar([1], 13.4, 14.3, x2=x_fref + 0.4)
+    strong_n.bar([1], 13.4, 14.3, x2=x_wref + 0.4)
     box(cell, "m2", dummy_n.left, 16.3, dummy_n.right, 18.94)
     y = strong_n.heads([0], "bottom", x1=strong_n.left - 0.6)       # wake
     pad(cell, strong_n.left - 0.6, y, "m1", "m3")
@@ -409,7 +418,7 @@ def draw_driver(layout):
     pad(cell, xp - 0.6, 20.4, "m3", "m4")
 
     weak = Mos(cell, "pmos", 39.9, 21.44, 0.3, 0.6)                   # XMWK
-    weak.bar([0], 21.44, 21.74)
+    weak.bar([0], 21.44, 21.74, x2=x_fref + 0.4)                   # fref
     box(cell, "m1", weak.strips[0] - 0.105, 21.2, weak.strips[0] + 0.105, 21.74)
     tie(cell, weak.strips[1], 18.04, 21.44)
     weak.bar([1], 18.04, 18.94)
@@ -430,7 +439,8 @@ def draw_driver(layout):
     lane(y, 33.91)
 
     # LOCAL INVERTERS
-    # stacked, NMOS under PMOS on one poly line; order keeps the te*_b tracks from crossing
+    # stacked, NMOS under PMOS on one poly line
+    # XI2, XI1 and XI0 go from left to right, so that their te*_b tracks do not cross.
     box(cell, "nwell", 51.0, 19.29, width - 0.3, height - 0.3)
     inverters = []
     for k, (wp, wn) in enumerate([(2, 1), (4, 2), (2, 1), (0.6, 0.3), (0.6, 0.3), (0.6, 0.3)]):
@@ -457,8 +467,8 @@ def draw_driver(layout):
     lane(25.34, 27.4, late_b + 0.8)
     drop(late, 19.0, 10.8)
     lane(10.8, 27.4, late + 0.4)
-    drop(wake_in, 19.0, rows["wake_b"])
-    lane(rows["wake_b"], xp + 3.56)
+    drop(wake_in, 19.0, tracks["wake_b"])
+    lane(tracks["wake_b"], xp + 3.56)
 
     # FOLLOWER AND SHUNT SINK
     # one diffusion, out fold out ... out VSS out ..., so that out, fold and VSS stay short and wide
@@ -493,7 +503,7 @@ def draw_driver(layout):
     port(cell, "sink", follower.right + 0.2, y - 0.8, width, y + 1.2)
     y = pulldown.heads([0], "top", x1=pulldown.left - 0.6)          # en_b
     pad(cell, pulldown.left - 0.6, y, "m1", "m3")
-    drop(pulldown.left - 0.6, y, rows["en_b"])
+    drop(pulldown.left - 0.6, y, tracks["en_b"])
 
     # SOURCE UNITS AND SWITCHES
     xu = 65.0
@@ -503,7 +513,7 @@ def draw_driver(layout):
     for unit in units[2:16]:
         unit.heads([0], "bottom")
     pad(cell, xu - 0.7, y, "m1", "m3")
-    drop(xu - 0.7, y, rows["pbias"])
+    drop(xu - 0.7, y, tracks["pbias"])
     for unit in units[1:16]:
         unit.bar([1], 12.1, 13.1)
     box(cell, "m2", units[1].strips[1] - 0.15, 12.1, units[15].strips[1] + 0.15, 13.1)
@@ -535,7 +545,7 @@ def draw_driver(layout):
     for switch in switches[:2]:
         y = switch.heads(range(len(switch.gates)), "bottom", x1=x)   # en_b
     pad(cell, x, y, "m1", "m3")
-    drop(x, y, rows["en_b"])
+    drop(x, y, tracks["en_b"])
     for switch, output, track in zip(switches[2:], (te0[1], te1[1], te2[1]), (24.5, 25.5, 26.5)):
         x = switch.left - 0.6
         y = switch.heads(range(len(switch.gates)), "bottom", x1=x)
@@ -545,9 +555,9 @@ def draw_driver(layout):
         box(cell, "m3", output, 18.8, output + 0.4, track + 0.2)
 
     # PORTS ON THE RIGHT EDGE
-    rows["en"] = 22.24
+    tracks["en"] = 22.24
     starts = {"te0": te0[0], "te1": te1[0], "te2": te2[0], "en_b": x_enb, "pbias": x_pbias}
-    for name, y in rows.items():
+    for name, y in tracks.items():
         x = starts.get(name)
         if x is not None:
             if name.startswith("te"):
