@@ -16,6 +16,12 @@ Xdut vdd 0 en trim0 trim1 trim2 coupledecap
 set num_threads=1
 .include $ROOT/benches/trim_search.inc
 
+* the enabled operating point, for the output bias of each mismatch sample
+op
+let bias = v(xdut.xcore.out)
+set bias_text = "$&bias"
+echo "out_bias_v = $bias_text"
+
 ac dec 40 1k 10g
 set wr_singlescale
 set wr_vecnames

@@ -18,9 +18,9 @@ CROSSINGS = {
     "slow_mos_bcs": "ss, 1.08 V, 85 C, bcs passives",
     "fast_mos_wcs": "ff, 1.32 V, -20 C, wcs passives",
 }
-REPORT_BENCHES = ["trim_drift", "wake"]
+REPORT_BENCHES = ["trim_drift", "ac"]
 REPORT_CORNERS = ["typical", "slow", "fast"]
-REPORT_ROWS = ["untrimmed_current", "trimmed_drift_least", "trimmed_drift_greatest", "out_bias_offset"]
+REPORT_ROWS = ["untrimmed_current", "trimmed_drift_least", "trimmed_drift_greatest", "out_bias_offset", "ceff_150_mismatch"]
 SAMPLES = 30
 
 SUMMARY = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")

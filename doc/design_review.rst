@@ -80,7 +80,8 @@ stands in signoff/pending.
      - faults check
      - Faults rechosen: the load's top plate on VSS, the wake NAND on an even tap, an open load
        unit.
-     - not yet run: the faults come with the model and the layout.
+     - The open load unit is planted in the drawn core's configuration, where LVS catches it. Not
+       yet run: the two circuit faults, which come with the model.
    * - 10
      - 500 um of gating switch is 1.45 to 2.2 ohm and lowers the disabled peak; driving 1,100 um
        from a small buffer delays the clamp.
@@ -126,7 +127,9 @@ stands in signoff/pending.
      - risks wake on silicon
      - The drawn core's configuration must carry the wake row at every corner and the ceff_500
        stretch row.
-     - not yet run: the core is not drawn.
+     - The models configuration simulates the extracted core, so every row, wake and the 500 MHz
+       stretch row included, runs on it at every corner; the drawn core's own configuration holds
+       ceff_150 on it.
    * - R4
      - The tail's gate line cannot both follow VDD at 30 MHz (a time constant of 11 ns or more)
        and settle to 5 mV in 5 to 8 ns.
@@ -141,8 +144,8 @@ stands in signoff/pending.
 Changes to the plan
 -------------------
 
-The design departs from the plan in these places, each for the reason given. The changed plan has
-not itself been through an independent review yet, which stands in signoff/pending.
+The design departs from the plan in these places, each for the reason given. The changed plan went
+through the review of the design as built (cases D1 to D8 below).
 
 - The follower's gate is AC-coupled from drive and biased from a VSS-referred replica (case R1).
   The driver therefore takes `wake_b`, and brings out the follower's drain (`fold`) and the sink's

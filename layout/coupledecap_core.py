@@ -643,6 +643,7 @@ def draw_driver(layout):
     # each row holds the 25-finger wake device and its one-finger replica at the right
     xc, xr = 28.2, 46.2
     x_pbias, x_enb, x_en, x_fref = 48.2, 48.85, 49.5, 50.15
+    x_wref = 42.1
     box(cell, "nwell", 27.0, 17.61, 51.0, height - 0.3)
     box(cell, "psd", xc - 0.18, 22.64, xr + 1.16, 28.9)
 
@@ -662,8 +663,8 @@ def draw_driver(layout):
     switch_rep = Mos(cell, "pmos", xr, 25.6, 1, 0.13)                # XPRS
     switch.bar(range(0, 26, 2), 26.25, 26.55)
     switch_rep.bar([0], 26.25, 26.55)
-    switch.bar(range(1, 26, 2), 25.65, 25.95, x2=x_fref + 0.4)
-    switch_rep.bar([1], 25.65, 25.95)
+    switch.bar(range(1, 26, 2), 25.65, 25.95, x2=x_wref + 0.4)      # wref
+    switch_rep.bar([1], 25.65, 25.95, x2=x_fref + 0.4)              # fref
     box(cell, "m2", xc + 0.5, 26.25, xc + 12.5, 28.25)              # wsrc
     box(cell, "m2", xr, 26.25, xr + 0.98, 28.25)                    # rsrc
 
@@ -671,7 +672,7 @@ def draw_driver(layout):
     gate_rep = Mos(cell, "pmos", xr, 22.94, 2, 0.13)                 # XTRP
     gate.bar(range(1, 26, 2), 24.14, 24.84)
     gate_rep.bar([1], 24.14, 24.84)
-    box(cell, "m2", xc + 0.5, 24.14, xc + 12.5, 25.95)              # fref
+    box(cell, "m2", xc + 0.5, 24.14, xc + 12.5, 25.95)              # wref
     box(cell, "m2", xr + 0.51, 24.14, xr + 0.81, 25.95)
     gate.bar(range(0, 26, 2), 23.04, 23.74)                         # wdiode
     gate_rep.bar([0], 23.04, 23.74, x1=xr - 0.3)                     # rdiode
@@ -689,8 +690,8 @@ def draw_driver(layout):
     gate_n_rep = Mos(cell, "nmos", xr, 11.2, 1, 0.13)                # XTRN
     gate_n.bar(range(0, 26, 2), 11.85, 12.15)
     gate_n_rep.bar([0], 11.85, 12.15, x1=xr - 0.3)
-    gate_n.bar(range(1, 26, 2), 11.25, 11.55, x2=x_fref + 0.4)
-    gate_n_rep.bar([1], 11.25, 11.55)
+    gate_n.bar(range(1, 26, 2), 11.25, 11.55, x2=x_wref + 0.4)
+    gate_n_rep.bar([1], 11.25, 11.55, x2=x_fref + 0.4)
     y = gate_n.heads(range(25), "bottom", x1=27.4)                  # wake_late
     pad(cell, 27.4, y, "m1", "m4")
     y = gate_n_rep.heads([0], "bottom", x2=x_en + 0.4)               # en
@@ -710,21 +711,26 @@ def draw_driver(layout):
     pad(cell, xr + 0.8, 9.0, "m2", "m4")
     lane(9.0, 26.7, xr + 1.2)
 
-    # diode lines and fref
+    # diode lines, fref and wref
+    # wref takes its own line left of the replica column and never meets fref, since the wake leg's
+    # switches kick it by up to 0.4 V as they open
     for x in (xc + 0.9, xr - 0.25):
         box(cell, "m3", x, 9.45, x + 0.4, 23.74)
         for y1, y2 in ((23.04, 23.74), (11.85, 12.15), (9.45, 9.75)):
             via(cell, x, y1, x + 0.4, y2, "m2", "m3")
     box(cell, "m3", x_fref, 11.25, x_fref + 0.4, 25.95)
-    for y1, y2 in ((25.65, 25.95), (20.84, 21.74), (13.4, 14.3), (11.25, 11.55)):
+    for y1, y2 in ((25.65, 25.95), (20.84, 21.74), (11.25, 11.55)):
         via(cell, x_fref, y1, x_fref + 0.4, y2, "m2", "m3")
+    box(cell, "m3", x_wref, 11.25, x_wref + 0.4, 25.95)
+    for y1, y2 in ((25.65, 25.95), (19.6, 20.5), (13.4, 14.3), (11.25, 11.55)):
+        via(cell, x_wref, y1, x_wref + 0.4, y2, "m2", "m3")
 
     # FOLLOWER GATE SWITCHES
-    # XDMP, XSWP and XDMP again on one diffusion: fgate fgate fref fgate fref fgate fgate
+    # XDMP, XSWP and XDMP again on one diffusion: fgate fgate wref fgate wref fgate fgate
     xp = 35.3
     strong = Mos(cell, "pmos", xp, 17.94, 24, 0.13, 6)
     strong.bar([0, 1, 3, 5, 6], 18.04, 18.94, x1=32.6, x2=41.2)    # fgate
-    strong.bar([2, 4], 20.84, 21.74, x2=x_fref + 0.4)              # fref
+    strong.bar([2, 4], 19.6, 20.5, x2=x_wref + 0.4)                # wref
     y_wake = strong.heads([0, 5], "top", x1=xp - 0.6)
     pad(cell, xp - 0.6, y_wake, "m1", "m3")
     y = strong.heads([1, 2, 3, 4], "bottom", x2=xp + 3.96)         # wake_b
@@ -737,7 +743,7 @@ def draw_driver(layout):
     dummy_n.heads([0], "top")
     dummy_n.bar([0, 1], 16.3, 17.2)
     strong_n.bar([0], 16.3, 17.2, x1=dummy_n.strips[1])
-    strong_n.bar([1], 13.4, 14.3, x2=x_fref + 0.4)
+    strong_n.bar([1], 13.4, 14.3, x2=x_wref + 0.4)
     box(cell, "m2", dummy_n.left, 16.3, dummy_n.right, 18.94)
     y = strong_n.heads([0], "bottom", x1=strong_n.left - 0.6)       # wake
     pad(cell, strong_n.left - 0.6, y, "m1", "m3")
@@ -746,7 +752,7 @@ def draw_driver(layout):
     pad(cell, xp - 0.6, 20.4, "m3", "m4")
 
     weak = Mos(cell, "pmos", 39.9, 21.44, 0.3, 0.6)                   # XMWK
-    weak.bar([0], 21.44, 21.74)
+    weak.bar([0], 21.44, 21.74, x2=x_fref + 0.4)                   # fref
     box(cell, "m1", weak.strips[0] - 0.105, 21.2, weak.strips[0] + 0.105, 21.74)
     tie(cell, weak.strips[1], 18.04, 21.44)
     weak.bar([1], 18.04, 18.94)
