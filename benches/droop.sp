@@ -22,7 +22,7 @@ set num_threads=1
 .include $ROOT/benches/trim_search.inc
 
 save v(vdd) v(grid2) v(en)
-tran 50p 650n
+tran 100p 650n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

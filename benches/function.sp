@@ -18,7 +18,7 @@ set num_threads=1
 alterparam ripple=20m
 reset
 save v(pin) i(vidd)
-tran 25p 220n
+tran 50p 220n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

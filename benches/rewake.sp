@@ -39,7 +39,7 @@ echo "out_bias_v = $bias_text"
 alterparam rewake=1
 reset
 save v(en) v(xdut.xcore.out)
-tran 20p 850n
+tran 50p 850n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

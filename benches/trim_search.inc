@@ -13,7 +13,7 @@ alterparam vdd=1.2
 alterparam ten=1
 reset
 option temp=27
-tran 100p 120n
+tran 0.5n 120n
 meas tran trim_meas avg i(vidd) from=80n to=120n
 let trim_abs = abs(trim_meas)
 set trim_idle = "$&trim_abs"
@@ -29,7 +29,7 @@ foreach trim_step 4 2 1
   alterparam code=$trim_next
   reset
   option temp=27
-  tran 100p 120n
+  tran 0.5n 120n
   meas tran trim_meas avg i(vidd) from=80n to=120n
   let trim_delta = abs(trim_meas) - $trim_idle
   if trim_delta le 2.4e-3
@@ -45,7 +45,7 @@ if $trim_code eq 0
   alterparam code=0
   reset
   option temp=27
-  tran 100p 120n
+  tran 0.5n 120n
   meas tran trim_meas avg i(vidd) from=80n to=120n
   let trim_delta = abs(trim_meas) - $trim_idle
   set trim_low = "$&trim_delta"

@@ -21,7 +21,7 @@ set bias_text = "$&bias"
 echo "out_bias_v = $bias_text"
 
 save v(en) v(xdut.xcore.out) v(xdut.inp) v(xdut.inn) v(xdut.tap) v(xdut.wake_b) v(xdut.clamp) v(xdut.xbias.wake_b_local) v(xdut.xbias.wake_late)
-tran 20p 120n
+tran 50p 120n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -32,7 +32,7 @@ foreach code_text {codes}
   alterparam code=$code_text
   reset
   option temp=27
-  tran 100p 120n
+  tran 0.5n 120n
   meas tran sweep_on avg i(vidd) from=80n to=120n
   let sweep_ma = (abs(sweep_on) - $trim_idle)*1e3
   set sweep_text = "$&sweep_ma"
@@ -51,14 +51,14 @@ foreach drift_vdd 1.08 1.2 1.32
     alterparam ten=1
     reset
     option temp=$drift_temp
-    tran 100p 40n
+    tran 0.5n 40n
     meas tran drift_off avg i(vidd) from=20n to=40n
     let drift_idle = abs(drift_off)
     set drift_idle_text = "$&drift_idle"
     alterparam ten=5n
     reset
     option temp=$drift_temp
-    tran 100p 120n
+    tran 0.5n 120n
     meas tran drift_on avg i(vidd) from=80n to=120n
     let drift_ma = (abs(drift_on) - $drift_idle_text)*1e3
     set drift_text = "$&drift_ma"
