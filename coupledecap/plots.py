@@ -12,11 +12,11 @@ import numpy as np
 from coupledecap import measure
 from coupledecap.wrdata import read_wrdata
 
-RUNS = "build/signoff/{config}.sim.{bench}/spec/{bench}/typical"
+RUNS = "build/results/runs/{netlist}/{bench}/spec/{bench}/typical"
 
 
-def _run(config, bench):
-    folder = Path(RUNS.format(config=config, bench=bench))
+def _run(netlist, bench):
+    folder = Path(RUNS.format(netlist=netlist, bench=bench))
     if not folder.is_dir():
         raise SystemExit(f"plots: {folder} is missing; run 'make' first")
     return folder
@@ -32,8 +32,8 @@ def _finish(figure, axis, xlabel, ylabel, title, path):
     figure.savefig(path)
 
 
-def boost(config, out):
-    data = read_wrdata(_run(config, "ac") / "ac.txt")
+def boost(netlist, out):
+    data = read_wrdata(_run(netlist, "ac") / "ac.txt")
     freq, z = data["frequency"], measure.impedance(data["v(vdd)"], data["i_port"])
     keep = (freq >= 10e6) & (freq <= 1e9)
     ceff = -1 / (2 * np.pi * freq * z.imag)
@@ -41,23 +41,23 @@ def boost(config, out):
     axis.semilogx(freq[keep] / 1e6, np.clip(ceff[keep] * 1e12, -50, 300), label="enabled")
     axis.axhline(20, color="grey", linestyle=":", label="load alone, 20 pF")
     axis.axhline(40, color="red", linestyle="--", label="limit at 150 MHz, 40 pF")
-    _finish(figure, axis, "frequency (MHz)", "C_eff (pF), clipped", "Effective capacitance, typical, schematic",
+    _finish(figure, axis, "frequency (MHz)", "C_eff (pF), clipped", f"Effective capacitance, typical, {netlist} core",
             out / "ceff.png")
 
 
-def droop(config, out):
-    data = read_wrdata(_run(config, "droop") / "droop.txt")
+def droop(netlist, out):
+    data = read_wrdata(_run(netlist, "droop") / "droop.txt")
     t = data["time"]
     keep = (t > 140e-9) & (t < 300e-9)
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(t[keep] * 1e9, data["v(grid2)"][keep], label="disabled")
     axis.plot(t[keep] * 1e9, data["v(vdd)"][keep], label="enabled")
-    _finish(figure, axis, "time (ns)", "grid node (V)", "4 mA step on the grid segment, typical, schematic",
+    _finish(figure, axis, "time (ns)", "grid node (V)", f"4 mA step on the grid segment, typical, {netlist} core",
             out / "droop.png")
 
 
-def wake(config, out):
-    data = read_wrdata(_run(config, "wake") / "wake.txt")
+def wake(netlist, out):
+    data = read_wrdata(_run(netlist, "wake") / "wake.txt")
     t = data["time"]
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(t * 1e9, data["v(en)"], label="EN after the buffer")
@@ -66,7 +66,7 @@ def wake(config, out):
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("V")
     axis.set_xlim(10, 60)
-    axis.set_title("Wake from the disabled state, typical, schematic")
+    axis.set_title(f"Wake from the disabled state, typical, {netlist} core")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
@@ -74,11 +74,11 @@ def wake(config, out):
 
 
 def main(argv):
-    config = argv[0] if argv else "coupledecap"
+    netlist = argv[0] if argv else "extracted"
     out = Path("doc")
     out.mkdir(exist_ok=True)
     for draw in (boost, droop, wake):
-        draw(config, out)
+        draw(netlist, out)
 
 
 if __name__ == "__main__":
