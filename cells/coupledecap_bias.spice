@@ -80,6 +80,7 @@ XMrn nbias_replica replica_p_gate VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 ; eig
 XMrnd nbias_replica nbias VSS VSS sg13_lv_nmos w=32u l=0.3u ng=32 ; eight copies of XMnd, gates on the line
 XMrc nbias wake_b_local nbias_replica VDD sg13_lv_pmos w=16u l=0.13u ; nbias_replica rises toward VDD while the line charges, so a PMOS conducts well
 XMrcn nbias wake nbias_replica VSS sg13_lv_nmos w=8u l=0.13u ; pair of XMrc, lets the replica pull the line down too when a short EN low left it charged
+XMqrc nbias wake_b_local nbias VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; half-size dummy of XMrcn, takes back its channel charge when the line is let go
 XMjp line_kick_b kick VDD VDD sg13_lv_pmos w=1u l=0.13u ; own driver for the line kick, so its gate load stays off kick_b
 XMjn line_kick_b kick VSS VSS sg13_lv_nmos w=1u l=0.13u ; pair of XMjp
 XMrk nbias_replica line_kick_b VDD VDD sg13_lv_pmos w=12u l=0.13u ; kick charge for the line, through XMrc
