@@ -24,20 +24,20 @@ XMin kick kick_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMip
 * REFERENCE CELL
 * I = Vgs(XMn1)/XRs. The gate-source voltage and the rppd sheet resistance both rise about 10 % at ss
 * and fall about 10 % at ff, so the current holds over process; it needs no constant-gm ratio.
-XMn1 g x VSS VSS sg13_lv_nmos w=8u l=2u ng=2 ; sense device, 10 uA at Vgs 0.32 V; 16 um2 keeps its offset near 1 mV, 0.3 % of Vgs
+XMn1 g x VSS VSS sg13_lv_nmos w=8u l=2u ng=2 ; sense device, 11 uA at Vgs 0.32 V; 16 um2 keeps its offset near 1 mV, 0.3 % of Vgs
 XMn2 cell_p g x VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; follower that forces Vgs(XMn1) on XRs; wide so it stays saturated with 0.1 V at slow_cold
-XRs x VSS VSS rppd w=1u l=60u ; about 15.7 kohm, 20 uA in the reference branch
-XMp2 cell_p cell_p VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 ; two 4u/0.5u mirror units at 10 uA; wide enough to leave XMn2 its headroom at 1.08 V
-XMp1 g cell_p VDD VDD sg13_lv_pmos w=4u l=0.5u ; one unit, 10 uA into XMn1; its error reaches the current only through log(I) of XMn1
+XRs x VSS VSS rppd w=1u l=54u ; about 14.1 kohm, 22 uA in the reference branch, so typical trims to code 3
+XMp2 cell_p cell_p VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 ; two 4u/0.5u mirror units at 11 uA; wide enough to leave XMn2 its headroom at 1.08 V
+XMp1 g cell_p VDD VDD sg13_lv_pmos w=4u l=0.5u ; one unit, 11 uA into XMn1; its error reaches the current only through log(I) of XMn1
 XCg g VSS cap_cmim w=6u l=6u ; 54 fF, phase margin above 60 degrees at every corner
 XMcg g en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds the follower off while en is low
 XMcp cell_p en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; holds the mirror off while en is low
 
 * NMOS REFERENCE
-XMpc cell_n cell_p VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; four units, 40 uA, so the pbias mirror below is only 1:2
+XMpc cell_n cell_p VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; four units, 44 uA, so the pbias mirror below is only 1:2
 XMnn cell_n cell_n VSS VSS sg13_lv_nmos w=4u l=2u ng=4 ; four 1u/2u units; W/L of 0.5 gives 0.3 V overdrive, low gm/Id for matching
 XMcn cell_n en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds cell_n low while en is low
-XMkn cell_n kick_b VDD VDD sg13_lv_pmos w=2u l=0.13u ; kick charge, cell_n is slew-limited by the 40 uA otherwise
+XMkn cell_n kick_b VDD VDD sg13_lv_pmos w=2u l=0.13u ; kick charge, cell_n is slew-limited by the 44 uA otherwise
 
 * START-UP
 * start_b falls while en is high and cell_p sits near VDD, the zero-current state. It is also pulled low
@@ -50,7 +50,7 @@ XMsx start_b en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; holds start_b high while e
 XMsk start_b kick VSS VSS sg13_lv_nmos w=1u l=0.13u ; starts the cell at once on the wake
 
 * FAST NBIAS NODE
-XMon nfast cell_p VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; four units of XMp2, 40 uA
+XMon nfast cell_p VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; four units of XMp2, 44 uA
 XMnd nfast nfast VSS VSS sg13_lv_nmos w=4u l=0.3u ng=4 ; four 1u/0.3u units, each at the nbias unit current
 XMnx nfast en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the fast node to VSS while en is low
 XMnk nfast kick_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; kick charge, takes the fast node most of the way in the kick
@@ -60,7 +60,7 @@ XMnk nfast kick_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; kick charge, takes the fas
 * at 9x its current with the same density in every device. XRs in parallel with XRw discharges an
 * overshoot on x in about 0.5 ns. At the end of the pulse the leg is split off before it is switched off.
 XMw2 replica_p_gate wake_g wake_x VSS sg13_lv_nmos w=80u l=0.3u ng=16 ; eight copies of XMn2
-XRw wake_x VSS VSS rppd w=8u l=60u ; XRs over 8, 160 uA in the pulse
+XRw wake_x VSS VSS rppd w=8u l=54u ; XRs over 8, 180 uA in the pulse
 XMwxn wake_x wake_late x VSS sg13_lv_nmos w=4u l=0.13u ; joins x to the leg, carries only the start-up imbalance
 XMwxd x wake_b_local x VSS sg13_lv_nmos w=2u l=0.13u ; half-size dummy of XMwxn, takes back its charge on x when it opens
 XMwgn wake_g wake_late g VSS sg13_lv_nmos w=2u l=0.13u ; joins the gate of XMw2 to g
@@ -76,7 +76,7 @@ XMrgn1 replica_p_gate wake_late cell_p VSS sg13_lv_nmos w=1.5u l=0.13u ; joins t
 XMrgp1 replica_p_gate wake_b_local cell_p VDD sg13_lv_pmos w=1.5u l=0.13u ; pair of XMrgn1
 XMrgx1 replica_p_gate wake_late VDD VDD sg13_lv_pmos w=8u l=0.13u ; turns the replica off fast at the end of the pulse
 XMrgk1 replica_p_gate kick VSS VSS sg13_lv_nmos w=1u l=0.13u ; pulls the replica gate down in the kick, so the line starts charging at once
-XMrn nbias_replica replica_p_gate VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 ; eight copies of XMon, 320 uA for the pulse
+XMrn nbias_replica replica_p_gate VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 ; eight copies of XMon, 350 uA for the pulse
 XMrnd nbias_replica nbias VSS VSS sg13_lv_nmos w=32u l=0.3u ng=32 ; eight copies of XMnd, gates on the line
 XMrc nbias wake_b_local nbias_replica VDD sg13_lv_pmos w=16u l=0.13u ; nbias_replica rises toward VDD while the line charges, so a PMOS conducts well
 XMrcn nbias wake nbias_replica VSS sg13_lv_nmos w=8u l=0.13u ; pair of XMrc, lets the replica pull the line down too when a short EN low left it charged
@@ -94,7 +94,7 @@ XMtw nbias en nfast VSS sg13_lv_nmos w=0.15u l=7u ; about 0.5 Mohm, far under 30
 XMtx nbias en_b VSS VSS sg13_lv_nmos w=0.15u l=6u ; holds the tail line at VSS while en is low; weak, so the tail capacitor does not damp the disabled grid
 
 * PBIAS OUTPUT
-XMop pbias cell_n VSS VSS sg13_lv_nmos w=8u l=2u ng=8 ; eight units of XMnn, 80 uA
+XMop pbias cell_n VSS VSS sg13_lv_nmos w=8u l=2u ng=8 ; eight units of XMnn, 88 uA
 XMpd pbias pbias VDD VDD sg13_lv_pmos w=4u l=0.3u ng=4 ; four 1u/0.3u units, each at the pbias unit current
 XMpx pbias en VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; pulls pbias to VDD while en is low
 XMpk pbias kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; small kick charge, larger ones overshoot while cell_n is still low
