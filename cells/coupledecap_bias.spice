@@ -7,8 +7,12 @@ XMbp wake_b_local wake VDD VDD sg13_lv_pmos w=4u l=0.13u ; local wake_b, opens t
 XMbn wake_b_local wake VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMbp
 XMlp wake_late wake_b_local VDD VDD sg13_lv_pmos w=4u l=0.13u ; opens replica gates and wake footer after the output switches
 XMln wake_late wake_b_local VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMlp
-XMhp wake_b_late wake_late VDD VDD sg13_lv_pmos w=8u l=0.13u ; drives the 120u header gate
-XMhn wake_b_late wake_late VSS VSS sg13_lv_nmos w=4u l=0.13u ; pair of XMhp
+XMhp wake_b_late wake_late VDD VDD sg13_lv_pmos w=1u l=0.13u ; switches the leg off one stage after wake_late
+XMhn wake_b_late wake_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMhp
+XMfp foot_gate wake_b_local VDD VDD sg13_lv_pmos w=0.3u l=1u ; weak, so the wake divider's current rises over about 2 ns
+XMfn foot_gate wake_b_local VSS VSS sg13_lv_nmos w=0.15u l=4u ; about 2 uA, so the footer's current falls over about 5 ns after the pulse
+XMgp head_gate foot_gate VDD VDD sg13_lv_pmos w=0.15u l=1u ; weak, so the header lets go only once the footer is nearly off
+XMgn head_gate foot_gate VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMgp, switching point near the footer's threshold
 
 * KICK TIMING
 XMdp kick_delay wake VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; resets the delay node quickly when wake falls
@@ -20,6 +24,13 @@ XMan1 kick_b wake kick_stack VSS sg13_lv_nmos w=1u l=0.13u ; two-high stack, sha
 XMan2 kick_stack kick_delay VSS VSS sg13_lv_nmos w=1u l=0.13u ; two-high stack, sharp kick_b fall
 XMip kick kick_b VDD VDD sg13_lv_pmos w=1u l=0.13u ; drives the kick gates and the line kick driver
 XMin kick kick_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMip
+
+* KICK SUPPLY
+* The kicks into diode-connected nodes draw their charge from a local capacitor, which the grid refills
+* through XRk over about 8 ns, so the supply does not see their spike. XMrk stays on VDD, because most of
+* its charge goes into XCt and back to VDD, and from the local capacitor it would return a spike instead.
+XRk VDD kick_supply VSS rppd w=0.5u l=4u ; about 2.1 kohm
+XCk VSS kick_supply VSS VSS sg13_lv_nmos w=48u l=8u ng=6 ; about 4 pF in inversion
 
 * REFERENCE CELL
 * I = Vgs(XMn1)/XRs. The gate-source voltage and the rppd sheet resistance both rise about 10 % at ss
@@ -37,7 +48,7 @@ XMcp cell_p en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; holds the mirror off while 
 XMpc cell_n cell_p VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; four units, 44 uA, so the pbias mirror below is only 1:2
 XMnn cell_n cell_n VSS VSS sg13_lv_nmos w=4u l=2u ng=4 ; four 1u/2u units; W/L of 0.5 gives 0.3 V overdrive, low gm/Id for matching
 XMcn cell_n en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds cell_n low while en is low
-XMkn cell_n kick_b VDD VDD sg13_lv_pmos w=2u l=0.13u ; kick charge, cell_n is slew-limited by the 44 uA otherwise
+XMkn cell_n kick_b kick_supply VDD sg13_lv_pmos w=1u l=0.13u ; kick charge, cell_n is slew-limited by the 44 uA otherwise
 
 * START-UP
 * start_b falls while en is high and cell_p sits near VDD, the zero-current state. It is also pulled low
@@ -53,7 +64,7 @@ XMsk start_b kick VSS VSS sg13_lv_nmos w=1u l=0.13u ; starts the cell at once on
 XMon nfast cell_p VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; four units of XMp2, 44 uA
 XMnd nfast nfast VSS VSS sg13_lv_nmos w=4u l=0.3u ng=4 ; four 1u/0.3u units, each at the nbias unit current
 XMnx nfast en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the fast node to VSS while en is low
-XMnk nfast kick_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; kick charge, takes the fast node most of the way in the kick
+XMnk nfast kick_b kick_supply VDD sg13_lv_pmos w=2u l=0.13u ; kick charge, takes the fast node most of the way in the kick
 
 * CELL WAKE LEG
 * During the wake an 8x copy of the reference branch joins the cell at g, x and cell_p, so the cell runs
@@ -65,16 +76,16 @@ XMwxn wake_x wake_late x VSS sg13_lv_nmos w=4u l=0.13u ; joins x to the leg, car
 XMwxd x wake_b_local x VSS sg13_lv_nmos w=2u l=0.13u ; half-size dummy of XMwxn, takes back its charge on x when it opens
 XMwgn wake_g wake_late g VSS sg13_lv_nmos w=2u l=0.13u ; joins the gate of XMw2 to g
 XMwgp wake_g wake_b_local g VDD sg13_lv_pmos w=2u l=0.13u ; pair of XMwgn, opening charges nearly cancel
-XMwgx wake_g wake_b_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; switches the leg off one stage after it is split from the cell
+XMwgx wake_g wake_b_late VSS VSS sg13_lv_nmos w=0.15u l=1u ; weak, the leg's current falls over about 3 ns once it is split from the cell
 XMrd replica_p_gate replica_p_gate VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16 ; 16 units of XMp2 take the leg's current at the unit density
 
 * TAIL LINE WAKE REPLICA
 * Eight copies of the fast node's stage charge the tail line in the pulse. The NMOS units sense the line
 * itself, so the switch carries no current once the line has settled. A diode-connected replica behind a
 * mid-rail switch left the line 8 % short at slow_cold, where that switch barely conducts.
-XMrgn1 replica_p_gate wake_late cell_p VSS sg13_lv_nmos w=1.5u l=0.13u ; joins the leg's mirror node to cell_p, carries only the mismatch between the two
-XMrgp1 replica_p_gate wake_b_local cell_p VDD sg13_lv_pmos w=1.5u l=0.13u ; pair of XMrgn1
-XMrgx1 replica_p_gate wake_late VDD VDD sg13_lv_pmos w=8u l=0.13u ; turns the replica off fast at the end of the pulse
+XMrgn1 replica_p_gate wake_late cell_p VSS sg13_lv_nmos w=3u l=0.13u ; joins the leg's mirror node to cell_p, carries only the mismatch between the two; 3u so the replica starts early at slow_cold
+XMrgp1 replica_p_gate wake_b_local cell_p VDD sg13_lv_pmos w=3u l=0.13u ; pair of XMrgn1
+XMrgx1 replica_p_gate wake_late VDD VDD sg13_lv_pmos w=0.15u l=1u ; weak, so the replica's current follows the leg down after the pulse
 XMrgk1 replica_p_gate kick VSS VSS sg13_lv_nmos w=1u l=0.13u ; pulls the replica gate down in the kick, so the line starts charging at once
 XMrn nbias_replica replica_p_gate VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 ; eight copies of XMon, 350 uA for the pulse
 XMrnd nbias_replica nbias VSS VSS sg13_lv_nmos w=32u l=0.3u ng=32 ; eight copies of XMnd, gates on the line
@@ -83,7 +94,7 @@ XMrcn nbias wake nbias_replica VSS sg13_lv_nmos w=8u l=0.13u ; pair of XMrc, let
 XMqrc nbias wake_b_local nbias VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; half-size dummy of XMrcn, takes back its channel charge when the line is let go
 XMjp line_kick_b kick VDD VDD sg13_lv_pmos w=1u l=0.13u ; own driver for the line kick, so its gate load stays off kick_b
 XMjn line_kick_b kick VSS VSS sg13_lv_nmos w=1u l=0.13u ; pair of XMjp
-XMrk nbias_replica line_kick_b VDD VDD sg13_lv_pmos w=12u l=0.13u ; kick charge for the line, through XMrc
+XMrk nbias_replica line_kick_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; kick charge for the line, through XMrc; 12u gave a 1.7 pC spike at fast
 
 * TAIL LINE
 * The tail's gates follow VDD above about 0.2 MHz, which adds g_mt R_L / 2 to the gain. The line is
@@ -104,8 +115,8 @@ XMpk pbias kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; small kick charge, larger 
 * joins pbias, so pbias has twice the drive against the kick of the driver's source switches.
 XMpcw replica_n_gate replica_p_gate VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; copy of XMpc
 XMnnw replica_n_gate replica_n_gate VSS VSS sg13_lv_nmos w=4u l=2u ng=4 ; copy of XMnn
-XMknw replica_n_gate line_kick_b VDD VDD sg13_lv_pmos w=2u l=0.13u ; as XMkn
-XMrgx2 replica_n_gate wake_b_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; holds the replica off outside the wake
+XMknw replica_n_gate line_kick_b kick_supply VDD sg13_lv_pmos w=1u l=0.13u ; as XMkn
+XMrgx2 replica_n_gate wake_b_late VSS VSS sg13_lv_nmos w=0.15u l=1u ; weak as XMrgx1, holds the replica off outside the wake
 XMrp pbias_replica replica_n_gate VSS VSS sg13_lv_nmos w=8u l=2u ng=8 ; copy of XMop
 XMrpd pbias_replica pbias_replica VDD VDD sg13_lv_pmos w=4u l=0.3u ng=4 ; copy of XMpd, the replica node sits at the pbias voltage
 XMrcn2 pbias_replica wake pbias VSS sg13_lv_nmos w=2u l=0.13u ; opens first, NMOS and PMOS opening charges nearly cancel
@@ -125,18 +136,18 @@ XRb7 bottom6 foot VSS rppd w=0.5u l=9u ; divider unit
 XMft foot en VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ; 0.2 % of the lower arm, its spread moves the tap by well under 1 mV
 
 * WAKE DIVIDER
-XMwh wake_top wake_b_late VDD VDD sg13_lv_pmos w=120u l=0.13u ng=24 ; about 18 ohm, 6 % of the upper arm, near the footer share so the ratio holds over corners
-XRw1 wake_top wake_t1 VSS rppd w=5u l=1.46u ; ten equal 89 ohm units, 3 over 7, 200 ohm Thevenin with the switches
-XRw2 wake_t1 wake_t2 VSS rppd w=5u l=1.46u ; divider unit
-XRw3 wake_t2 tap_wake VSS rppd w=5u l=1.46u ; divider unit
-XRw4 tap_wake wake_b1 VSS rppd w=5u l=1.46u ; divider unit
-XRw5 wake_b1 wake_b2 VSS rppd w=5u l=1.46u ; divider unit
-XRw6 wake_b2 wake_b3 VSS rppd w=5u l=1.46u ; divider unit
-XRw7 wake_b3 wake_b4 VSS rppd w=5u l=1.46u ; divider unit
-XRw8 wake_b4 wake_b5 VSS rppd w=5u l=1.46u ; divider unit
-XRw9 wake_b5 wake_b6 VSS rppd w=5u l=1.46u ; divider unit
-XRw10 wake_b6 wake_foot VSS rppd w=5u l=1.46u ; divider unit
-XMwf wake_foot wake_late VSS VSS sg13_lv_nmos w=21u l=0.13u ng=4 ; about 31 ohm, sets the wake tap about 4 mV under the main tap at typical, against the charge the switches release
+XMwh wake_top head_gate VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12 ; about 36 ohm, 6 % of the upper arm, near the footer share so the ratio holds over corners
+XRw1 wake_top wake_t1 VSS rppd w=5u l=2.92u ; ten equal 178 ohm units, 3 over 7, 400 ohm Thevenin, 0.64 mA; 600 ohm left the inputs 7.6 mV off at fast
+XRw2 wake_t1 wake_t2 VSS rppd w=5u l=2.92u ; divider unit
+XRw3 wake_t2 tap_wake VSS rppd w=5u l=2.92u ; divider unit
+XRw4 tap_wake wake_b1 VSS rppd w=5u l=2.92u ; divider unit
+XRw5 wake_b1 wake_b2 VSS rppd w=5u l=2.92u ; divider unit
+XRw6 wake_b2 wake_b3 VSS rppd w=5u l=2.92u ; divider unit
+XRw7 wake_b3 wake_b4 VSS rppd w=5u l=2.92u ; divider unit
+XRw8 wake_b4 wake_b5 VSS rppd w=5u l=2.92u ; divider unit
+XRw9 wake_b5 wake_b6 VSS rppd w=5u l=2.92u ; divider unit
+XRw10 wake_b6 wake_foot VSS rppd w=5u l=2.92u ; divider unit
+XMwf wake_foot foot_gate VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=2 ; about 62 ohm, sets the wake tap about 4 mV under the main tap at typical, against the charge the switches release
 XMwk tap_wake wake VDD VDD sg13_lv_pmos w=1u l=0.13u ; parks tap_wake at VDD outside the wake
 
 * INPUT INP
