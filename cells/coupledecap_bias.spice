@@ -86,7 +86,7 @@ XMrd replica_p_gate replica_p_gate VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16 ; 16 
 XMrgn1 replica_p_gate wake_late cell_p VSS sg13_lv_nmos w=3u l=0.13u ; joins the leg's mirror node to cell_p, carries only the mismatch between the two; 3u so the replica starts early at slow_cold
 XMrgp1 replica_p_gate wake_b_local cell_p VDD sg13_lv_pmos w=3u l=0.13u ; pair of XMrgn1
 XMrgx1 replica_p_gate wake_late VDD VDD sg13_lv_pmos w=0.15u l=1u ; weak, so the replica's current follows the leg down after the pulse
-XMrgk1 replica_p_gate kick VSS VSS sg13_lv_nmos w=1u l=0.13u ; pulls the replica gate down in the kick, so the line starts charging at once
+XMrgk1 replica_p_gate kick VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the replica gate down in the kick, so the line starts charging at once; 1u overshot and drew a supply spike at fast
 XMrn nbias_replica replica_p_gate VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 ; eight copies of XMon, 350 uA for the pulse
 XMrnd nbias_replica nbias VSS VSS sg13_lv_nmos w=32u l=0.3u ng=32 ; eight copies of XMnd, gates on the line
 XMrc nbias wake_b_local nbias_replica VDD sg13_lv_pmos w=16u l=0.13u ; nbias_replica rises toward VDD while the line charges, so a PMOS conducts well
@@ -108,7 +108,7 @@ XMtx nbias en_b VSS VSS sg13_lv_nmos w=0.15u l=6u ; holds the tail line at VSS w
 XMop pbias cell_n VSS VSS sg13_lv_nmos w=8u l=2u ng=8 ; eight units of XMnn, 88 uA
 XMpd pbias pbias VDD VDD sg13_lv_pmos w=4u l=0.3u ng=4 ; four 1u/0.3u units, each at the pbias unit current
 XMpx pbias en VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; pulls pbias to VDD while en is low
-XMpk pbias kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; small kick charge, larger ones overshoot while cell_n is still low
+XMpk pbias kick VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; small kick charge, larger ones overshoot while cell_n is still low and load the supply at fast
 
 * PBIAS WAKE REPLICA
 * A copy of the NMOS reference and of the pbias stage runs from the leg's mirror node in the pulse and
