@@ -86,7 +86,7 @@ XMrd replica_p_gate replica_p_gate VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16 ; 16 
 XMrgn1 replica_p_gate wake_late cell_p VSS sg13_lv_nmos w=3u l=0.13u ; joins the leg's mirror node to cell_p, carries only the mismatch between the two; 3u so the replica starts early at slow_cold
 XMrgp1 replica_p_gate wake_b_local cell_p VDD sg13_lv_pmos w=3u l=0.13u ; pair of XMrgn1
 XMrgx1 replica_p_gate wake_late VDD VDD sg13_lv_pmos w=0.15u l=1u ; weak, so the replica's current follows the leg down after the pulse
-XMrgk1 replica_p_gate kick VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the replica gate down in the kick, so the line starts charging at once; 1u overshot and drew a supply spike at fast
+XMrgk1 replica_p_gate kick VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the replica gate down in the kick, so the line starts charging at once; 1u drew a larger supply spike at fast and settled the line no sooner at slow_cold
 XMrn nbias_replica replica_p_gate VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 ; eight copies of XMon, 350 uA for the pulse
 XMrnd nbias_replica nbias VSS VSS sg13_lv_nmos w=32u l=0.3u ng=32 ; eight copies of XMnd, gates on the line
 XMrc nbias wake_b_local nbias_replica VDD sg13_lv_pmos w=16u l=0.13u ; nbias_replica rises toward VDD while the line charges, so a PMOS conducts well
