@@ -17,14 +17,21 @@ XMenan enable enable_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u    ; fanout about 7: 
 XMenap enable enable_n VDD VDD sg13_lv_pmos w=3u l=0.15u      ; l=0.15u for leakage while disabled
 
 * EN_B DRIVER
-XMenbn en_b enable VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; 0.3 pF in about 1 ns, so the source switches do not close in one step
-XMenbp en_b enable VDD VDD sg13_lv_pmos w=0.3u l=4u     ; weak, the driver's source current ramps down over about 10 ns as en_b rises
+XMenbn en_b enable VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; 0.3 pF with edges near 0.2 ns
+XMenbp en_b enable VDD VDD sg13_lv_pmos w=0.5u l=2u     ; weak, the driver's source current ramps down over about 8 ns as en_b rises
 
 * EN DRIVER
-XMpren en_pre enable VSS VSS sg13_lv_nmos w=1u l=0.13u    ; fanout 6 into the output stage
-XMprep en_pre enable VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 2:1 for equal edges
-XMenn en_buf en_pre VSS VSS sg13_lv_nmos w=0.15u l=4u    ; weak, the tail current ramps down over several ns as en falls
-XMenp en_buf en_pre VDD VDD sg13_lv_pmos w=1u l=0.15u    ; 0.3 pF in about 1 ns; l=0.15u halves its leakage while disabled
+* en falls about 12 ns after EN, once en_b has taken the driver's source down, and then falls fast,
+* so that an EN low of 15 ns or more still re-arms the wake pulse and a shorter one leaves en high.
+XMpren en_delay enable VSS VSS sg13_lv_nmos w=1u l=0.13u    ; clears the delay at once when EN rises
+XMprep en_delay enable VDD VDD sg13_lv_pmos w=0.15u l=4u    ; about 2 uA into the delay capacitor
+XCdl VSS en_delay VSS VSS sg13_lv_nmos w=2u l=2u    ; about 40 fF in inversion
+XMsqn en_sharp en_delay VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; squares the slow delay edge
+XMsqp en_sharp en_delay VDD VDD sg13_lv_pmos w=1u l=0.13u    ; pair of XMsqn
+XMpr2n en_pre en_sharp VSS VSS sg13_lv_nmos w=1u l=0.13u    ; fanout 6 into the output stage
+XMpr2p en_pre en_sharp VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 2:1 for equal edges
+XMenn en_buf en_pre VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; 0.3 pF with edges near 0.3 ns
+XMenp en_buf en_pre VDD VDD sg13_lv_pmos w=8u l=0.15u ng=2    ; l=0.15u halves its leakage while disabled
 
 * TRIM ENABLES
 XMna0a trim_n0 enable VDD VDD sg13_lv_pmos w=1u l=0.13u    ; te timing is relaxed
@@ -32,19 +39,19 @@ XMna0b trim_n0 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u     ; te timing is relaxe
 XMna0c trim_n0 enable trim_s0 VSS sg13_lv_nmos w=1.5u l=0.13u    ; stacked pair at 1.5x
 XMna0d trim_s0 TRIM0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u         ; stacked pair at 1.5x
 XMte0n te0 trim_n0 VSS VSS sg13_lv_nmos w=0.15u l=4u    ; weak as the en driver, te0 falls over about 10 ns
-XMte0p te0 trim_n0 VDD VDD sg13_lv_pmos w=1u l=0.2u       ; 0.1 pF in about 0.7 ns; l=0.2u cuts its leakage while disabled
+XMte0p te0 trim_n0 VDD VDD sg13_lv_pmos w=3u l=0.2u       ; l=0.2u cuts its leakage while disabled
 
 XMna1a trim_n1 enable VDD VDD sg13_lv_pmos w=1u l=0.13u    ; as te0
 XMna1b trim_n1 TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u     ; as te0
 XMna1c trim_n1 enable trim_s1 VSS sg13_lv_nmos w=1.5u l=0.13u    ; as te0
 XMna1d trim_s1 TRIM1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u         ; as te0
 XMte1n te1 trim_n1 VSS VSS sg13_lv_nmos w=0.15u l=4u    ; as te0
-XMte1p te1 trim_n1 VDD VDD sg13_lv_pmos w=1u l=0.2u       ; as te0
+XMte1p te1 trim_n1 VDD VDD sg13_lv_pmos w=3u l=0.2u       ; as te0
 
 XMna2a trim_n2 enable VDD VDD sg13_lv_pmos w=1u l=0.13u    ; as te0
 XMna2b trim_n2 TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u     ; as te0
 XMna2c trim_n2 enable trim_s2 VSS sg13_lv_nmos w=1.5u l=0.13u    ; as te0
 XMna2d trim_s2 TRIM2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u         ; as te0
 XMte2n te2 trim_n2 VSS VSS sg13_lv_nmos w=0.15u l=4u    ; as te0
-XMte2p te2 trim_n2 VDD VDD sg13_lv_pmos w=1u l=0.2u       ; as te0
+XMte2p te2 trim_n2 VDD VDD sg13_lv_pmos w=3u l=0.2u       ; as te0
 .ends
