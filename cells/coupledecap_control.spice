@@ -21,15 +21,13 @@ XMenbn en_b enable VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; 0.3 pF with edge
 XMenbp en_b enable VDD VDD sg13_lv_pmos w=0.5u l=2u     ; weak, the driver's source current ramps down over about 8 ns as en_b rises
 
 * EN DRIVER
-* en falls about 12 ns after EN, once en_b has taken the driver's source down, and then falls fast,
-* so that an EN low of 15 ns or more still re-arms the wake pulse and a shorter one leaves en high.
-XMpren en_delay enable VSS VSS sg13_lv_nmos w=1u l=0.13u    ; clears the delay at once when EN rises
-XMprep en_delay enable VDD VDD sg13_lv_pmos w=0.15u l=4u    ; about 2 uA into the delay capacitor
+* en falls about 15 ns after EN, once en_b has taken the driver's source down, and then falls fast,
+* so that a 15 ns EN low still re-arms the wake pulse and a 5 ns one leaves en high.
+XMdlp en_delay enable_n VDD VDD sg13_lv_pmos w=2u l=0.13u    ; clears the delay at once when EN rises
+XMdln en_delay enable_n VSS VSS sg13_lv_nmos w=0.15u l=8u    ; about 1 uA out of the delay capacitor
 XCdl VSS en_delay VSS VSS sg13_lv_nmos w=2u l=2u    ; about 40 fF in inversion
-XMsqn en_sharp en_delay VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; squares the slow delay edge
-XMsqp en_sharp en_delay VDD VDD sg13_lv_pmos w=1u l=0.13u    ; pair of XMsqn
-XMpr2n en_pre en_sharp VSS VSS sg13_lv_nmos w=1u l=0.13u    ; fanout 6 into the output stage
-XMpr2p en_pre en_sharp VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 2:1 for equal edges
+XMsqn en_pre en_delay VSS VSS sg13_lv_nmos w=1u l=0.13u    ; squares the slow delay edge, fanout 6 into the output stage
+XMsqp en_pre en_delay VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 2:1 for equal edges
 XMenn en_buf en_pre VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; 0.3 pF with edges near 0.3 ns
 XMenp en_buf en_pre VDD VDD sg13_lv_pmos w=8u l=0.15u ng=2    ; l=0.15u halves its leakage while disabled
 
