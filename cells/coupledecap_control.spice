@@ -21,10 +21,11 @@ XMenbn en_b enable VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; 0.3 pF with edge
 XMenbp en_b enable VDD VDD sg13_lv_pmos w=0.5u l=2u     ; weak, the driver's source current ramps down over about 8 ns as en_b rises
 
 * EN DRIVER
-* en falls about 15 ns after EN, once en_b has taken the driver's source down, and then falls fast,
-* so that a 15 ns EN low still re-arms the wake pulse and a 5 ns one leaves en high.
+* en falls about 19 ns after EN at typical (13 to 30 ns over the corners), once en_b has taken the
+* driver's source down, and then falls fast. A shorter EN low leaves en high and the tail running,
+* and a longer one drops en fully and re-arms the wake pulse.
 XMdlp en_delay enable_n VDD VDD sg13_lv_pmos w=2u l=0.13u    ; clears the delay at once when EN rises
-XMdln en_delay enable_n VSS VSS sg13_lv_nmos w=0.15u l=8u    ; about 1 uA out of the delay capacitor
+XMdln en_delay enable_n VSS VSS sg13_lv_nmos w=0.15u l=10u    ; under 1 uA out of the delay capacitor
 XCdl VSS en_delay VSS VSS sg13_lv_nmos w=2u l=2u    ; about 40 fF in inversion
 XMsqn en_pre en_delay VSS VSS sg13_lv_nmos w=1u l=0.13u    ; squares the slow delay edge, fanout 6 into the output stage
 XMsqp en_pre en_delay VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 2:1 for equal edges
