@@ -9,7 +9,7 @@ XMinp enable_n EN VDD VDD sg13_lv_pmos w=2u l=0.13u     ; 2:1 for a mid-rail thr
 * switches from grounding the 20 pF load in one step, which would pull the supply grid.
 XMgaten clamp_gate enable_n VSS VSS sg13_lv_nmos w=2u l=0.13u    ; off while enabled, edge not timed
 XMgatep clamp_gate enable_n VDD VDD sg13_lv_pmos w=4u l=0.15u    ; fanout 2 into the pull-down, l=0.15u for leakage
-XMclampn clamp clamp_gate VSS VSS sg13_lv_nmos w=4u l=0.13u    ; 1.9 pF to mid-rail in about 0.6 ns; a harder edge pulls out below VSS, and the load draws that charge from the grid
+XMclampn clamp clamp_gate VSS VSS sg13_lv_nmos w=4u l=0.13u    ; EN to mid-rail in 0.9 ns at typical and 1.4 ns at slow; a harder edge pulls out below VSS, and the load draws that charge from the grid
 XMclampp clamp enable VDD VDD sg13_lv_pmos w=0.5u l=1u    ; about 14 uA, rise over 120 ns at fast and 210 ns at slow, out discharges over about 10 ns
 
 * ENABLE COPY
@@ -37,7 +37,7 @@ XMna0a trim_n0 enable VDD VDD sg13_lv_pmos w=1u l=0.13u    ; te timing is relaxe
 XMna0b trim_n0 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u     ; te timing is relaxed
 XMna0c trim_n0 enable trim_s0 VSS sg13_lv_nmos w=1.5u l=0.13u    ; stacked pair at 1.5x
 XMna0d trim_s0 TRIM0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u         ; stacked pair at 1.5x
-XMte0n te0 trim_n0 VSS VSS sg13_lv_nmos w=0.15u l=4u    ; weak as the en driver, te0 falls over about 10 ns
+XMte0n te0 trim_n0 VSS VSS sg13_lv_nmos w=0.15u l=4u    ; weak, te0 falls over about 10 ns and its tail and source segments ramp down with it
 XMte0p te0 trim_n0 VDD VDD sg13_lv_pmos w=3u l=0.2u       ; l=0.2u cuts its leakage while disabled
 
 XMna1a trim_n1 enable VDD VDD sg13_lv_pmos w=1u l=0.13u    ; as te0
