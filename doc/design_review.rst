@@ -164,3 +164,85 @@ through the review of the design as built (cases D1 to D8 below).
   to hold is held at every corner by the amplifier_gain row instead.
 - The shunt sink is one device, not trimmed segments: over the eight codes its gate moves from 0.60
   to 0.67 V at typical, which the follower's drain has room for.
+
+Review of the design as built
+-----------------------------
+
+After the first landing the netlists and benches were read again against the specification and the
+plan, and each finding was then simulated on the landed netlists. The design-as-built departures
+above were accepted. The figures after the fix come from `signoff sim` of the named bench on the
+extracted core (control and bias as schematics), at the corners given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A short EN low made no second wake pulse, because the pulse generator re-armed only through
+       its own RC stages. EN low for 5 ns gave `out` within 20 mV after 34.1 ns at typical and
+       73.5 ns at slow_cold.
+     - risks wake at a mode change
+     - Two reset devices put the delay nodes back within about 0.3 ns of enable falling. The
+       tail line's wake replica joins the line through a complementary switch, so the pulse also
+       pulls down a line that a short gap left charged. En falls only after a delay of 13 to
+       30 ns over the corners, so a shorter EN low leaves the macro running.
+     - rewake bench and row (EN low for 5, 15, 40 and 400 ns, at most 20 ns) at every corner:
+       5.9 to 10.0 ns at the four corners, 6.0 to 14.0 ns at the crossings. An EN low within about
+       1 ns of the enable delay re-arms the pulse only in part; no gap of that length is run.
+   * - D2
+     - Enabling the macro stepped the grid by 25 mV at typical and 36 mV at fast, and disabling it
+       by 15 to 19.5 mV, against the 35 mV first droop of the 4 mA step.
+     - costs margin
+     - The wake divider draws half its current and ramps on and off with its footer, the wake legs
+       ramp off over about 3 ns, the kicks draw from a local RC supply, and on disable the
+       driver's source, the trim segments and then the base tail units ramp down before the clamp
+       rises over 120 to 210 ns.
+     - droop bench prints enable_step_mv and disable_step_mv; rows enable_step and disable_step
+       (at most 17 mV) at every corner: 11.9 to 16.3 mV and 6.6 to 9.9 mV.
+   * - D3
+     - The trim range sat off centre: code 3 gave 2.15 mA at typical, which trimmed to code 4 or
+       5, and a part at 0.77 of typical current could not be trimmed.
+     - risks trimmed_current at a crossing
+     - The reference resistor is 10% shorter, so typical trims to code 3.
+     - trim rows at each process corner and over 20 samples; trim bench at the crossings; corner
+       report of the untrimmed spread (doc/records/corners.md).
+   * - D4
+     - The inputs' error was read when wake_b rose, before the input switches opened, so their
+       release charge was not in the figure.
+     - false pass of a project row
+     - The wake bench reads the inputs 1 ns after wake_late has fallen (the last switch edge) and
+       prints common mode and difference apart.
+     - rows inputs_common_mode (at most 5 mV) and inputs_differential (at most 2 mV) at every
+       corner: at most 4.5 mV and 0.37 mV.
+   * - D5
+     - The amplifier bench drove code 6 while its row and the README called it code 3; the gain
+       read about 27% high.
+     - false pass of a project row
+     - The bench drives code 3 through the shared trim pins.
+     - amplifier_gain at every corner, at code 3.
+   * - D6
+     - C_eff at 500 MHz is ill-conditioned, because Re B crosses zero near 500 MHz; the port turns
+       inductive at 502 to 632 MHz.
+     - stretch row, gates nothing
+     - None yet. The lag of B is not reduced, since it is what damps the grid at 145 MHz.
+     - ac bench prints port_inductive_mhz (485 MHz at typical on the extracted core); ceff_500
+       stays printed as a missed stretch row.
+   * - D7
+     - Checked and held: the port conductance stays positive, so the macro cannot make a passive
+       grid oscillate.
+     - sound
+     - None.
+     - ac sweep from 1 kHz to 10 GHz, row port_passive at every corner (least 1.57 mS at typical,
+       at 1 kHz).
+   * - D8
+     - Checked and held: `out` stays settled on a long record, a 12 mA step saturates the driver
+       without making the droop worse, and C_eff at 150 MHz holds over mismatch.
+     - sound
+     - None.
+     - row ceff_150_mismatch over 20 samples at typical; the droop-against-step record belongs to
+       the datasheet and is not yet made.

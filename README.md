@@ -34,13 +34,22 @@ is referred to VSS, so `out` sits at the replica's I R drop whatever the supply 
 
 EN low leaves the load as a plain decap. The gating switches ground `out`, the bias cell and the
 divider carry no current, the inputs and the tap rest at VDD, and `drive` and the follower's gate
-rest at VDD too. On EN rising the clamp falls within 1 ns and a one-shot pulse of 5 to 14 ns starts
-the bias cell at nine times its current, strengthens the tap with a 200 ohm divider leg, switches
-the inputs and the follower's gate onto their bias, and charges the tail line's capacitor from eight
-copies of its bias stage. On EN falling the clamp rises over about 60 ns, so grounding the load
-pulls only a small step from the grid.
+rest at VDD too. On EN rising the clamp falls within 2 ns and a one-shot pulse of 5 to 14 ns starts
+the bias cell at nine times its current, strengthens the tap with a 400 ohm divider leg that ramps
+on and off with its footer, switches the inputs and the follower's gate onto their bias, and
+charges the tail line's capacitor from eight copies of its bias stage. The wake legs ramp off over
+a few nanoseconds after the pulse, so the macro's own current steps the grid by less than half the
+first droop of a 4 mA readout step.
 
-The three trim bits scale the tail and the driver's source together, I = I_unit (8 + code). The
+On EN falling the driver's source and the trim segments ramp down first, and the enable that
+reaches the tail, the pulse generator and the bias cell falls only after a delay of 13 to 30 ns
+(19 ns at typical). An EN low shorter than that delay leaves the macro running; a longer one
+disables it fully and re-arms the pulse generator within 1 ns, so the next rising EN gets a full
+wake. The clamp then rises over 120 to 210 ns, so grounding the load pulls only a small step from
+the grid.
+
+The three trim bits scale the tail and the driver's source together, I = I_unit (8 + code), and a
+typical part trims to code 3. The
 tester model measures the enabled minus the disabled supply current at 1.2 V and 27 C and searches
 the bits by successive approximation, then keeps the nearer of the two codes that bracket 2.4 mA.
 Every bench that runs the macro enabled first runs this search on its own draw.
@@ -70,7 +79,8 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 | coupledecap_amplifier | cells/coupledecap_amplifier.spice | NMOS pair with rppd loads, trimmed tail |
 | coupledecap_driver | cells/coupledecap_driver.spice | AC-coupled flipped voltage follower, trimmed source, replica bias |
 | coupledecap_load | cells/coupledecap_load.spice | 20 pF cap_cmim array and its gating switches |
-| coupledecap | cells/coupledecap.spice | top level with estimated wire loads |
+| coupledecap_core | cells/coupledecap_core.spice | the drawn core: wake, amplifier, driver and load, laid out by layout/coupledecap_core.py |
+| coupledecap | cells/coupledecap.spice | top level: control, bias and the core, with estimated wire loads on the nets between bias and core |
 
 ## Pins
 
@@ -80,6 +90,31 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 | VSS | ground | ground, sink and gating-switch return |
 | EN | input | high enables the boost; low leaves a plain 20 pF decap. Driven by an sg13g2_stdcell buffer |
 | TRIM0, TRIM1, TRIM2 | input | static binary trim code, VDD levels |
+
+## Layout
+
+The core (coupledecap_core) is drawn by one klayout.db script, layout/coupledecap_core.py, from the
+kit's PCells; `make layout` writes build/gds/coupledecap_core.gds. It is 153.8 by 178.9 um
+(27,515 um2), clean in the kit's KLayout DRC and matched by LVS in `signoff run signoff/core.toml`.
+Control and bias are not drawn yet and are simulated as schematics beside the extracted core.
+
+- The four 57.9 um load units sit in a 2 x 2 array under one TopMetal1 VDD sheet. Their bottom
+  plates reach `out` through Via4 arrays on Metal5 tabs, and `out` runs as an 11 um Metal4 strap
+  in a 10 um channel between the columns, over the four 275 um gating switches.
+- The driver sits under the array with `out` at its right edge, the amplifier to its left so that
+  `drive` stays short, and the pulse generator, turned a quarter, left of the array.
+- The pair is one 12-finger diffusion in ABBA order with dummies at both ends. Each load resistor
+  is two pieces, interleaved between dummies. The tail units and the driver's source units stand
+  in rows with a dummy at each end, and the 25-copy wake leg of the replica matches the replica
+  piece for piece.
+
+Extracted wiring (capacitance only, summed from `signoff extract signoff/core.toml coupledecap_core`)
+is 514 fF on `out`, 28 fF on `drive` and 60 fF on `fold`, against the 120, 15 and 10 fF that the
+schematic estimated.
+
+![Core layout](doc/layout.png)
+
+The picture is drawn by `klayout -zz -r layout/layout_png.py` (part of `make plots`).
 
 ## Results
 
