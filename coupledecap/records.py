@@ -51,7 +51,8 @@ def summaries(text, benches, corners):
     return found
 
 
-PRINTED = re.compile(r"^(\w+) ?= ?([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
+# 'name = number', and ngspice's measure lines, which add the point or window after the number
+PRINTED = re.compile(r"^(\w+)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|targ)=.*)?\s*$", re.M)
 
 
 def printed(folder):

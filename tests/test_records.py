@@ -21,7 +21,7 @@ def test_printed_figures_from_every_log(tmp_path):
     (tmp_path / "run.log").write_text("code = 6\nk_inp               =  9.28e-01 from= 1e-09\nout_bias_v = 0.223\n")
     (tmp_path / "post.log").write_text("settle_ns = 9.5\nsettle_ns = 9.7\nnoise\n")
     found = records.printed(tmp_path)
-    assert found == {"code": [6.0], "out_bias_v": [0.223], "settle_ns": [9.5, 9.7]}
+    assert found == {"code": [6.0], "k_inp": [0.928], "out_bias_v": [0.223], "settle_ns": [9.5, 9.7]}
 
 
 def test_nominal_folder_skips_samples_and_longer_names(tmp_path):

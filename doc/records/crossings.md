@@ -16,147 +16,198 @@ Missed rows and failed runs are listed as they were printed.
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| clamp_fall_ns | 0.6522 | 0.4594 | 0.6701 | 0.312 |
-| clamp_rise_ns | 65.31 | 72.84 | 82.06 | 48.55 |
-| clamp_high_ns | 70.91 | 78.22 | 88.8 | 51.98 |
-| clamp_enabled_pct | 1.131e-07 | 5.438e-06 | 4.292e-07 | 3.729e-06 |
-| en_rise_ns | 0.6043 | 0.4302 | 0.6225 | 0.2917 |
-| en_fall_ns | 0.531 | 0.3643 | 0.5413 | 0.2478 |
-| en_edge_ns | 0.3526 | 0.2869 | 0.3817 | 0.2026 |
-| en_b_fall_ns | 0.486 | 0.3484 | 0.4999 | 0.236 |
-| en_b_rise_ns | 0.4332 | 0.2945 | 0.4436 | 0.2019 |
-| en_b_edge_ns | 0.2893 | 0.2426 | 0.3113 | 0.1643 |
-| te0_rise_ns | 0.5923 | 0.4435 | 0.6192 | 0.299 |
-| te0_fall_ns | 0.5516 | 0.3756 | 0.5617 | 0.2547 |
-| te1_rise_ns | 0.5923 | 0.4435 | 0.6192 | 0.299 |
-| te2_rise_ns | 0.5923 | 0.4435 | 0.6192 | 0.299 |
-| te2_fall_ns | 0.5516 | 0.3756 | 0.5617 | 0.2547 |
-| te1_masked_pct | 0.02054 | 0.01908 | 0.02057 | 0.01965 |
-| idd_disabled_ua | 0.004397 | 0.2031 | 0.009597 | 0.2511 |
-| idd_load_gates_ua | 0.004267 | 0.1347 | 0.007625 | 0.2469 |
-| idd_own_ua | 0.0001298 | 0.06837 | 0.001972 | 0.004172 |
+| clamp_fall | 1.331e-09 | 9.531e-10 | 1.381e-09 | 6.505e-10 |
+| clamp_rise | 1.655e-07 | 1.829e-07 | 2.099e-07 | 1.207e-07 |
+| clamp_high | 1.788e-07 | 1.956e-07 | 2.262e-07 | 1.287e-07 |
+| clamp_enabled | 1.199e-09 | 6.15e-08 | 4.288e-09 | 4.949e-08 |
+| en_rise | 7.159e-10 | 5.117e-10 | 7.407e-10 | 3.451e-10 |
+| en_fall | 2.241e-08 | 2.23e-08 | 2.955e-08 | 1.344e-08 |
+| en_edge | 3.529e-10 | 2.87e-10 | 3.83e-10 | 2.03e-10 |
+| en_b_fall | 5.014e-10 | 3.658e-10 | 5.191e-10 | 2.463e-10 |
+| en_b_rise | 2.14e-08 | 2.235e-08 | 2.678e-08 | 1.44e-08 |
+| en_b_edge | 2.685e-10 | 2.265e-10 | 2.868e-10 | 1.534e-10 |
+| te0_rise | 6.459e-10 | 4.977e-10 | 6.813e-10 | 3.334e-10 |
+| te0_fall | 1.235e-08 | 1.343e-08 | 1.707e-08 | 8.073e-09 |
+| te1_rise | 6.459e-10 | 4.977e-10 | 6.813e-10 | 3.334e-10 |
+| te2_rise | 6.459e-10 | 4.977e-10 | 6.813e-10 | 3.334e-10 |
+| te2_fall | 1.235e-08 | 1.343e-08 | 1.707e-08 | 8.073e-09 |
+| te1_masked | 0.0007981 | 0.001229 | 0.0007943 | 0.0008983 |
+| idd_disabled | 4.659e-09 | 2.059e-07 | 1.016e-08 | 2.591e-07 |
+| idd_gates | 4.267e-09 | 1.332e-07 | 7.691e-09 | 2.442e-07 |
+| clamp_fall_ns | 1.331 | 0.9531 | 1.381 | 0.6505 |
+| clamp_rise_ns | 165.5 | 182.9 | 209.9 | 120.7 |
+| clamp_high_ns | 178.8 | 195.6 | 226.2 | 128.7 |
+| clamp_enabled_pct | 1.11e-07 | 5.694e-06 | 3.97e-07 | 3.749e-06 |
+| en_rise_ns | 0.7159 | 0.5117 | 0.7407 | 0.3451 |
+| en_fall_ns | 22.41 | 22.3 | 29.55 | 13.44 |
+| en_edge_ns | 0.3529 | 0.287 | 0.383 | 0.203 |
+| en_b_fall_ns | 0.5014 | 0.3658 | 0.5191 | 0.2463 |
+| en_b_rise_ns | 21.4 | 22.35 | 26.78 | 14.4 |
+| en_b_edge_ns | 0.2685 | 0.2265 | 0.2868 | 0.1534 |
+| te0_rise_ns | 0.6459 | 0.4977 | 0.6813 | 0.3334 |
+| te0_fall_ns | 12.35 | 13.43 | 17.07 | 8.073 |
+| te1_rise_ns | 0.6459 | 0.4977 | 0.6813 | 0.3334 |
+| te2_rise_ns | 0.6459 | 0.4977 | 0.6813 | 0.3334 |
+| te2_fall_ns | 12.35 | 13.43 | 17.07 | 8.073 |
+| te1_masked_pct | 0.07389 | 0.1138 | 0.07355 | 0.06805 |
+| idd_disabled_ua | 0.004659 | 0.2059 | 0.01016 | 0.2591 |
+| idd_load_gates_ua | 0.004267 | 0.1332 | 0.007692 | 0.2442 |
+| idd_own_ua | 0.0003911 | 0.07273 | 0.002468 | 0.01496 |
 
 ## wake_block
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
+| pulse | 1.145e-08 | 6.702e-09 | 7.744e-09 | 8.937e-09 |
+| pulse_delay | 3.668e-10 | 2.366e-10 | 3.603e-10 | 1.6e-10 |
+| pulse_low | -0.01411 | -0.00688 | -0.01156 | -0.00832 |
+| fall_edge | 1.842e-10 | 1.532e-10 | 1.982e-10 | 1.041e-10 |
+| rise_edge | 2.161e-10 | 1.632e-10 | 2.298e-10 | 1.167e-10 |
+| rest_disabled | 1.08 | 1.08 | 1.08 | 1.32 |
+| rest_enabled | 1.08 | 1.08 | 1.08 | 1.32 |
+| after_fall | 1.08 | 1.08 | 1.08 | 1.32 |
+| supply_up | 1e-08 | 1e-08 | 1e-08 | 1e-08 |
+| ramp_end | 2.068e-08 | 6.76e-09 | 1.676e-08 | 1.666e-08 |
+| next_pulse | 1.145e-08 | 6.702e-09 | 7.744e-09 | 8.937e-09 |
 | pulse_ns | 11.45 | 6.702 | 7.744 | 8.937 |
-| pulse_delay_ns | 0.3665 | 0.2365 | 0.36 | 0.16 |
-| pulse_low_pct | -1.337 | -0.6833 | -1.089 | -0.6251 |
-| fall_edge_ns | 0.1836 | 0.1532 | 0.1983 | 0.1041 |
-| rise_edge_ns | 0.2157 | 0.1632 | 0.2299 | 0.1167 |
+| pulse_delay_ns | 0.3668 | 0.2366 | 0.3603 | 0.16 |
+| pulse_low_pct | -1.307 | -0.6371 | -1.07 | -0.6303 |
+| fall_edge_ns | 0.1842 | 0.1532 | 0.1982 | 0.1041 |
+| rise_edge_ns | 0.2161 | 0.1632 | 0.2298 | 0.1167 |
 | rest_disabled_pct | 100 | 100 | 100 | 100 |
 | rest_enabled_pct | 100 | 100 | 100 | 100 |
 | after_fall_pct | 100 | 100 | 100 | 100 |
-| ramp_pulse_ns | 10.49 | 4.56 | 6.527 | 6.546 |
+| ramp_pulse_ns | 10.68 | -3.24 | 6.762 | 6.661 |
 | next_pulse_ns | 11.45 | 6.702 | 7.744 | 8.937 |
 
 ## bias_block
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| nfast_v | 0.5465 | 0.3763 | 0.5179 | 0.4215 |
-| nbias_v | 0.5428 | 0.3789 | 0.513 | 0.4191 |
-| pbias_v | 0.2756 | 0.414 | 0.2693 | 0.6339 |
-| nfast_settle_ns | 2.503 | 5.199 | 2.895 | 2.914 |
-| nbias_settle_ns | 6.741 | 6.358 | 5.84 | 3.954 |
-| pbias_settle_ns | 6.261 | 7.492 | 5.74 | 5.197 |
-| nbias_offset_pct | -0.6691 | 0.6719 | -0.9311 | -0.5787 |
-| wake_pulse_ns | 11.45 | 6.706 | 7.747 | 8.939 |
-| tap_v | 0.7559 | 0.757 | 0.7562 | 0.9246 |
-| tap_ratio | 0.6999 | 0.7009 | 0.7002 | 0.7004 |
-| inputs_cm_mv | 2.338 | 1.747 | 3.932 | 2.115 |
-| inputs_dm_mv | 0.3301 | 0.1132 | 0.0043 | 0.2935 |
-| idd_enabled_ua | 224.3 | 198.7 | 244.4 | 203.3 |
-| idd_disabled_ua | 0.007569 | 1.613 | 0.09512 | 0.25 |
-| nfast_unit_ua | 9.883 | 9.018 | 11.37 | 8.711 |
-| nbias_unit_ua | 9.89 | 8.824 | 11.36 | 8.878 |
-| pbias_unit_ua | 19.67 | 17.51 | 20.13 | 18.33 |
-| nfast_dc_v | 0.5465 | 0.3763 | 0.5179 | 0.4216 |
-| nfast_supply_pct | 9.517 | 3.253 | 6.189 | 8.134 |
-| pbias_supply_pct | 19.75 | 8.764 | 29.16 | 12.12 |
+| t_en | 5.175e-09 | 5.136e-09 | 5.175e-09 | 5.115e-09 |
+| t_wf | 5.736e-09 | 5.487e-09 | 5.726e-09 | 5.353e-09 |
+| t_wr | 1.719e-08 | 1.219e-08 | 1.347e-08 | 1.429e-08 |
+| t_w2r | 1.026e-08 | 1.019e-08 | 1.026e-08 | 1.015e-08 |
+| nf_fin | 0.5564 | 0.3902 | 0.5323 | 0.4308 |
+| nb_fin | 0.5544 | 0.393 | 0.5288 | 0.4303 |
+| pb_fin | 0.2567 | 0.3875 | 0.2535 | 0.6138 |
+| tap_fin | 0.756 | 0.7579 | 0.7572 | 0.9249 |
+| tap2_fin | 0.7632 | 0.7606 | 0.7637 | 0.9282 |
+| i_off | 2.293e-08 | 2.185e-06 | 1.27e-07 | 9.135e-07 |
+| i_on | 0.0002486 | 0.0002255 | 0.00027 | 0.0002264 |
+| inp_end | 0.8195 | 0.7912 | 0.8407 | 0.9487 |
+| inn_end | 0.8166 | 0.7914 | 0.8404 | 0.9488 |
+| nfast_v | 0.5564 | 0.3902 | 0.5323 | 0.4308 |
+| nbias_v | 0.5544 | 0.393 | 0.5288 | 0.4303 |
+| pbias_v | 0.2567 | 0.3875 | 0.2535 | 0.6138 |
+| nfast_settle_ns | 3.978 | 4.798 | 4.534 | 3.381 |
+| nbias_settle_ns | 7.289 | 3.698 | 6.744 | 3.401 |
+| pbias_settle_ns | 6.669 | 3.918 | 6.764 | 5.141 |
+| nbias_offset_pct | -0.354 | 0.7248 | -0.6519 | -0.1189 |
+| wake_pulse_ns | 11.45 | 6.706 | 7.748 | 8.939 |
+| tap_v | 0.756 | 0.7579 | 0.7572 | 0.9249 |
+| tap_ratio | 0.7 | 0.7018 | 0.7011 | 0.7007 |
+| inputs_cm_mv | 54.93 | 30.67 | 76.92 | 20.53 |
+| inputs_dm_mv | 2.906 | 0.1377 | 0.2734 | 0.0935 |
+| idd_enabled_ua | 248.6 | 225.5 | 270 | 226.4 |
+| idd_disabled_ua | 0.02293 | 2.185 | 0.127 | 0.9135 |
+| nfast_unit_ua | 11.14 | 10.37 | 12.96 | 9.822 |
+| nbias_unit_ua | 11.15 | 10.13 | 12.95 | 9.998 |
+| pbias_unit_ua | 21.73 | 19.94 | 21.58 | 20.52 |
+| nfast_dc_v | 0.5564 | 0.3901 | 0.5323 | 0.4308 |
+| nfast_supply_pct | 12.52 | 3.334 | 8.891 | 3.564 |
+| pbias_supply_pct | 24.87 | 10.82 | 34.37 | 7.717 |
 | k_inp | 0.9559 | 0.941 | 0.9474 | 0.9448 |
 | k_inn | 0.9613 | 0.9559 | 0.9584 | 0.9518 |
+| fc_inp | 7.533e+05 | 1.493e+06 | 8.839e+05 | 1.756e+06 |
 | hp_inp_mhz | 0.7533 | 1.493 | 0.8839 | 1.756 |
+| fc_inn | 9.184e+05 | 1.452e+06 | 9.14e+05 | 1.964e+06 |
 | hp_inn_mhz | 0.9183 | 1.452 | 0.914 | 1.964 |
 
 ## amplifier
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| drive_pole_mhz | 562.4 | 684.3 | 699.9 | 558.1 |
-| a_pair | 1.431 | 0.8726 | 1.098 | 1.224 |
-| a_tail | 1.581 | 1.23 | 1.119 | 2.066 |
+| k_inp | 0.9337 | 0.9281 | 0.9329 | 0.9222 |
+| k_tail | 0.8344 | 0.8616 | 0.8424 | 0.8612 |
+| a_total | 3.415 | 2.448 | 2.521 | 3.816 |
+| pair_gain | 1.645 | 1.009 | 1.269 | 1.408 |
+| drive_pole | 5.779e+08 | 7.021e+08 | 7.135e+08 | 5.771e+08 |
+| drive_pole_mhz | 577.9 | 702.1 | 713.5 | 577.1 |
+| tail_gain | 1.859 | 1.521 | 1.307 | 2.548 |
+| a_pair | 1.536 | 0.9363 | 1.184 | 1.298 |
+| a_tail | 1.552 | 1.311 | 1.101 | 2.194 |
 
 ## driver
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| phase_margin_code0_deg | 63.24 | 71.28 | 69.01 | 64.78 |
-| phase_margin_code1_deg | 64.3 | 71.45 | 70.11 | 65.07 |
-| phase_margin_code2_deg | 65.41 | 71.71 | 71.19 | 65.4 |
-| phase_margin_code3_deg | 66.56 | 72.04 | 72.24 | 65.75 |
-| phase_margin_code4_deg | 67.67 | 72.42 | 73.14 | 66.1 |
-| phase_margin_code5_deg | 68.75 | 72.86 | 73.94 | 66.45 |
-| phase_margin_code6_deg | 69.66 | 73.34 | 74.59 | 66.81 |
-| phase_margin_code7_deg | 70.42 | 73.87 | 75.14 | 67.17 |
-| phase_margin_deg | 63.24 | 71.28 | 69.01 | 64.78 |
-| crossover_mhz | 330.6 | 300.6 | 331.2 | 327.1 |
+| phase_margin_code0_deg | 63.67 | 71.11 | 69.79 | 64.73 |
+| phase_margin_code1_deg | 65 | 71.24 | 70.96 | 64.9 |
+| phase_margin_code2_deg | 66.38 | 71.49 | 72.02 | 65.16 |
+| phase_margin_code3_deg | 67.76 | 71.83 | 72.98 | 65.45 |
+| phase_margin_code4_deg | 68.96 | 72.24 | 73.83 | 65.78 |
+| phase_margin_code5_deg | 70.01 | 72.73 | 74.59 | 66.11 |
+| phase_margin_code6_deg | 70.77 | 73.26 | 75.33 | 66.47 |
+| phase_margin_code7_deg | 71.33 | 73.85 | 76.04 | 66.82 |
+| phase_margin_deg | 63.67 | 71.11 | 69.79 | 64.73 |
+| crossover_mhz | 344.8 | 322.1 | 336.1 | 344.9 |
 | worst_code | 0 | 0 | 0 | 0 |
 
 ## wake
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| code | 5 | 4 | 2 | 7 |
-| trimmed_ma | 2.393 | 2.382 | 2.322 | 2.334 |
-| out_bias_v | 0.2232 | 0.2323 | 0.2346 | 0.2714 |
-| settle_ns | 10.26 | 42.5 | 7.652 | 38.18 |
-| wake_pulse_ns | 11.46 | 6.711 | 7.749 | 8.945 |
-| clamp_delay_ns | 0.5513 | 0.3922 | 0.5646 | 0.2683 |
-| input_read_after_pulse_ns | 1.594 | 1.439 | 1.617 | 1.299 |
-| input_cm_error_mv | -4.696 | 1.67 | -4.749 | 1.882 |
-| input_diff_error_mv | 0.02053 | 0.3819 | 0.06361 | 0.01739 |
-| input_cm_mv | 4.696 | 1.67 | 4.749 | 1.882 |
-| input_diff_mv | 0.02053 | 0.3819 | 0.06361 | 0.01739 |
+| trim_meas | 7.603e-08 to 0.002483 | 1.135e-06 to 0.002673 | 7.603e-08 to 0.00298 | 1.133e-06 to 0.002465 |
+| code | 4 | 3 | 1 | 6 |
+| trimmed_ma | 2.483 | 2.478 | 2.353 | 2.463 |
+| out_bias_v | 0.2309 | 0.2515 | 0.2437 | 0.2995 |
+| settle_ns | 11.05 | 6.821 | 20.45 | 7.064 |
+| wake_pulse_ns | 11.9 | 7.011 | 8.119 | 9.267 |
+| clamp_delay_ns | 1.091 | 0.7768 | 1.131 | 0.5294 |
+| input_read_after_pulse_ns | 1.506 | 1.351 | 1.519 | 1.237 |
+| input_cm_error_mv | -4.454 | 7.044 | 2.909 | 2.841 |
+| input_diff_error_mv | -0.09654 | 0.08166 | -0.1891 | -0.3069 |
+| input_cm_mv | 4.454 | 7.044 | 2.909 | 2.841 |
+| input_diff_mv | 0.09654 | 0.08166 | 0.1891 | 0.3069 |
 
 ## trim
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| code | 5 | 4 | 2 | 7 |
-| trimmed_ma | 2.392 | 2.381 | 2.321 | 2.333 |
-| untrimmed_ma | 2.075 | 2.209 | 2.513 | 1.778 |
-| code0_ma | 1.591 | 1.687 | 1.934 | 1.357 |
-| code1_ma | 1.753 | 1.861 | 2.128 | 1.498 |
-| code2_ma | 1.914 | 2.035 | 2.321 | 1.638 |
-| code3_ma | 2.075 | 2.209 | 2.513 | 1.778 |
-| code4_ma | 2.234 | 2.381 | 2.703 | 1.918 |
-| code5_ma | 2.392 | 2.553 | 2.891 | 2.057 |
-| code6_ma | 2.549 | 2.724 | 3.077 | 2.195 |
-| code7_ma | 2.705 | 2.894 | 3.26 | 2.333 |
-| min_step_pct | 6.111 | 6.251 | 5.971 | 6.277 |
-| max_step_pct | 10.17 | 10.32 | 10.07 | 10.37 |
+| code | 4 | 3 | 1 | 6 |
+| trimmed_ma | 2.482 | 2.478 | 2.353 | 2.463 |
+| untrimmed_ma | 2.306 | 2.478 | 2.773 | 1.996 |
+| code0_ma | 1.771 | 1.894 | 2.139 | 1.523 |
+| code1_ma | 1.951 | 2.089 | 2.353 | 1.681 |
+| code2_ma | 2.129 | 2.284 | 2.564 | 1.838 |
+| code3_ma | 2.306 | 2.478 | 2.773 | 1.996 |
+| code4_ma | 2.482 | 2.671 | 2.98 | 2.152 |
+| code5_ma | 2.656 | 2.863 | 3.183 | 2.308 |
+| code6_ma | 2.829 | 3.054 | 3.383 | 2.463 |
+| code7_ma | 3 | 3.245 | 3.581 | 2.617 |
+| min_step_pct | 6.045 | 6.249 | 5.859 | 6.28 |
+| max_step_pct | 10.14 | 10.33 | 9.997 | 10.36 |
 
 ## Rows
 
-- wake, missed on the schematic: 42.5041 ns (at most 20) at fast_hot_low; 4 values from 7.6516 to 42.504, 2 outside
-- trimmed_current, met on the schematic: 2.3214 mA (at least 2.16, at most 2.64) at slow_mos_bcs temp=27 vdd=1.2; 4 values from 2.3214 to 2.3924
-- driver_stability, met on the schematic: 63.2426 deg (at least 45) at slow_cold; 4 values from 63.243 to 71.283
-- amplifier_gain, missed on the schematic: 2.285575 (at least 2.6) at fast_hot_low; 4 values from 2.2856 to 3.5899, 2 outside
-- out_bias, met on the schematic: 0.223185 V (at least 0.1, at most 0.4) at slow_cold; 4 values from 0.22318 to 0.2714
-- trim_monotonic, met on the schematic: 5.97072 % (at least 1) at slow_mos_bcs temp=27 vdd=1.2; 4 values from 5.9707 to 6.2767
-- wake_pulse, met on the schematic: 6.7021 ns (at least 5, at most 14) at fast_hot_low; 4 values from 6.7021 to 11.452
-- clamp_fall, met on the schematic: 0.67012 ns (at most 2) at slow_mos_bcs; 4 values from 0.31205 to 0.67012
-- clamp_rise, met on the schematic: 48.555 ns (at least 20) at fast_mos_wcs; 4 values from 48.555 to 82.059
-- coupling_inp, met on the schematic: 0.940986 (at least 0.85) at fast_hot_low; 4 values from 0.94099 to 0.95589
-- coupling_inn, met on the schematic: 0.951838 (at least 0.85) at fast_mos_wcs; 4 values from 0.95184 to 0.96131
+- wake, missed on the schematic: 20.4468 ns (at most 20) at slow_mos_bcs; 4 values from 6.8207 to 20.447, 1 outside
+- trimmed_current, met on the schematic: 2.48239 mA (at least 2.16, at most 2.64) at slow_cold temp=27 vdd=1.2; 4 values from 2.3527 to 2.4824
+- driver_stability, met on the schematic: 63.6651 deg (at least 45) at slow_cold; 4 values from 63.665 to 71.114
+- amplifier_gain, missed on the schematic: 2.447959 (at least 2.6) at fast_hot_low; 4 values from 2.448 to 3.8162, 2 outside
+- out_bias, met on the schematic: 0.299521 V (at least 0.1, at most 0.4) at fast_mos_wcs; 4 values from 0.23086 to 0.29952
+- trim_monotonic, met on the schematic: 5.85888 % (at least 1) at slow_mos_bcs temp=27 vdd=1.2; 4 values from 5.8589 to 6.28
+- wake_pulse, met on the schematic: 6.7024 ns (at least 5, at most 14) at fast_hot_low; 4 values from 6.7024 to 11.451
+- clamp_fall, met on the schematic: 1.38064 ns (at most 2) at slow_mos_bcs; 4 values from 0.6505 to 1.3806
+- clamp_rise, met on the schematic: 120.746 ns (at least 20) at fast_mos_wcs; 4 values from 120.75 to 209.91
+- coupling_inp, met on the schematic: 0.940985 (at least 0.85) at fast_hot_low; 4 values from 0.94098 to 0.95589
+- coupling_inn, met on the schematic: 0.951839 (at least 0.85) at fast_mos_wcs; 4 values from 0.95184 to 0.96131
 - input_corner_inp, met on the schematic: 0.753312 MHz (at least 0.2, at most 5) at slow_cold; 4 values from 0.75331 to 1.7562
 - input_corner_inn, met on the schematic: 0.914049 MHz (at least 0.2, at most 5) at slow_mos_bcs; 4 values from 0.91405 to 1.9643
-- bias_settle_nbias, met on the schematic: 6.74115 ns (at most 8) at slow_cold; 4 values from 3.9545 to 6.7412
-- bias_settle_pbias, met on the schematic: 7.49242 ns (at most 8) at fast_hot_low; 4 values from 5.1974 to 7.4924
-- inputs_common_mode, met on the schematic: 4.74914 mV (at most 5) at slow_mos_bcs; 4 values from 1.6698 to 4.7491
-- inputs_differential, met on the schematic: 0.3819 mV (at most 2) at fast_hot_low; 4 values from 0.017393 to 0.3819
+- bias_settle_nbias, met on the schematic: 7.28889 ns (at most 8) at slow_cold; 4 values from 3.4014 to 7.2889
+- bias_settle_pbias, met on the schematic: 6.76366 ns (at most 8) at slow_mos_bcs; 4 values from 3.9179 to 6.7637
+- inputs_common_mode, missed on the schematic: 7.04413 mV (at most 5) at fast_hot_low; 4 values from 2.8415 to 7.0441, 1 outside
+- inputs_differential, met on the schematic: 0.306863 mV (at most 2) at fast_mos_wcs; 4 values from 0.081665 to 0.30686
 
 ## Failed runs
 
@@ -164,4 +215,4 @@ None.
 
 ## Netlists
 
-Not a sign-off. Schematic of sg13g2_buf_1, coupledecap_control, sg13g2_inv_1, coupledecap_bias, coupledecap_core; runs in build/records/crossings/spec
+Not a sign-off. Schematic of sg13g2_buf_1, coupledecap_control, sg13g2_inv_1, coupledecap_bias; runs in build/records/crossings/spec
