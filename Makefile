@@ -24,11 +24,11 @@ results: $(PACKAGES) $(BENCHES:%=$(RESULTS)/schematic/%.log) $(BENCHES:%=$(RESUL
 # a missed row makes signoff sim exit 1; the table still shows it, and a missing figure fails below
 $(RESULTS)/schematic/%.log: FORCE
 	@mkdir -p $(dir $@)
-	-signoff sim $(CONFIG) $* --corner typical --schematic --out $(RESULTS)/runs/schematic/$* > $@ 2>&1
+	-signoff sim $(CONFIG) $* --corner typical --samples 0 --schematic --out $(RESULTS)/runs/schematic/$* > $@ 2>&1
 
 $(RESULTS)/extracted/%.log: FORCE layout
 	@mkdir -p $(dir $@)
-	-signoff sim $(CONFIG) $* --corner typical --out $(RESULTS)/runs/extracted/$* > $@ 2>&1
+	-signoff sim $(CONFIG) $* --corner typical --samples 0 --out $(RESULTS)/runs/extracted/$* > $@ 2>&1
 
 FORCE:
 

@@ -43,23 +43,40 @@ def test_crossings_markdown_lists_failures_and_rows(tmp_path):
     assert "- wake, met on the schematic: 9.5 ns (at most 20) at slow_cold" in text
 
 
-def test_values_group_samples_by_corner(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nout_bias_offset,typical sample 1,0.27,V,schematic\n"
-                    "out_bias_offset,typical sample 2,0.25,V,schematic\nout_bias_offset,slow sample 1,0.22,V,schematic\n")
-    table = records.values(path)
-    assert table["out_bias_offset"]["typical"] == [0.27, 0.25]
-    assert table["out_bias_offset"]["slow"] == [0.22]
+def test_sample_folders_keep_one_corner(tmp_path):
+    for name in ("slow_sample_2", "slow_temp_27_vdd_1.2_sample_1", "slow_cold_sample_1", "slow", "fast_sample_1"):
+        (tmp_path / name).mkdir()
+    assert [folder.name for folder in records.sample_folders(tmp_path, "slow")] == [
+        "slow_sample_2", "slow_temp_27_vdd_1.2_sample_1"]
 
 
-@pytest.mark.parametrize("text", ["row,where,value,unit,netlist\nout_bias_offset,typical,0.27,V\n",
-                                  "row,where,value,unit,netlist\nout_bias_offset,typical,high,V,schematic\n",
-                                  "row,where,value,unit,netlist\nout_bias_offset,,0.27,V,schematic\n"])
-def test_values_refuse_garbled_lines(tmp_path, text):
-    path = tmp_path / "values.csv"
-    path.write_text(text)
+def write_samples(runs, bench, corner, name, numbers):
+    for index, number in enumerate(numbers, 1):
+        folder = runs / bench / f"{corner}_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / ("command.log" if bench == "trim_drift" else "post.log")).write_text(f"{name} = {number}\n")
+        (folder / "cells.spice").write_text("* The cells of bench ac\n* coupledecap_core, extracted by Magic\n")
+
+
+def test_corners_markdown_spread_and_codes(tmp_path):
+    for corner in records.REPORT_CORNERS:
+        for bench, name, _ in records.REPORT_FIGURES:
+            if not (tmp_path / bench / f"{corner}_sample_1").exists():
+                write_samples(tmp_path, bench, corner, name, [3, 4, 3] if name == "code" else [2.0, 3.0, 4.0])
+            else:
+                for index, number in enumerate([3, 4, 3] if name == "code" else [2.0, 3.0, 4.0], 1):
+                    with open(tmp_path / bench / f"{corner}_sample_{index}" / "command.log", "a") as log:
+                        log.write(f"{name} = {number}\n")
+    text = records.corners_markdown(tmp_path)
+    assert "| output bias at the corner (V) | slow | 3 | 2 | 3 | 1 | 4 |" in text
+    assert "| typical | 0 | 0 | 0 | 2 | 1 | 0 | 0 | 0 |" in text
+    assert "coupledecap_core, extracted by Magic" in text
+
+
+def test_corners_markdown_refuses_a_missing_figure(tmp_path):
+    write_samples(tmp_path, "trim_drift", "typical", "code", [3, 3])
     with pytest.raises(ValueError):
-        records.values(path)
+        records.corners_markdown(tmp_path)
 
 
 def test_spread_in_both_orders():

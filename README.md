@@ -118,99 +118,49 @@ The picture is drawn by `klayout -zz -r layout/layout_png.py` (part of `make plo
 
 ## Results
 
-All figures below come from the schematic, simulated in ngspice with the kit's models and the
-estimated wire loads of the top level; nothing is drawn or extracted yet.
+The figures below come from `signoff sim` of the named benches on the extracted core, with control
+and bias simulated as schematics beside it. The typical table of `make` (every bench on the
+schematic and on the extracted core, side by side) was last made before the core was drawn and is
+not repeated here; `make` remakes it, with the plots.
 
-### Typical corner
+| Figure | typical | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| Wake, EN to out within 20 mV (ns) | 12.2 | 14.6 | 11.1 | 8.3 | at most 20 |
+| Wake after an EN low of 5 to 400 ns, worst (ns) | 8.0 | 10.0 | 9.9 | 5.9 | at most 20 (project row) |
+| First droop reduction, 4 mA step (%) | 22.2 | 18.1 | 23.0 | 23.8 | at least 8 (typical) |
+| Damping ratio of the grid ring | 0.141 | 0.167 | 0.155 | 0.124 | at least 0.03 |
+| Supply step when EN rises (mV) | 11.9 | 14.5 | 14.5 | 16.3 | at most 17 (project row) |
+| Supply step when EN falls (mV) | 9.3 | 6.7 | 6.6 | 9.9 | at most 17 (project row) |
+| Output bias (V) | 0.292 | 0.237 | 0.231 | 0.322 | 0.1 to 0.4 (project row) |
+| Inputs' common-mode error after the pulse (mV) | 0.43 | 2.3 | 4.5 | 4.2 | at most 5 (project row) |
 
-From `make` (signoff sim of each bench at tt, 1.2 V, 27 C). Each enabled bench runs its own trim
-search first, so the code can differ by one between benches where two codes bracket 2.4 mA almost
-equally; the ac bench found code 5, the grid benches code 4.
+At typical the ac bench gives 93.0 pF at 150 MHz (before the enable ramps and the trim centring,
+code 5); the port turns inductive at 485 MHz, so the 500 MHz stretch row reads a negative value
+and is missed. The whole `signoff run signoff/coupledecap.toml` of CI holds every row at every
+corner, and its spec/table.md in build/signoff/coupledecap/ lists each figure.
 
-| Figure | Typical | Unit | Limit |
-|---|---|---|---|
-| Effective capacitance at 150 MHz | 92.78 | pF | at least 40 |
-| Effective capacitance at 500 MHz | 1524 | pF | at least 30 (stretch) |
-| Effective capacitance from a 150 MHz ripple, after wake | 89.54 | pF | at least 40 |
-| Peak grid impedance reduction | 16 | dB | at least 6 |
-| Peak grid impedance, enabled | 30.44 | ohm |  |
-| Peak grid impedance, disabled | 192 | ohm |  |
-| First droop reduction, 4 mA step | 23.21 | % | at least 8 |
-| Damping ratio of the grid ring, enabled | 0.1404 |  | at least 0.03 |
-| Damping ratio of the grid ring, disabled | 0.02367 |  |  |
-| Supply step when EN falls | 17.56 | mV |  |
-| Driver loop phase margin, worst code | 66.31 | deg | at least 45 |
-| Driver loop crossover at that code | 343.9 | MHz |  |
-| Wake time, EN to out within 20 mV | 7.112 | ns | at most 20 |
-| Output bias | 0.2733 | V |  |
-| Input error against the tap at the pulse end | 3.657 | mV |  |
-| Disabled supply current | 0.1435 | uA | at most 5 (fast, 85 C) |
-| Enabled supply current at code 7 | 2.812 | mA | at most 5 |
-| Trimmed current, enabled minus disabled | 2.483 | mA | 2.16 to 2.64 |
-| Trim code found | 5 |  |  |
-| Current at code 3 | 2.15 | mA |  |
-| Smallest trim step | 6.194 | % | at least 1 (project row) |
-| Start-up on a 1 us ramp with EN high | 1.028 | us | at most 10 |
-| Gain a at 30 MHz, pair term | 1.554 |  |  |
-| Gain a at 30 MHz, tail term | 2.817 |  |  |
+The corner report (doc/records/corners.md, `make corners`, 30 samples at each process corner on
+the extracted core) gives C_eff at 150 MHz of 76.2 to 90.9 pF, the output bias between 0.225 and
+0.338 V, and every sample trimmed to 2.31 to 2.49 mA at 1.2 V and 27 C (typical on code 3).
+After that trim the current moves from 1.92 to 2.83 mA over 1.08 to 1.32 V and -20 to 85 C, which
+the specification does not hold. The crossing record (doc/records/crossings.md, `make crossings`)
+runs each block's shortest bench at four crossings; the rows it misses stand in signoff/pending.
 
 ![Effective capacitance over frequency](doc/ceff.png)
 ![Grid droop, enabled and disabled](doc/droop.png)
 ![Wake from the disabled state](doc/wake.png)
 
-The plots are drawn by `make plots` (coupledecap/plots.py) from the same runs.
-
-### Every corner
-
-From the whole `signoff run signoff/coupledecap.toml` of `make test` on this design (the CI
-check), tabulated by `python3 -m coupledecap.results --corners` from its values.csv. The corners are
-typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff,
-1.32 V, -20 C), with passives at wcs for ss and bcs for ff. The last column holds the rows that
-are taken elsewhere: the disabled current at fast and 85 C, the trim rows at 1.2 V and 27 C at each
-process corner, and the trimmed current over 20 fixed-seed mismatch samples at typical.
-
-| Row | Unit | typical | slow | slow_cold | fast | other points (least to greatest) |
-|---|---|---|---|---|---|---|
-| ceff_150 | pF | 92.77 | 89.59 | 101.2 | 84.35 |  |
-| peak_impedance | dB | 16 | 16.34 | 16.25 | 15.52 |  |
-| droop | % | 23.21 |  |  |  |  |
-| wake | ns | 7.112 | 10.06 | 10.81 | 3.766 |  |
-| disabled_current | uA |  |  |  |  | 2.968 |
-| trimmed_current | mA |  |  |  |  | 2.405 to 2.483 |
-| trimmed_current_mismatch | mA |  |  |  |  | 2.318 to 2.481 |
-| max_code_current | mA | 2.813 |  |  |  |  |
-| ceff_500 | pF | 1524 | -157.4 | -481.7 | 241.3 |  |
-| function_typical | pF | 89.54 |  |  |  |  |
-| function | pF | 89.54 | 91.71 | 103.1 | 85.21 |  |
-| stability |  | 0.1404 | 0.1658 | 0.1539 | 0.1228 |  |
-| driver_stability | deg | 66.31 | 67.73 | 63.24 | 65.34 |  |
-| startup | us | 1.028 | 1.458 | 1.371 | 2.003 |  |
-| amplifier_gain |  | 4.828 | 3.89 | 4.564 | 5.33 |  |
-| out_bias | V | 0.2733 | 0.2275 | 0.2232 | 0.2935 |  |
-| trim_monotonic | % |  |  |  |  | 6.102 to 6.252 |
-| wake_pulse | ns | 8.031 | 10.76 | 11.4 | 6.176 |  |
-| clamp_fall | ns | 0.4389 | 0.6701 | 0.6522 | 0.312 |  |
-| clamp_rise | ns | 61.11 | 82.06 | 65.31 | 48.55 |  |
-| coupling_inp |  | 0.947 | 0.9563 | 0.9559 | 0.9336 |  |
-| coupling_inn |  | 0.9563 | 0.9586 | 0.9613 | 0.9516 |  |
-| input_corner_inp | MHz | 1.277 | 0.7229 | 0.7533 | 2.197 |  |
-| input_corner_inn | MHz | 1.375 | 0.9 | 0.9183 | 2.056 |  |
-| bias_settle_nbias | ns | 4.545 | 6.83 | 7.449 | 2.702 |  |
-| bias_settle_pbias | ns | 1.925 | 5.157 | 6.109 | 4.442 |  |
-| inputs_at_pulse_end | mV | 3.657 | 4.411 | 4.689 | 1.305 |  |
-| startup_slow_ramp | us | 986 | 982 | 982.4 | 987.6 |  |
-
-Every binding row is met on the schematic at every corner. model_agreement has no model yet and
-stands in signoff/pending. The 500 MHz stretch row is missed at slow and slow_cold, where the lag of
-B passes 90 degrees below 500 MHz and the port turns inductive; it gates nothing. Rows below startup
-are the project's own, taken from the plan's budgets and its review.
+These three plots were drawn by `make plots` on the schematic before the core was drawn, and have
+not been redrawn since.
 
 ## Using the project
 
 Two commands do all the set-up on a fresh machine; both first install numpy, scipy, matplotlib and
 pytest from PyPI:
 
-- `make` runs every bench at the typical corner and prints the table above.
+- `make` runs every bench at the typical corner, on the schematic and on the extracted core, prints
+  the table of both and draws the plots and the layout picture.
+- `make crossings` and `make corners` write the records under doc/records/ (outside CI).
 - `make test` runs the Python tests, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending.
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command installed on the machine. Its last line
