@@ -134,10 +134,12 @@ not repeated here; `make` remakes it, with the plots.
 | Output bias (V) | 0.292 | 0.237 | 0.231 | 0.322 | 0.1 to 0.4 (project row) |
 | Inputs' common-mode error after the pulse (mV) | 0.43 | 2.3 | 4.5 | 4.2 | at most 5 (project row) |
 
-At typical the ac bench gives 93.0 pF at 150 MHz (before the enable ramps and the trim centring,
-code 5); the port turns inductive at 485 MHz, so the 500 MHz stretch row reads a negative value
-and is missed. The whole `signoff run signoff/coupledecap.toml` of CI holds every row at every
-corner, and its spec/table.md in build/signoff/coupledecap/ lists each figure.
+At typical the ac bench (`signoff sim` on the extracted core, before the enable ramps and the trim
+centring, code 5) gave 93.0 pF at 150 MHz; the port turns inductive at 485 MHz, so the 500 MHz stretch row reads a negative value
+and is missed. The whole `signoff run signoff/coupledecap.toml` of CI, run once on this design in a fresh
+clone, met 34 of its 35 items on the extracted core at every corner; the one open item is
+model_agreement, which has no model yet. Its spec/table.md in build/signoff/coupledecap/ lists
+each figure.
 
 The corner report (doc/records/corners.md, `make corners`, 30 samples at each process corner on
 the extracted core) gives C_eff at 150 MHz of 76.2 to 90.9 pF, the output bias between 0.225 and
