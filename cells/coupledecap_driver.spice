@@ -98,8 +98,10 @@ XRW21 vrepw VSS VSS rppd w=0.5u l=24u
 XRW22 vrepw VSS VSS rppd w=0.5u l=24u
 XRW23 vrepw VSS VSS rppd w=0.5u l=24u
 XRW24 vrepw VSS VSS rppd w=0.5u l=24u
-* weak gate, a corner of a few MHz with the coupling capacitor, so a level error left by the pulse decays in tens of ns
-XMWK fgate VSS fref VDD sg13_lv_pmos w=0.3u l=0.6u
+* weak gate, about 15 kohm in series with the replica's 15 kohm: a corner near 5 MHz with the coupling capacitor,
+* 4 degrees of lead at 150 MHz; a level error left by the pulse decays over about 30 ns. At l=0.6u (corner
+* near 2 MHz) out sat 20 mV under its bias for tens of ns after the pulse, and the wake took 20.4 ns at ss, 1.08 V, 85 C
+XMWK fgate VSS fref VDD sg13_lv_pmos w=0.3u l=0.13u
 * strong switch for the pulse; the PMOS carries it at 1.08 V, where the NMOS barely conducts
 XSWP fgate wake_b wref VDD sg13_lv_pmos w=16u l=0.13u ng=4
 XSWN fgate wake wref VSS sg13_lv_nmos w=4u l=0.13u

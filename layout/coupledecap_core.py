@@ -751,7 +751,7 @@ def draw_driver(layout):
     box(cell, "m3", xp - 0.6, y - 0.2, xp - 0.2, y_wake + 0.2)
     pad(cell, xp - 0.6, 20.4, "m3", "m4")
 
-    weak = Mos(cell, "pmos", 39.9, 21.44, 0.3, 0.6)                   # XMWK
+    weak = Mos(cell, "pmos", 39.9, 21.44, 0.3, 0.13)                  # XMWK
     weak.bar([0], 21.44, 21.74, x2=x_fref + 0.4)                   # fref
     box(cell, "m1", weak.strips[0] - 0.105, 21.2, weak.strips[0] + 0.105, 21.74)
     tie(cell, weak.strips[1], 18.04, 21.44)
