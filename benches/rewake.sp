@@ -3,13 +3,19 @@ CoupleDecap wake after short enable-low gaps
 .include $ROOT/benches/trim_pins.inc
 
 * ENABLE
-* EN rises at ten, then drops for 5, 15, 40 and 400 ns with 60 ns high between. The gaps are
-* scaled by rewake, so the trim search runs with EN held high after ten.
+* EN rises at ten, then drops for 1, 5, 15, 20, 25, 30, 35 and 400 ns with 60 ns high between.
+* The gaps from 15 to 35 ns straddle the enable delay (14 to 31 ns over the corners), so EN rises
+* both before and after en has fallen. The gaps are scaled by rewake, so the trim search runs with
+* EN held high after ten.
 .param ten=20n rewake=0 high=60n
-.param f1={ten+high} r1={f1+5n}
-.param f2={r1+high} r2={f2+15n}
-.param f3={r2+high} r3={f3+40n}
-.param f4={r3+high} r4={f4+400n}
+.param f1={ten+high} r1={f1+1n}
+.param f2={r1+high} r2={f2+5n}
+.param f3={r2+high} r3={f3+15n}
+.param f4={r3+high} r4={f4+20n}
+.param f5={r4+high} r5={f5+25n}
+.param f6={r5+high} r6={f6+30n}
+.param f7={r6+high} r7={f7+35n}
+.param f8={r7+high} r8={f8+400n}
 .param gap={vdd*(1-rewake)}
 .csparam corner_vdd={vdd}
 .csparam bench_ten={ten}
@@ -17,7 +23,11 @@ Ven en_src 0 dc {vdd} pwl(0 0 {ten} 0 {ten+100p} {vdd}
 + {f1} {vdd} {f1+100p} {gap} {r1} {gap} {r1+100p} {vdd}
 + {f2} {vdd} {f2+100p} {gap} {r2} {gap} {r2+100p} {vdd}
 + {f3} {vdd} {f3+100p} {gap} {r3} {gap} {r3+100p} {vdd}
-+ {f4} {vdd} {f4+100p} {gap} {r4} {gap} {r4+100p} {vdd})
++ {f4} {vdd} {f4+100p} {gap} {r4} {gap} {r4+100p} {vdd}
++ {f5} {vdd} {f5+100p} {gap} {r5} {gap} {r5+100p} {vdd}
++ {f6} {vdd} {f6+100p} {gap} {r6} {gap} {r6+100p} {vdd}
++ {f7} {vdd} {f7+100p} {gap} {r7} {gap} {r7+100p} {vdd}
++ {f8} {vdd} {f8+100p} {gap} {r8} {gap} {r8+100p} {vdd})
 Xbuf en en_src vdd 0 sg13g2_buf_1
 
 * QUIET SUPPLY
@@ -39,7 +49,7 @@ echo "out_bias_v = $bias_text"
 alterparam rewake=1
 reset
 save v(en) v(xdut.xcore.out)
-tran 50p 850n
+tran 50p 1055n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -124,6 +124,10 @@ def wake(folder):
     _show("input_diff_mv", abs(differential) * 1e3)
 
 
+# the EN low gaps of benches/rewake.sp, in its order
+REWAKE_GAPS_NS = (1, 5, 15, 20, 25, 30, 35, 400)
+
+
 def rewake(folder):
     data = read_wrdata(folder / "rewake.txt")
     t, en, out = data["time"], data["v(en)"], data["v(xdut.xcore.out)"]
@@ -133,10 +137,11 @@ def rewake(folder):
     # every rising EN after the first, each judged until EN falls again or the run ends
     rises = measure.crossing_times(t, en, half, edge="rise")
     falls = measure.crossing_times(t, en, half, edge="fall")
-    if len(rises) != 5 or len(falls) != 4:
-        raise ValueError(f"expected 5 rising and 4 falling EN edges, found {len(rises)} and {len(falls)}")
+    if len(rises) != len(REWAKE_GAPS_NS) + 1 or len(falls) != len(REWAKE_GAPS_NS):
+        raise ValueError(f"expected {len(REWAKE_GAPS_NS) + 1} rising and {len(REWAKE_GAPS_NS)} falling EN edges, "
+                         f"found {len(rises)} and {len(falls)}")
     settles = []
-    for gap_ns, t_rise, t_stop in zip((5, 15, 40, 400), rises[1:], list(falls[1:]) + [t[-1]]):
+    for gap_ns, t_rise, t_stop in zip(REWAKE_GAPS_NS, rises[1:], list(falls[1:]) + [t[-1]]):
         window = t <= t_stop
         settle = measure.settle_time(t[window], out[window], t_rise, bias, 0.02) * 1e9
         settles.append(settle)

@@ -64,12 +64,16 @@ def test_unknown_bench(run_folder):
 
 # REWAKE
 
-def rewake_waveforms(settles=(12e-9, 3e-9, 6e-9, 9e-9), bias=0.27):
-    """EN high 60 ns, low 5, 15, 40 and 400 ns; after each rise out recovers as a tenth of a volt
+REWAKE_SETTLES = (12e-9, 3e-9, 6e-9, 9e-9, 4e-9, 5e-9, 7e-9, 8e-9)
+
+
+def rewake_waveforms(settles=REWAKE_SETTLES, bias=0.27):
+    """EN high 60 ns between the bench's gaps; after each rise out recovers as a tenth of a volt
     decaying with a time constant that makes it enter 20 mV of the bias the given time later."""
-    t = np.linspace(0, 850e-9, 85001)
+    t = np.linspace(0, 1055e-9, 105501)
     edges, now = [], 20e-9
-    for gap in (5e-9, 15e-9, 40e-9, 400e-9):
+    for gap in post.REWAKE_GAPS_NS:
+        gap = gap * 1e-9
         edges += [now, now + 60e-9]
         now += 60e-9 + gap
     edges.append(now)
@@ -92,14 +96,15 @@ def test_rewake_takes_worst_gap(run_folder, capsys):
     (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
     post.main(["rewake"])
     found = figures(capsys)
-    assert found["settle_after_5_ns"] == pytest.approx(12, abs=0.05)
-    assert found["settle_after_15_ns"] == pytest.approx(3, abs=0.05)
-    assert found["settle_after_400_ns"] == pytest.approx(9, abs=0.05)
+    assert found["settle_after_1_ns"] == pytest.approx(12, abs=0.05)
+    assert found["settle_after_5_ns"] == pytest.approx(3, abs=0.05)
+    assert found["settle_after_20_ns"] == pytest.approx(9, abs=0.05)
+    assert found["settle_after_400_ns"] == pytest.approx(8, abs=0.05)
     assert found["settle_ns"] == pytest.approx(12, abs=0.05)
 
 
 def test_rewake_worst_in_other_order(run_folder, capsys):
-    write_wrdata(run_folder / "rewake.txt", rewake_waveforms(settles=(3e-9, 6e-9, 9e-9, 12e-9)))
+    write_wrdata(run_folder / "rewake.txt", rewake_waveforms(settles=REWAKE_SETTLES[::-1]))
     (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
     post.main(["rewake"])
     assert figures(capsys)["settle_ns"] == pytest.approx(12, abs=0.05)
