@@ -24,7 +24,7 @@ TABLE = [
     ("wake", "out_bias_v", "Output bias", "V", ""),
     ("wake", "input_cm_mv", "Inputs' common-mode error after the wake pulse", "mV", "at most 5 (project row)"),
     ("wake", "input_diff_mv", "Inputs' differential error after the wake pulse", "mV", "at most 2 (project row)"),
-    ("rewake", "settle_ns", "Wake after an EN low of 5 to 400 ns, worst", "ns", "at most 20 (project row)"),
+    ("rewake", "settle_ns", "Wake after an EN low of 1 to 400 ns, worst", "ns", "at most 20 (project row)"),
     ("idd", "disabled_ua", "Disabled supply current", "uA", "at most 5 (fast, 85 C)"),
     ("idd", "max_code_ma", "Enabled supply current at code 7", "mA", "at most 5"),
     ("trim", "trimmed_ma", "Trimmed current, enabled minus disabled", "mA", "2.16 to 2.64"),

@@ -145,7 +145,7 @@ Changes to the plan
 -------------------
 
 The design departs from the plan in these places, each for the reason given. The changed plan went
-through the review of the design as built (cases D1 to D8 below).
+through the review of the design as built (cases D1 to D9 below).
 
 - The follower's gate is AC-coupled from drive and biased from a VSS-referred replica (case R1).
   The driver therefore takes `wake_b`, and brings out the follower's drain (`fold`) and the sink's
@@ -189,11 +189,14 @@ extracted core (control and bias as schematics), at the corners given.
      - risks wake at a mode change
      - Two reset devices put the delay nodes back within about 0.3 ns of enable falling. The
        tail line's wake replica joins the line through a complementary switch, so the pulse also
-       pulls down a line that a short gap left charged. En falls only after a delay of 13 to
-       30 ns over the corners, so a shorter EN low leaves the macro running.
-     - rewake bench and row (EN low for 5, 15, 40 and 400 ns, at most 20 ns) at every corner:
-       5.9 to 10.0 ns at the four corners, 6.0 to 14.0 ns at the crossings. An EN low within about
-       1 ns of the enable delay re-arms the pulse only in part; no gap of that length is run.
+       pulls down a line that a short gap left charged. En falls only after a delay of 14 to
+       31 ns over the corners. An EN low shorter than that delay still ramped the driver's source
+       down and made no pulse, so `out` took 20 to 22 ns after lows of 16 to 19 ns at typical; a
+       rising EN that finds en still high now drops en for about 2 ns first, through a latch in the
+       control block, so every rising EN after a low of about 0.3 ns or more makes a full pulse
+       and a shorter low changes nothing.
+     - rewake bench and row (EN low for 1, 5, 15, 20, 25, 30, 35 and 400 ns, straddling the
+       enable delay at every corner; at most 20 ns): 5.9 to 12.0 ns at the four corners.
    * - D2
      - Enabling the macro stepped the grid by 25 mV at typical and 36 mV at fast, and disabling it
        by 15 to 19.5 mV, against the 35 mV first droop of the 4 mA step.
@@ -246,3 +249,17 @@ extracted core (control and bias as schematics), at the corners given.
      - None.
      - row ceff_150_mismatch over 20 samples at typical; the droop-against-step record belongs to
        the datasheet and is not yet made.
+   * - D9
+     - Found when the typical table was remade on the core's schematic: `out` left the wake pulse
+       15 to 30 mV under its bias and crept back with a time constant near 60 ns, so the wake
+       figure hung on where that creep met the 20 mV band: 23.6 ns on the schematic against
+       12.2 ns extracted at typical, and 20.4 ns extracted at ss, 1.08 V, 85 C with bcs passives.
+       pbias is still high when the pulse ends, so the wake leg leaves the follower's gate low,
+       and the coupling capacitor holds that error.
+     - risks wake at a corner
+     - The weak gate that ties the follower's gate to the replica is 0.3u/0.13u (was 0.3u/0.6u),
+       about 15 kohm: the coupling corner moves to about 5 MHz and the error goes in about 30 ns.
+       C_eff at 150 MHz falls from 87.9 to 85.9 pF at typical.
+     - wake row at every corner (8.3 to 11.7 ns extracted); the crossing record
+       (doc/records/crossings.md: 14.6 ns at ss, 1.08 V, 85 C, bcs); the typical table of `make`
+       (15.4 ns on the core's schematic).

@@ -42,11 +42,13 @@ a few nanoseconds after the pulse, so the macro's own current steps the grid by 
 first droop of a 4 mA readout step.
 
 On EN falling the driver's source and the trim segments ramp down first, and the enable that
-reaches the tail, the pulse generator and the bias cell falls only after a delay of 13 to 30 ns
-(19 ns at typical). An EN low shorter than that delay leaves the macro running; a longer one
-disables it fully and re-arms the pulse generator within 1 ns, so the next rising EN gets a full
-wake. The clamp then rises over 120 to 210 ns, so grounding the load pulls only a small step from
-the grid.
+reaches the tail, the pulse generator and the bias cell falls only after a delay of 14 to 31 ns
+(20 ns at typical). A longer EN low disables the macro fully and re-arms the pulse generator. A
+shorter one has already begun to ramp the source down, so a latch in the control block, set by EN
+low while the enable is still high, drops the enable for about 2 ns when EN rises: the pulse
+generator re-arms and every rising EN after a low of about 0.3 ns or more gets a full wake pulse.
+A shorter EN low changes nothing that the core can see. The clamp rises over 120 to 210 ns after a
+full disable, so grounding the load pulls only a small step from the grid.
 
 The three trim bits scale the tail and the driver's source together, I = I_unit (8 + code), and a
 typical part trims to code 3. The
@@ -73,7 +75,7 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 
 | Block | File | Function |
 |---|---|---|
-| coupledecap_control | cells/coupledecap_control.spice | EN and trim buffering, `te0..te2` = EN and TRIMk, the clamp driver |
+| coupledecap_control | cells/coupledecap_control.spice | EN and trim buffering, `te0..te2` = EN and TRIMk, the clamp driver, the enable delay and the re-arm latch |
 | coupledecap_wake | cells/coupledecap_wake.spice | active-low pulse `wake_b` after each rising enable |
 | coupledecap_bias | cells/coupledecap_bias.spice | Vgs over R reference cell, tail line, tap divider, coupling capacitors, self-bias gates |
 | coupledecap_amplifier | cells/coupledecap_amplifier.spice | NMOS pair with rppd loads, trimmed tail |
@@ -118,31 +120,71 @@ The picture is drawn by `klayout -zz -r layout/layout_png.py` (part of `make plo
 
 ## Results
 
-The figures below come from `signoff sim` of the named benches on the extracted core, with control
-and bias simulated as schematics beside it. The typical table of `make` (every bench on the
-schematic and on the extracted core, side by side) was last made before the core was drawn and is
-not repeated here; `make` remakes it, with the plots.
+The figures below come from one `signoff run signoff/coupledecap.toml` on this design (its table
+is build/signoff/coupledecap/spec/table.md), on the extracted core with control and bias simulated
+as schematics beside it. It met 34 of its 35 items at every corner; the one open item is
+model_agreement, which has no model yet.
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| Wake, EN to out within 20 mV (ns) | 12.2 | 14.6 | 11.1 | 8.3 | at most 20 |
-| Wake after an EN low of 5 to 400 ns, worst (ns) | 8.0 | 10.0 | 9.9 | 5.9 | at most 20 (project row) |
-| First droop reduction, 4 mA step (%) | 22.2 | 18.1 | 23.0 | 23.8 | at least 8 (typical) |
-| Damping ratio of the grid ring | 0.141 | 0.167 | 0.155 | 0.124 | at least 0.03 |
-| Supply step when EN rises (mV) | 11.9 | 14.5 | 14.5 | 16.3 | at most 17 (project row) |
-| Supply step when EN falls (mV) | 9.3 | 6.7 | 6.6 | 9.9 | at most 17 (project row) |
+| C_eff at 150 MHz (pF) | 85.9 | 87.8 | 97.4 | 81.8 | at least 40 |
+| Peak grid impedance reduction (dB) | 14.9 | 15.7 | 15.6 | 14.4 | at least 6 |
+| Wake, EN to out within 20 mV (ns) | 11.7 | 11.0 | 11.1 | 8.3 | at most 20 |
+| Wake after an EN low of 1 to 400 ns, worst (ns) | 8.0 | 12.0 | 12.0 | 5.9 | at most 20 (project row) |
+| First droop reduction, 4 mA step (%) | 21.9 | | | | at least 8 (typical only) |
+| Damping ratio of the grid ring | 0.134 | 0.162 | 0.148 | 0.117 | at least 0.03 |
+| Supply step when EN rises (mV) | 12.0 | 14.7 | 14.6 | 16.3 | at most 17 (project row) |
+| Supply step when EN falls (mV) | 7.0 | 6.0 | 6.0 | 10.1 | at most 17 (project row) |
 | Output bias (V) | 0.292 | 0.237 | 0.231 | 0.322 | 0.1 to 0.4 (project row) |
-| Inputs' common-mode error after the pulse (mV) | 0.43 | 2.3 | 4.5 | 4.2 | at most 5 (project row) |
+| Inputs' common-mode error after the pulse (mV) | 0.41 | 2.3 | 4.5 | 4.2 | at most 5 (project row) |
 
-At typical the ac bench (`signoff sim` on the extracted core, before the enable ramps and the trim
-centring, code 5) gave 93.0 pF at 150 MHz; the port turns inductive at 485 MHz, so the 500 MHz stretch row reads a negative value
-and is missed. The whole `signoff run signoff/coupledecap.toml` of CI, run once on this design in a fresh
-clone, met 34 of its 35 items on the extracted core at every corner; the one open item is
-model_agreement, which has no model yet. Its spec/table.md in build/signoff/coupledecap/ lists
-each figure.
+The port turns inductive near 480 MHz at typical, so the 500 MHz stretch row reads a negative
+value there and is missed.
+
+The typical table of `make` (`make results`, run on this design; logs in build/results/) puts
+every bench on the core's schematic beside the same bench on the extracted core. Control and bias
+are schematics in both columns. The amplifier and driver benches build their loop from the block
+schematics, so their figures are the same in both. The wake reads 15.4 ns on the schematic and
+11.7 ns extracted: in both `out` leaves the pulse a little under its bias and creeps back through
+the follower's weak gate (design review, case D9), and the figure is where that creep enters the
+20 mV band.
+
+| Figure | Schematic | Extracted | Unit | Limit |
+|---|---|---|---|---|
+| Effective capacitance at 150 MHz | 85.51 | 85.91 | pF | at least 40 |
+| Effective capacitance at 500 MHz | 1254 | -897.3 | pF | at least 30 (stretch) |
+| Least port conductance, 1 kHz to 10 GHz | 1.53 | 1.529 | mS | above 0 (project row) |
+| Effective capacitance from a 150 MHz ripple, after wake | 86.35 | 86.95 | pF | at least 40 |
+| Peak grid impedance reduction | 14.69 | 14.95 | dB | at least 6 |
+| Peak grid impedance, enabled | 32.62 | 31.48 | ohm |  |
+| Peak grid impedance, disabled | 176.9 | 175.9 | ohm |  |
+| First droop reduction, 4 mA step | 22.47 | 21.88 | % | at least 8 |
+| Damping ratio of the grid ring, enabled | 0.128 | 0.1341 |  | at least 0.03 |
+| Damping ratio of the grid ring, disabled | 0.02573 | 0.0258 |  |  |
+| Supply step when EN rises | 11.31 | 12.03 | mV | at most 17 (project row) |
+| Supply step when EN falls | 10.06 | 7.04 | mV | at most 17 (project row) |
+| Driver loop phase margin, worst code | 65.44 | 65.44 | deg | at least 45 |
+| Driver loop crossover at that code | 369.5 | 369.5 | MHz |  |
+| Wake time, EN to out within 20 mV | 15.39 | 11.69 | ns | at most 20 |
+| Output bias | 0.2921 | 0.2921 | V |  |
+| Inputs' common-mode error after the wake pulse | 0.008493 | 0.4056 | mV | at most 5 (project row) |
+| Inputs' differential error after the wake pulse | 0.1711 | 0.143 | mV | at most 2 (project row) |
+| Wake after an EN low of 1 to 400 ns, worst | 10.3 | 8.005 | ns | at most 20 (project row) |
+| Disabled supply current | 0.2997 | 0.299 | uA | at most 5 (fast, 85 C) |
+| Enabled supply current at code 7 | 3.121 | 3.12 | mA | at most 5 |
+| Trimmed current, enabled minus disabled | 2.388 | 2.387 | mA | 2.16 to 2.64 |
+| Trim code found | 3 | 3 |  |  |
+| Current at code 3 | 2.388 | 2.387 | mA |  |
+| Smallest trim step | 6.164 | 6.176 | % | at least 1 (project row) |
+| Start-up on a 1 us ramp with EN high | 0.9834 | 0.9837 | us | at most 10 |
+| Gain a at 30 MHz, pair term | 1.203 | 1.203 |  |  |
+| Gain a at 30 MHz, tail term | 1.776 | 1.776 |  |  |
 
 The corner report (doc/records/corners.md, `make corners`, 30 samples at each process corner on
-the extracted core) gives C_eff at 150 MHz of 76.2 to 90.9 pF, the output bias between 0.225 and
+the extracted core) was made before the follower's weak gate was shortened (design review, case
+D9), which lowers C_eff at 150 MHz by about 2 pF; a new run was started and stopped, since it takes
+over an hour on 8 cores, and the report stands in signoff/pending until it is remade. It gives
+C_eff at 150 MHz of 76.2 to 90.9 pF, the output bias between 0.225 and
 0.338 V, and every sample trimmed to 2.31 to 2.49 mA at 1.2 V and 27 C (typical on code 3).
 After that trim the current moves from 1.92 to 2.83 mA over 1.08 to 1.32 V and -20 to 85 C, which
 the specification does not hold. The crossing record (doc/records/crossings.md, `make crossings`)
@@ -152,8 +194,8 @@ runs each block's shortest bench at four crossings; the rows it misses stand in 
 ![Grid droop, enabled and disabled](doc/droop.png)
 ![Wake from the disabled state](doc/wake.png)
 
-These three plots were drawn by `make plots` on the schematic before the core was drawn, and have
-not been redrawn since.
+These three plots are drawn by `make plots` (coupledecap/plots.py) from the typical runs of
+`make results` on the extracted core.
 
 ## Using the project
 

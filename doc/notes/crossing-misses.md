@@ -1,19 +1,21 @@
 # Rows missed at the corner crossings
 
 The crossing record (doc/records/crossings.md, `make crossings` on the extracted core) runs each
-block's shortest bench at four crossings of the specification's ranges. Three rows miss there
+block's shortest bench at four crossings of the specification's ranges. Three rows missed there
 while every locked corner holds them.
 
 - wake at slow_mos_bcs (ss MOS, 1.08 V, 85 C, bcs passives): 20.4 ns against 20 ns. The part trims
   to code 1 there, and `out` leaves the pulse 16 to 20 mV under its bias because the bias cell has
   not quite settled when the pulse ends, so the last millivolts go through the follower's weak
-  gate. One attempt: the weak gate at half its length took the schematic's figure from 49 ns to
+  gate. First attempt: the weak gate at half its length took the schematic's figure from 49 ns to
   34 ns only, and was dropped. A longer pulse would help, but the pulse row allows 14 ns and
-  slow_cold already makes 11.9 ns.
+  slow_cold already makes 11.9 ns. Second attempt, kept: the weak gate at l=0.13u, 0.3u wide
+  (wake-tail-after-pulse.md), took this crossing to 14.6 ns on the extracted core; mended.
 - inputs_common_mode at fast_hot_low (ff MOS, 1.08 V, 85 C, bcs passives): 7.0 mV against 5 mV.
   The halved wake divider current leaves the wake tap further from the main tap at this corner.
-- amplifier_gain at fast_hot_low (2.45) and slow_mos_bcs (2.52), at code 3, against the plan's
+- amplifier_gain at fast_hot_low (2.43) and slow_mos_bcs (2.50), at code 3, against the plan's
   2.6. C_eff at 150 MHz still reads about 60 pF at fast_hot_low on the schematic, well above 40 pF.
 
-Each stands in signoff/pending with its figure. The wake crossing is not yet a row of its own,
-because it would fail.
+The two that remain stand in signoff/pending with their figures. The mended wake crossing is not
+a row of the project: a corner added to signoff/coupledecap.toml would run every row there,
+locked rows included, so it stays in the crossing record.

@@ -16,69 +16,69 @@ Missed rows and failed runs are listed as they were printed.
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| clamp_fall | 1.331e-09 | 9.531e-10 | 1.381e-09 | 6.505e-10 |
+| clamp_fall | 1.339e-09 | 9.585e-10 | 1.389e-09 | 6.541e-10 |
 | clamp_rise | 1.655e-07 | 1.829e-07 | 2.099e-07 | 1.207e-07 |
-| clamp_high | 1.788e-07 | 1.956e-07 | 2.262e-07 | 1.287e-07 |
-| clamp_enabled | 1.199e-09 | 6.15e-08 | 4.288e-09 | 4.949e-08 |
-| en_rise | 7.159e-10 | 5.117e-10 | 7.407e-10 | 3.451e-10 |
-| en_fall | 2.241e-08 | 2.23e-08 | 2.955e-08 | 1.344e-08 |
-| en_edge | 3.529e-10 | 2.87e-10 | 3.83e-10 | 2.03e-10 |
-| en_b_fall | 5.014e-10 | 3.658e-10 | 5.191e-10 | 2.463e-10 |
-| en_b_rise | 2.14e-08 | 2.235e-08 | 2.678e-08 | 1.44e-08 |
-| en_b_edge | 2.685e-10 | 2.265e-10 | 2.868e-10 | 1.534e-10 |
-| te0_rise | 6.459e-10 | 4.977e-10 | 6.813e-10 | 3.334e-10 |
-| te0_fall | 1.235e-08 | 1.343e-08 | 1.707e-08 | 8.073e-09 |
-| te1_rise | 6.459e-10 | 4.977e-10 | 6.813e-10 | 3.334e-10 |
-| te2_rise | 6.459e-10 | 4.977e-10 | 6.813e-10 | 3.334e-10 |
-| te2_fall | 1.235e-08 | 1.343e-08 | 1.707e-08 | 8.073e-09 |
-| te1_masked | 0.0007981 | 0.001229 | 0.0007943 | 0.0008983 |
-| idd_disabled | 4.659e-09 | 2.059e-07 | 1.016e-08 | 2.591e-07 |
-| idd_gates | 4.267e-09 | 1.332e-07 | 7.691e-09 | 2.442e-07 |
-| clamp_fall_ns | 1.331 | 0.9531 | 1.381 | 0.6505 |
+| clamp_high | 1.789e-07 | 1.956e-07 | 2.262e-07 | 1.287e-07 |
+| clamp_enabled | 1.199e-09 | 6.15e-08 | 4.287e-09 | 4.949e-08 |
+| en_rise | 7.496e-10 | 5.407e-10 | 7.751e-10 | 3.638e-10 |
+| en_fall | 2.304e-08 | 2.334e-08 | 3.076e-08 | 1.4e-08 |
+| en_edge | 3.705e-10 | 3.036e-10 | 4.006e-10 | 2.134e-10 |
+| en_b_fall | 5.206e-10 | 3.793e-10 | 5.389e-10 | 2.551e-10 |
+| en_b_rise | 2.142e-08 | 2.236e-08 | 2.679e-08 | 1.441e-08 |
+| en_b_edge | 2.692e-10 | 2.279e-10 | 2.879e-10 | 1.539e-10 |
+| te0_rise | 6.644e-10 | 5.106e-10 | 7.003e-10 | 3.417e-10 |
+| te0_fall | 1.237e-08 | 1.344e-08 | 1.709e-08 | 8.08e-09 |
+| te1_rise | 6.644e-10 | 5.106e-10 | 7.003e-10 | 3.417e-10 |
+| te2_rise | 6.644e-10 | 5.106e-10 | 7.003e-10 | 3.417e-10 |
+| te2_fall | 1.237e-08 | 1.344e-08 | 1.709e-08 | 8.08e-09 |
+| te1_masked | 0.0007529 | 0.001194 | 0.000755 | 0.000861 |
+| idd_disabled | 4.809e-09 | 2.229e-07 | 1.063e-08 | 2.605e-07 |
+| idd_gates | 4.268e-09 | 1.332e-07 | 7.692e-09 | 2.442e-07 |
+| clamp_fall_ns | 1.339 | 0.9585 | 1.389 | 0.6541 |
 | clamp_rise_ns | 165.5 | 182.9 | 209.9 | 120.7 |
-| clamp_high_ns | 178.8 | 195.6 | 226.2 | 128.7 |
-| clamp_enabled_pct | 1.11e-07 | 5.694e-06 | 3.97e-07 | 3.749e-06 |
-| en_rise_ns | 0.7159 | 0.5117 | 0.7407 | 0.3451 |
-| en_fall_ns | 22.41 | 22.3 | 29.55 | 13.44 |
-| en_edge_ns | 0.3529 | 0.287 | 0.383 | 0.203 |
-| en_b_fall_ns | 0.5014 | 0.3658 | 0.5191 | 0.2463 |
-| en_b_rise_ns | 21.4 | 22.35 | 26.78 | 14.4 |
-| en_b_edge_ns | 0.2685 | 0.2265 | 0.2868 | 0.1534 |
-| te0_rise_ns | 0.6459 | 0.4977 | 0.6813 | 0.3334 |
-| te0_fall_ns | 12.35 | 13.43 | 17.07 | 8.073 |
-| te1_rise_ns | 0.6459 | 0.4977 | 0.6813 | 0.3334 |
-| te2_rise_ns | 0.6459 | 0.4977 | 0.6813 | 0.3334 |
-| te2_fall_ns | 12.35 | 13.43 | 17.07 | 8.073 |
-| te1_masked_pct | 0.07389 | 0.1138 | 0.07355 | 0.06805 |
-| idd_disabled_ua | 0.004659 | 0.2059 | 0.01016 | 0.2591 |
+| clamp_high_ns | 178.9 | 195.6 | 226.2 | 128.7 |
+| clamp_enabled_pct | 1.11e-07 | 5.694e-06 | 3.969e-07 | 3.749e-06 |
+| en_rise_ns | 0.7496 | 0.5407 | 0.7751 | 0.3638 |
+| en_fall_ns | 23.04 | 23.34 | 30.76 | 14 |
+| en_edge_ns | 0.3705 | 0.3036 | 0.4006 | 0.2134 |
+| en_b_fall_ns | 0.5206 | 0.3793 | 0.5389 | 0.2551 |
+| en_b_rise_ns | 21.42 | 22.36 | 26.79 | 14.41 |
+| en_b_edge_ns | 0.2692 | 0.2279 | 0.2879 | 0.1539 |
+| te0_rise_ns | 0.6644 | 0.5106 | 0.7003 | 0.3417 |
+| te0_fall_ns | 12.37 | 13.44 | 17.09 | 8.08 |
+| te1_rise_ns | 0.6644 | 0.5106 | 0.7003 | 0.3417 |
+| te2_rise_ns | 0.6644 | 0.5106 | 0.7003 | 0.3417 |
+| te2_fall_ns | 12.37 | 13.44 | 17.09 | 8.08 |
+| te1_masked_pct | 0.06971 | 0.1105 | 0.06991 | 0.06523 |
+| idd_disabled_ua | 0.004809 | 0.2229 | 0.01063 | 0.2605 |
 | idd_load_gates_ua | 0.004267 | 0.1332 | 0.007692 | 0.2442 |
-| idd_own_ua | 0.0003911 | 0.07273 | 0.002468 | 0.01496 |
+| idd_own_ua | 0.0005416 | 0.08968 | 0.002943 | 0.01631 |
 
 ## wake_block
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| pulse | 1.145e-08 | 6.702e-09 | 7.744e-09 | 8.937e-09 |
-| pulse_delay | 3.668e-10 | 2.366e-10 | 3.603e-10 | 1.6e-10 |
-| pulse_low | -0.01411 | -0.00688 | -0.01156 | -0.00832 |
-| fall_edge | 1.842e-10 | 1.532e-10 | 1.982e-10 | 1.041e-10 |
-| rise_edge | 2.161e-10 | 1.632e-10 | 2.298e-10 | 1.167e-10 |
+| pulse | 1.145e-08 | 6.703e-09 | 7.746e-09 | 8.937e-09 |
+| pulse_delay | 3.697e-10 | 2.379e-10 | 3.63e-10 | 1.611e-10 |
+| pulse_low | -0.01445 | -0.007035 | -0.01167 | -0.008225 |
+| fall_edge | 1.838e-10 | 1.531e-10 | 1.975e-10 | 1.042e-10 |
+| rise_edge | 2.154e-10 | 1.633e-10 | 2.298e-10 | 1.166e-10 |
 | rest_disabled | 1.08 | 1.08 | 1.08 | 1.32 |
 | rest_enabled | 1.08 | 1.08 | 1.08 | 1.32 |
 | after_fall | 1.08 | 1.08 | 1.08 | 1.32 |
 | supply_up | 1e-08 | 1e-08 | 1e-08 | 1e-08 |
-| ramp_end | 2.068e-08 | 6.76e-09 | 1.676e-08 | 1.666e-08 |
-| next_pulse | 1.145e-08 | 6.702e-09 | 7.744e-09 | 8.937e-09 |
-| pulse_ns | 11.45 | 6.702 | 7.744 | 8.937 |
-| pulse_delay_ns | 0.3668 | 0.2366 | 0.3603 | 0.16 |
-| pulse_low_pct | -1.307 | -0.6371 | -1.07 | -0.6303 |
-| fall_edge_ns | 0.1842 | 0.1532 | 0.1982 | 0.1041 |
-| rise_edge_ns | 0.2161 | 0.1632 | 0.2298 | 0.1167 |
+| ramp_end | 9.892e-09 | 6.746e-09 | 8.667e-09 | 6.979e-09 |
+| next_pulse | 1.145e-08 | 6.703e-09 | 7.745e-09 | 8.937e-09 |
+| pulse_ns | 11.45 | 6.703 | 7.746 | 8.937 |
+| pulse_delay_ns | 0.3697 | 0.2379 | 0.363 | 0.1611 |
+| pulse_low_pct | -1.338 | -0.6514 | -1.081 | -0.6231 |
+| fall_edge_ns | 0.1838 | 0.1531 | 0.1975 | 0.1042 |
+| rise_edge_ns | 0.2154 | 0.1633 | 0.2298 | 0.1166 |
 | rest_disabled_pct | 100 | 100 | 100 | 100 |
 | rest_enabled_pct | 100 | 100 | 100 | 100 |
 | after_fall_pct | 100 | 100 | 100 | 100 |
-| ramp_pulse_ns | 10.68 | -3.24 | 6.762 | 6.661 |
-| next_pulse_ns | 11.45 | 6.702 | 7.744 | 8.937 |
+| ramp_pulse_ns | -0.1081 | -3.254 | -1.333 | -3.021 |
+| next_pulse_ns | 11.45 | 6.703 | 7.745 | 8.937 |
 
 ## bias_block
 
@@ -128,77 +128,77 @@ Missed rows and failed runs are listed as they were printed.
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| k_inp | 0.9337 | 0.9281 | 0.9329 | 0.9222 |
-| k_tail | 0.8344 | 0.8616 | 0.8424 | 0.8612 |
-| a_total | 3.415 | 2.448 | 2.521 | 3.816 |
-| pair_gain | 1.645 | 1.009 | 1.269 | 1.408 |
-| drive_pole | 5.779e+08 | 7.021e+08 | 7.135e+08 | 5.771e+08 |
-| drive_pole_mhz | 577.9 | 702.1 | 713.5 | 577.1 |
-| tail_gain | 1.859 | 1.521 | 1.307 | 2.548 |
-| a_pair | 1.536 | 0.9363 | 1.184 | 1.298 |
-| a_tail | 1.552 | 1.311 | 1.101 | 2.194 |
+| k_inp | 0.934 | 0.9284 | 0.9331 | 0.9226 |
+| k_tail | 0.8345 | 0.8617 | 0.8424 | 0.8612 |
+| a_total | 3.374 | 2.425 | 2.497 | 3.78 |
+| pair_gain | 1.623 | 0.9965 | 1.255 | 1.391 |
+| drive_pole | 5.767e+08 | 6.994e+08 | 7.104e+08 | 5.79e+08 |
+| drive_pole_mhz | 576.7 | 699.4 | 710.4 | 579 |
+| tail_gain | 1.835 | 1.502 | 1.293 | 2.517 |
+| a_pair | 1.516 | 0.9252 | 1.171 | 1.283 |
+| a_tail | 1.531 | 1.295 | 1.089 | 2.168 |
 
 ## driver
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| phase_margin_code0_deg | 63.67 | 71.11 | 69.79 | 64.73 |
-| phase_margin_code1_deg | 65 | 71.24 | 70.96 | 64.9 |
-| phase_margin_code2_deg | 66.38 | 71.49 | 72.02 | 65.16 |
-| phase_margin_code3_deg | 67.76 | 71.83 | 72.98 | 65.45 |
-| phase_margin_code4_deg | 68.96 | 72.24 | 73.83 | 65.78 |
-| phase_margin_code5_deg | 70.01 | 72.73 | 74.59 | 66.11 |
-| phase_margin_code6_deg | 70.77 | 73.26 | 75.33 | 66.47 |
-| phase_margin_code7_deg | 71.33 | 73.85 | 76.04 | 66.82 |
-| phase_margin_deg | 63.67 | 71.11 | 69.79 | 64.73 |
-| crossover_mhz | 344.8 | 322.1 | 336.1 | 344.9 |
+| phase_margin_code0_deg | 63.24 | 70.49 | 69.38 | 63.97 |
+| phase_margin_code1_deg | 64.59 | 70.62 | 70.55 | 64.13 |
+| phase_margin_code2_deg | 65.97 | 70.87 | 71.62 | 64.39 |
+| phase_margin_code3_deg | 67.35 | 71.22 | 72.59 | 64.7 |
+| phase_margin_code4_deg | 68.56 | 71.64 | 73.45 | 65.03 |
+| phase_margin_code5_deg | 69.62 | 72.13 | 74.22 | 65.38 |
+| phase_margin_code6_deg | 70.39 | 72.68 | 74.98 | 65.74 |
+| phase_margin_code7_deg | 70.98 | 73.27 | 75.7 | 66.11 |
+| phase_margin_deg | 63.24 | 70.49 | 69.38 | 63.97 |
+| crossover_mhz | 347.2 | 325.4 | 338.1 | 349.7 |
 | worst_code | 0 | 0 | 0 | 0 |
 
 ## wake
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| trim_meas | 7.603e-08 to 0.002483 | 1.135e-06 to 0.002673 | 7.603e-08 to 0.00298 | 1.133e-06 to 0.002465 |
+| trim_meas | 7.612e-08 to 0.002484 | 1.137e-06 to 0.002673 | 7.612e-08 to 0.002982 | 1.136e-06 to 0.002465 |
 | code | 4 | 3 | 1 | 6 |
-| trimmed_ma | 2.483 | 2.478 | 2.353 | 2.463 |
-| out_bias_v | 0.2309 | 0.2515 | 0.2437 | 0.2995 |
-| settle_ns | 11.05 | 6.821 | 20.45 | 7.064 |
-| wake_pulse_ns | 11.9 | 7.011 | 8.119 | 9.267 |
-| clamp_delay_ns | 1.091 | 0.7768 | 1.131 | 0.5294 |
-| input_read_after_pulse_ns | 1.506 | 1.351 | 1.519 | 1.237 |
-| input_cm_error_mv | -4.454 | 7.044 | 2.909 | 2.841 |
-| input_diff_error_mv | -0.09654 | 0.08166 | -0.1891 | -0.3069 |
-| input_cm_mv | 4.454 | 7.044 | 2.909 | 2.841 |
-| input_diff_mv | 0.09654 | 0.08166 | 0.1891 | 0.3069 |
+| trimmed_ma | 2.483 | 2.479 | 2.353 | 2.463 |
+| out_bias_v | 0.2309 | 0.2514 | 0.2437 | 0.2995 |
+| settle_ns | 11.06 | 6.848 | 14.6 | 7.069 |
+| wake_pulse_ns | 11.9 | 7.012 | 8.12 | 9.267 |
+| clamp_delay_ns | 1.1 | 0.7824 | 1.139 | 0.533 |
+| input_read_after_pulse_ns | 1.505 | 1.352 | 1.519 | 1.237 |
+| input_cm_error_mv | -4.463 | 7.04 | 2.907 | 2.839 |
+| input_diff_error_mv | -0.09101 | 0.08266 | -0.1843 | -0.3061 |
+| input_cm_mv | 4.463 | 7.04 | 2.907 | 2.839 |
+| input_diff_mv | 0.09101 | 0.08266 | 0.1843 | 0.3061 |
 
 ## trim
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
 | code | 4 | 3 | 1 | 6 |
-| trimmed_ma | 2.482 | 2.478 | 2.353 | 2.463 |
-| untrimmed_ma | 2.306 | 2.478 | 2.773 | 1.996 |
-| code0_ma | 1.771 | 1.894 | 2.139 | 1.523 |
+| trimmed_ma | 2.483 | 2.478 | 2.353 | 2.463 |
+| untrimmed_ma | 2.307 | 2.478 | 2.774 | 1.995 |
+| code0_ma | 1.771 | 1.893 | 2.139 | 1.523 |
 | code1_ma | 1.951 | 2.089 | 2.353 | 1.681 |
-| code2_ma | 2.129 | 2.284 | 2.564 | 1.838 |
-| code3_ma | 2.306 | 2.478 | 2.773 | 1.996 |
-| code4_ma | 2.482 | 2.671 | 2.98 | 2.152 |
-| code5_ma | 2.656 | 2.863 | 3.183 | 2.308 |
-| code6_ma | 2.829 | 3.054 | 3.383 | 2.463 |
-| code7_ma | 3 | 3.245 | 3.581 | 2.617 |
-| min_step_pct | 6.045 | 6.249 | 5.859 | 6.28 |
-| max_step_pct | 10.14 | 10.33 | 9.997 | 10.36 |
+| code2_ma | 2.129 | 2.284 | 2.565 | 1.838 |
+| code3_ma | 2.307 | 2.478 | 2.774 | 1.995 |
+| code4_ma | 2.483 | 2.672 | 2.982 | 2.152 |
+| code5_ma | 2.657 | 2.864 | 3.185 | 2.308 |
+| code6_ma | 2.83 | 3.055 | 3.386 | 2.463 |
+| code7_ma | 3.001 | 3.246 | 3.584 | 2.617 |
+| min_step_pct | 6.047 | 6.247 | 5.861 | 6.28 |
+| max_step_pct | 10.16 | 10.35 | 10.01 | 10.38 |
 
 ## Rows
 
-- wake, missed on the schematic: 20.4468 ns (at most 20) at slow_mos_bcs; 4 values from 6.8207 to 20.447, 1 outside
-- trimmed_current, met on the schematic: 2.48239 mA (at least 2.16, at most 2.64) at slow_cold temp=27 vdd=1.2; 4 values from 2.3527 to 2.4824
-- driver_stability, met on the schematic: 63.6651 deg (at least 45) at slow_cold; 4 values from 63.665 to 71.114
-- amplifier_gain, missed on the schematic: 2.447959 (at least 2.6) at fast_hot_low; 4 values from 2.448 to 3.8162, 2 outside
-- out_bias, met on the schematic: 0.299521 V (at least 0.1, at most 0.4) at fast_mos_wcs; 4 values from 0.23086 to 0.29952
-- trim_monotonic, met on the schematic: 5.85888 % (at least 1) at slow_mos_bcs temp=27 vdd=1.2; 4 values from 5.8589 to 6.28
-- wake_pulse, met on the schematic: 6.7024 ns (at least 5, at most 14) at fast_hot_low; 4 values from 6.7024 to 11.451
-- clamp_fall, met on the schematic: 1.38064 ns (at most 2) at slow_mos_bcs; 4 values from 0.6505 to 1.3806
+- wake, met on the schematic: 14.6034 ns (at most 20) at slow_mos_bcs; 4 values from 6.8483 to 14.603
+- trimmed_current, met on the schematic: 2.4831 mA (at least 2.16, at most 2.64) at slow_cold temp=27 vdd=1.2; 4 values from 2.3534 to 2.4831
+- driver_stability, met on the schematic: 63.2428 deg (at least 45) at slow_cold; 4 values from 63.243 to 70.49
+- amplifier_gain, missed on the schematic: 2.425325 (at least 2.6) at fast_hot_low; 4 values from 2.4253 to 3.7795, 2 outside
+- out_bias, met on the schematic: 0.299524 V (at least 0.1, at most 0.4) at fast_mos_wcs; 4 values from 0.23086 to 0.29952
+- trim_monotonic, met on the schematic: 5.8609 % (at least 1) at slow_mos_bcs temp=27 vdd=1.2; 4 values from 5.8609 to 6.2797
+- wake_pulse, met on the schematic: 6.70259 ns (at least 5, at most 14) at fast_hot_low; 4 values from 6.7026 to 11.453
+- clamp_fall, met on the schematic: 1.38909 ns (at most 2) at slow_mos_bcs; 4 values from 0.6541 to 1.3891
 - clamp_rise, met on the schematic: 120.746 ns (at least 20) at fast_mos_wcs; 4 values from 120.75 to 209.91
 - coupling_inp, met on the schematic: 0.940985 (at least 0.85) at fast_hot_low; 4 values from 0.94098 to 0.95589
 - coupling_inn, met on the schematic: 0.951839 (at least 0.85) at fast_mos_wcs; 4 values from 0.95184 to 0.96131
@@ -206,8 +206,8 @@ Missed rows and failed runs are listed as they were printed.
 - input_corner_inn, met on the schematic: 0.914049 MHz (at least 0.2, at most 5) at slow_mos_bcs; 4 values from 0.91405 to 1.9643
 - bias_settle_nbias, met on the schematic: 7.28889 ns (at most 8) at slow_cold; 4 values from 3.4014 to 7.2889
 - bias_settle_pbias, met on the schematic: 6.76366 ns (at most 8) at slow_mos_bcs; 4 values from 3.9179 to 6.7637
-- inputs_common_mode, missed on the schematic: 7.04413 mV (at most 5) at fast_hot_low; 4 values from 2.8415 to 7.0441, 1 outside
-- inputs_differential, met on the schematic: 0.306863 mV (at most 2) at fast_mos_wcs; 4 values from 0.081665 to 0.30686
+- inputs_common_mode, missed on the schematic: 7.04043 mV (at most 5) at fast_hot_low; 4 values from 2.8391 to 7.0404, 1 outside
+- inputs_differential, met on the schematic: 0.306141 mV (at most 2) at fast_mos_wcs; 4 values from 0.082656 to 0.30614
 
 ## Failed runs
 
