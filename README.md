@@ -43,12 +43,13 @@ first droop of a 4 mA readout step.
 
 On EN falling the driver's source and the trim segments ramp down first, and the enable that
 reaches the tail, the pulse generator and the bias cell falls only after a delay of 14 to 31 ns
-(20 ns at typical). A longer EN low disables the macro fully and re-arms the pulse generator. A
+(20 ns at typical; control block bench, `signoff sim` at the four corners, schematic). A longer EN low disables the macro fully and re-arms the pulse generator. A
 shorter one has already begun to ramp the source down, so a latch in the control block, set by EN
 low while the enable is still high, drops the enable for about 2 ns when EN rises: the pulse
 generator re-arms and every rising EN after a low of about 0.3 ns or more gets a full wake pulse.
-A shorter EN low changes nothing that the core can see. The clamp rises over 120 to 210 ns after a
-full disable, so grounding the load pulls only a small step from the grid.
+A shorter EN low changes nothing that the core can see (runs of the extracted netlist with EN
+lows of 0.1 to 20 ns, doc/notes/rewake-near-enable-delay.md). The clamp rises over 120 to 210 ns
+after a full disable (clamp_rise row of the run under Results), so grounding the load pulls only a small step from the grid.
 
 The three trim bits scale the tail and the driver's source together, I = I_unit (8 + code), and a
 typical part trims to code 3. The
@@ -138,8 +139,9 @@ model_agreement, which has no model yet.
 | Output bias (V) | 0.292 | 0.237 | 0.231 | 0.322 | 0.1 to 0.4 (project row) |
 | Inputs' common-mode error after the pulse (mV) | 0.41 | 2.3 | 4.5 | 4.2 | at most 5 (project row) |
 
-The port turns inductive near 480 MHz at typical, so the 500 MHz stretch row reads a negative
-value there and is missed.
+The port turns inductive near 480 MHz at typical (port_inductive_mhz of the ac bench, `signoff sim`
+at typical on the extracted core), so the 500 MHz stretch row reads a negative value there and is
+missed.
 
 The typical table of `make` (`make results`, run on this design; logs in build/results/) puts
 every bench on the core's schematic beside the same bench on the extracted core. Control and bias

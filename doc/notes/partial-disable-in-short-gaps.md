@@ -13,5 +13,6 @@ Fix: en now falls fast, but only after a delay, set by a weak NMOS on a 40 fF ca
 by the en_pre inverter. A shorter EN low leaves en high and the tail running, and a longer one drops
 en fully, which re-arms the wake pulse. The driver's source current, on en_b, and the trim
 segments, on te0 to te2, ramp down during the delay, so the step when en falls is only the eight
-base tail units. An EN low within about a nanosecond of the delay still re-arms the pulse only in
-part, so the delay is kept clear of the gaps that the rewake bench runs.
+base tail units. An EN low within about a nanosecond of the delay still re-armed the pulse only in
+part, and a shorter one that had ramped the source down made no pulse at all; the re-arm latch of
+rewake-near-enable-delay.md mends both.

@@ -1,7 +1,7 @@
 # An EN low a little shorter than the enable delay gave no wake pulse
 
-The rewake bench ran EN lows of 5, 15, 40 and 400 ns, clear of the enable delay (19 ns at
-typical, 14 to 31 ns over the corners). A run of the extracted core at typical with lows from 16
+The rewake bench ran EN lows of 5, 15, 40 and 400 ns, clear of the enable delay (then 19 ns at
+typical, 13 to 30 ns over the corners). A run of the extracted core at typical with lows from 16
 to 24 ns showed what lies between: after lows of 16 to 19 ns `out` took 19.9 to 22.4 ns to come
 within 20 mV of its bias, over the 20 ns of the wake row.
 
@@ -19,7 +19,8 @@ latch of two NANDs, set by EN low while en is high and reset once en has been lo
 (20 kohm and 75 fF) on late_rc. A latch has no partial state, so the dip has its full length
 however short the EN low was. In runs of the extracted netlist at typical, slow_cold and fast with
 EN lows from 0.1 to 20 ns, every low either changed nothing (0.1 ns at typical, up to 0.2 ns at
-slow_cold) or gave the full pulse, and `out` settled within 4.2 to 12 ns. After a long EN low the
+slow_cold) or gave the full pulse, and `out` settled within 4.2 to 12 ns. Those runs had the
+squaring NAND's stack at 2u; the kept 1.5u stack was run in the rewake row at the four corners. After a long EN low the
 latch has been reset before EN rises, so the wake takes no longer than before. The stacked pull-down
 of the squaring NAND is 1.5u, so the enable delay stays at 14 to 31 ns over the corners.
 

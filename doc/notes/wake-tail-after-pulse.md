@@ -18,5 +18,6 @@ Fix: XMWK at l=0.13u (about 15 kohm), which puts the coupling corner near 5 MHz 
 error back over about 30 ns. The cost, on the extracted core at typical (`signoff sim` of ac, droop
 and resonance): C_eff at 150 MHz 87.9 to 85.9 pF, droop reduction 22.2 to 21.9 %, peak impedance
 reduction 15.4 to 15.0 dB. The wake at ss, 1.08 V, 85 C, bcs went from 20.4 to 14.6 ns (`signoff sim`
-of records/crossings.toml), and 0.3u/0.6u at w=1.5u and at w=0.6u/l=0.13u gave 13.9 and 13.3 ns
-in runs of the extracted netlist with that one device changed.
+of records/crossings.toml). In runs of the extracted netlist at that crossing with only XMWK
+changed, 1.5u/0.6u gave 13.9 ns and 0.6u/0.13u 13.3 ns; 0.3u/0.13u keeps the drawn device's
+width.
