@@ -3,11 +3,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/coupledecap.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac resonance droop driver wake rewake idd startup function trim amplifier
+BENCHES := ac resonance droop driver wake rewake idd startup function trim amplifier model
 RESULTS := build/results
 PACKAGES := build/.python-packages
 
-.PHONY: all results plots layout test pytest signoff pending crossings corners clean
+.PHONY: all model results plots layout test pytest signoff pending crossings corners sweeps frames clean
 .NOTPARALLEL: test
 
 all: results plots
@@ -17,8 +17,16 @@ $(PACKAGES):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 	@mkdir -p $(dir $@) && touch $@
 
+# the Verilog-A model, which every simulation loads
+MODEL := build/model/coupledecap.osdi
+model: $(MODEL)
+
+$(MODEL): models/coupledecap.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # every bench at the typical corner, on the schematic and on the extracted core, then the table
-results: $(PACKAGES) $(BENCHES:%=$(RESULTS)/schematic/%.log) $(BENCHES:%=$(RESULTS)/extracted/%.log)
+results: $(PACKAGES) $(MODEL) $(BENCHES:%=$(RESULTS)/schematic/%.log) $(BENCHES:%=$(RESULTS)/extracted/%.log)
 	$(PYTHON) -m coupledecap.results $(RESULTS)/schematic $(RESULTS)/extracted
 
 # a missed row makes signoff sim exit 1; the table still shows it, and a missing figure fails below
@@ -42,20 +50,29 @@ layout:
 	$(PYTHON_EXE) layout/coupledecap_core.py build/gds/coupledecap_core.gds
 
 # records outside CI: each block's shortest bench at the crossings, and 30 samples at each process corner
-crossings: $(PACKAGES)
+crossings: $(PACKAGES) $(MODEL)
 	@mkdir -p doc/records
 	$(PYTHON) -m coupledecap.records crossings
 
-corners: $(PACKAGES)
+corners: $(PACKAGES) $(MODEL)
 	@mkdir -p doc/records
 	$(PYTHON) -m coupledecap.records corners
+
+# records on the model: impedance sweeps of every code and duty-cycled readout frames, at each corner
+sweeps: $(PACKAGES) $(MODEL)
+	@mkdir -p doc/records
+	$(PYTHON) -m coupledecap.model_records sweeps
+
+frames: $(PACKAGES) $(MODEL)
+	@mkdir -p doc/records
+	$(PYTHON) -m coupledecap.model_records frames
 
 test: pytest signoff pending
 
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q
 
-signoff: $(PACKAGES) layout
+signoff: $(PACKAGES) $(MODEL) layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
