@@ -1,5 +1,6 @@
 """Production tester model: trims the macro's current in one ngspice session."""
 
+import math
 import os
 import re
 import subprocess
@@ -9,6 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_MA = 2.4
 NOMINAL_CODE = 3
+CODES = range(8)
+TIMEOUT_S = 1800
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 DECK = """CoupleDecap tester model
 .include {header}
@@ -68,6 +72,9 @@ end
 """
 DRIFT_POINTS = [(vdd, temp) for vdd in (1.08, 1.2, 1.32) for temp in (-20, 27, 85)]
 
+# ngspice can leave an aborted analysis or a failed measure behind with exit status 0
+FAILURE = re.compile(r"^\s*error\b|^\s*doAnalyses:|simulation\(s\) aborted", re.I)
+
 
 def steps_pct(currents):
     """Each code's step over the one below it, in percent of the lower current."""
@@ -78,60 +85,130 @@ def steps_pct(currents):
     return [100.0 * (upper - lower) / lower for lower, upper in zip(currents, currents[1:])]
 
 
-def parse(log, swept=range(8)):
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def current(text, what):
+    value = number(text, what)
+    if not value > 0:
+        raise ValueError(f"{what} must be positive, got {text!r} mA")
+    return value
+
+
+def code_of(text, what):
+    if not re.fullmatch(r"\d+", text) or int(text) not in CODES:
+        raise ValueError(f"{what} must be a whole number from 0 to 7, got {text!r}")
+    return int(text)
+
+
+def parse(log, swept=CODES):
     """Code, trimmed current and the currents of the swept codes from the session's output."""
-    codes = re.findall(r"^code = (\d+)\s*$", log, re.M)
-    trimmed = re.findall(r"^trimmed_ma = (\S+)\s*$", log, re.M)
-    sweep = re.findall(r"^sweep (\d+) (\S+)\s*$", log, re.M)
-    if len(codes) != 1 or len(trimmed) != 1:
-        raise ValueError(f"expected one code and one trimmed current, found {len(codes)} and {len(trimmed)}")
-    if [int(code) for code, _ in sweep] != list(swept):
-        raise ValueError(f"the code sweep is incomplete: {sweep}")
-    return int(codes[0]), float(trimmed[0]), [float(value) for _, value in sweep]
+    codes = re.findall(r"^code = (.*?)\s*$", log, re.M)
+    trimmed = re.findall(r"^trimmed_ma = (.*?)\s*$", log, re.M)
+    sweep = re.findall(r"^sweep (\S+) (.*?)\s*$", log, re.M)
+    if len(codes) != 1:
+        raise ValueError(f"expected one code line, found {len(codes)}")
+    if len(trimmed) != 1:
+        raise ValueError(f"expected one trimmed_ma line, found {len(trimmed)}")
+    code = code_of(codes[0], "the trim code")
+    trimmed_ma = current(trimmed[0], "the trimmed current")
+
+    # the sweep in the deck's order, each code once
+    found = [code_of(swept_code, "a swept code") for swept_code, _ in sweep]
+    if found != list(swept):
+        raise ValueError(f"the code sweep gave codes {found}, expected {list(swept)}")
+    currents = [current(value, f"the current at code {swept_code}") for swept_code, value in sweep]
+    return code, trimmed_ma, currents
 
 
 def parse_drift(log):
     """The trimmed current at each supply and temperature, keyed (vdd, temp)."""
-    found = {(float(vdd), float(temp)): float(value)
-             for vdd, temp, value in re.findall(r"^drift (\S+) (\S+) (\S+)\s*$", log, re.M)}
-    if sorted(found) != sorted(DRIFT_POINTS):
-        raise ValueError(f"the drift sweep is incomplete: {sorted(found)}")
+    found = {}
+    for vdd, temp, value in re.findall(r"^drift (\S+) (\S+) (.*?)\s*$", log, re.M):
+        point = (number(vdd, "a drift supply"), number(temp, "a drift temperature"))
+        if point in found:
+            raise ValueError(f"the drift sweep gives {vdd} V, {temp} C twice")
+        found[point] = current(value, f"the trimmed current at {vdd} V, {temp} C")
+    missing = [point for point in DRIFT_POINTS if point not in found]
+    unexpected = [point for point in found if point not in DRIFT_POINTS]
+    if missing or unexpected:
+        raise ValueError(f"the drift sweep is incomplete: missing (vdd, temp) {missing}, unexpected {unexpected}")
     return found
+
+
+def session(deck, folder):
+    """Runs the deck in one ngspice session and returns its standard output."""
+    try:
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                             timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise SystemExit("tester: ngspice is not on PATH") from None
+    except OSError as error:
+        raise SystemExit(f"tester: ngspice could not be started: {error}") from None
+    except subprocess.TimeoutExpired as expired:
+        partial = expired.stdout or b""
+        if isinstance(partial, bytes):
+            partial = partial.decode(errors="replace")
+        (Path(folder) / "tester.log").write_text(partial)
+        raise SystemExit(f"tester: ngspice did not finish {deck.name} within {TIMEOUT_S} s") from None
+
+    output = run.stdout + run.stderr
+    (Path(folder) / "tester.log").write_text(output)
+    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
+    if run.returncode != 0:
+        raise SystemExit(f"tester: ngspice exited with status {run.returncode}: {failures[:3]}")
+    if failures:
+        raise SystemExit(f"tester: ngspice reported a failure: {failures[:3]}")
+    return run.stdout
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv not in ([], ["drift"]):
-        raise SystemExit("usage: python3 -m coupledecap.tester [drift]")
+        raise SystemExit(f"tester: unexpected arguments {argv}; usage: python3 -m coupledecap.tester [drift]")
     drift = argv == ["drift"]
-    try:
-        header, netlist, folder = (os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        raise SystemExit(f"tester: {missing} is not set; run it as a signoff command bench")
-    deck = Path(folder) / "tester.sp"
-    codes = [NOMINAL_CODE] if drift else list(range(8))
+
+    # the run that signoff set up
+    missing = [key for key in ENVIRONMENT if not os.environ.get(key)]
+    if missing:
+        raise SystemExit(f"tester: {', '.join(missing)} not set; run it as a signoff command bench")
+    header, netlist, folder = (Path(os.environ[key]).absolute() for key in ENVIRONMENT)
+    for key, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path.is_file():
+            raise SystemExit(f"tester: {key} names no file: {path}")
+    if not folder.is_dir():
+        raise SystemExit(f"tester: SIGNOFF_DIR names no folder: {folder}")
+
+    deck = folder / "tester.sp"
+    codes = [NOMINAL_CODE] if drift else list(CODES)
     deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, drift=DRIFT if drift else "",
                                 codes=" ".join(str(code) for code in codes)))
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (Path(folder) / "tester.log").write_text(run.stdout + run.stderr)
-    errors = [line for line in (run.stdout + run.stderr).splitlines() if re.match(r"\s*Error", line)]
-    if run.returncode != 0 or errors:
-        raise SystemExit(f"tester: ngspice failed ({run.returncode}): {errors[:3]}")
+    output = session(deck, folder)
+    try:
+        code, trimmed, sweep = parse(output, codes)
+        steps = [] if drift else steps_pct(sweep)
+        currents = parse_drift(output) if drift else {}
+    except ValueError as error:
+        raise SystemExit(f"tester: unreadable ngspice output ({error}); see {folder / 'tester.log'}") from None
 
-    code, trimmed, sweep = parse(run.stdout, codes)
     print(f"code = {code}")
     print(f"trimmed_ma = {trimmed:.6g}")
     print(f"untrimmed_ma = {sweep[codes.index(NOMINAL_CODE)]:.6g}")
     if not drift:
-        steps = steps_pct(sweep)
-        for index, current in enumerate(sweep):
-            print(f"code{index}_ma = {current:.6g}")
+        for index, value in enumerate(sweep):
+            print(f"code{index}_ma = {value:.6g}")
         print(f"min_step_pct = {min(steps):.6g}")
         print(f"max_step_pct = {max(steps):.6g}")
     if drift:
-        currents = parse_drift(run.stdout)
-        for (vdd, temp), current in sorted(currents.items()):
-            print(f"drift_{round(vdd * 100)}cv_{'m' if temp < 0 else ''}{abs(temp):g}c_ma = {current:.6g}")
+        for (vdd, temp), value in sorted(currents.items()):
+            print(f"drift_{round(vdd * 100)}cv_{'m' if temp < 0 else ''}{abs(temp):g}c_ma = {value:.6g}")
         print(f"drift_least_ma = {min(currents.values()):.6g}")
         print(f"drift_greatest_ma = {max(currents.values()):.6g}")
 
