@@ -358,9 +358,10 @@ def ceff_pf(freq_hz, z, f_hz=F_MAIN):
 
 
 def error_pct(model, macro):
-    if not macro > 0:
-        raise ValueError(f"the macro's effective capacitance {macro:g} pF is not positive")
-    return 100.0 * abs(model - macro) / macro
+    """The model's error against the macro; a macro whose port is not capacitive is far off, not void."""
+    if macro == 0 or not math.isfinite(macro) or not math.isfinite(model):
+        raise ValueError(f"no error can be taken of {model:g} pF against {macro:g} pF")
+    return 100.0 * abs(model - macro) / abs(macro)
 
 
 def show(name, value):

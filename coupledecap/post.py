@@ -101,11 +101,21 @@ def wake(folder):
 
     t_en = measure.crossing_time(t, en, half, edge="rise")
     t_pulse = measure.crossing_time(t, wake_b, half, edge="fall", after=t_en - 1e-9)
-    t_end = measure.crossing_time(t, wake_b, half, edge="rise", after=t_pulse)
     t_clamp = measure.crossing_time(t, clamp, half, edge="fall", after=t_en - 1e-9)
+    _show("clamp_delay_ns", (t_clamp - t_en) * 1e9)
+
+    # a pulse that never ends leaves the wake legs on and the macro short of its enabled state, so the
+    # run's length is printed as a bound, and no input figure, since there is no end to read them after
+    try:
+        t_end = measure.crossing_time(t, wake_b, half, edge="rise", after=t_pulse)
+    except measure.NoEvent:
+        print("the wake pulse did not end inside the run; settle_ns and wake_pulse_ns are lower bounds",
+              file=sys.stderr)
+        _show("settle_ns", (t[-1] - t_en) * 1e9)
+        _show("wake_pulse_ns", (t[-1] - t_pulse) * 1e9)
+        return
     _show("settle_ns", measure.settle_time(t, out, t_en, bias, 0.02) * 1e9)
     _show("wake_pulse_ns", (t_end - t_pulse) * 1e9)
-    _show("clamp_delay_ns", (t_clamp - t_en) * 1e9)
 
     # inputs against the tap's enabled level, 1 ns after the input switches and their dummies have
     # all moved: the PMOS switches open as wake_b_local rises, the dummies close as wake_late falls

@@ -107,9 +107,15 @@ def test_error_is_the_same_in_both_orders():
     assert model.error_pct(100.0, 90.0) == pytest.approx(11.111, rel=1e-4)
 
 
-def test_error_refuses_a_macro_without_boost():
-    with pytest.raises(ValueError, match="not positive"):
-        model.error_pct(84.0, -3.0)
+def test_error_of_a_macro_whose_port_turned_inductive():
+    # a load on the wrong rail leaves the port inductive at 150 MHz; the model is then far off
+    assert model.error_pct(88.0, -64.0) == pytest.approx(237.5)
+
+
+def test_error_refuses_what_it_cannot_divide():
+    for macro in (0.0, float("nan")):
+        with pytest.raises(ValueError, match="no error"):
+            model.error_pct(84.0, macro)
 
 
 def test_logged_reads_one_number():

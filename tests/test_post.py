@@ -172,6 +172,19 @@ def test_wake_input_errors_are_magnitudes(run_folder, capsys):
     assert found["input_diff_mv"] == pytest.approx(2, abs=0.01)
 
 
+def test_wake_pulse_that_never_ends_is_a_bound(run_folder, capsys):
+    columns = wake_waveforms()
+    columns["v(xdut.wake_b)"] = np.where(columns["time"] >= 21e-9, 0.0, 1.2)
+    write_wrdata(run_folder / "wake.txt", columns)
+    (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
+    post.main(["wake"])
+    found = figures(capsys)
+    # the run ends 100 ns after EN, and no input figure can be read
+    assert found["settle_ns"] == pytest.approx(100, abs=0.05)
+    assert found["wake_pulse_ns"] == pytest.approx(99, abs=0.05)
+    assert "input_cm_mv" not in found and "input_diff_mv" not in found
+
+
 def test_wake_never_settles(run_folder):
     columns = wake_waveforms()
     columns["v(xdut.xcore.out)"] = columns["v(xdut.xcore.out)"] * 0.8
