@@ -32,17 +32,28 @@ def _finish(figure, axis, xlabel, ylabel, title, path):
     figure.savefig(path)
 
 
-def boost(netlist, out):
-    data = read_wrdata(_run(netlist, "ac") / "ac.txt")
-    freq, z = data["frequency"], measure.impedance(data["v(vdd)"], data["i_port"])
+def _port(freq, v, i):
+    z = measure.impedance(v, i)
     keep = (freq >= 10e6) & (freq <= 1e9)
-    ceff = -1 / (2 * np.pi * freq * z.imag)
+    return freq[keep] / 1e6, np.clip(-1e12 / (2 * np.pi * freq[keep] * z[keep].imag), -50, 300)
+
+
+def boost(netlist, out):
+    """C_eff of the schematic core, the extracted core and the model fitted at the trimmed code."""
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.semilogx(freq[keep] / 1e6, np.clip(ceff[keep] * 1e12, -50, 300), label="enabled")
+    for source in ("schematic", "extracted"):
+        data = read_wrdata(_run(source, "ac") / "ac.txt")
+        axis.semilogx(*_port(data["frequency"], data["v(vdd)"], data["i_port"]), label=f"{source} core")
+    data = read_wrdata(_run(netlist, "model") / "model")
+    supplies = [name for name in data if name.startswith("v(vdd_")]
+    if len(supplies) != 1:
+        raise SystemExit(f"plots: the model run holds {len(supplies)} supplies, expected one")
+    code = supplies[0][len("v(vdd_"):-1]
+    axis.semilogx(*_port(data["frequency"], data[f"v(vdd_{code})"], data[f"i(vidd_{code})"]), "--",
+                  label=f"model, code {code}")
     axis.axhline(20, color="grey", linestyle=":", label="load alone, 20 pF")
-    axis.axhline(40, color="red", linestyle="--", label="limit at 150 MHz, 40 pF")
-    _finish(figure, axis, "frequency (MHz)", "C_eff (pF), clipped", f"Effective capacitance, typical, {netlist} core",
-            out / "ceff.png")
+    axis.axhline(40, color="red", linestyle="--", linewidth=0.8, label="limit at 150 MHz, 40 pF")
+    _finish(figure, axis, "frequency (MHz)", "C_eff (pF), clipped", "Effective capacitance, typical", out / "ceff.png")
 
 
 def droop(netlist, out):

@@ -57,20 +57,18 @@ core, section Trim codes) gives this code distribution:
 
 | Corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0 | 0 | 0 | 30 | 0 | 0 | 0 | 0 |
-| slow | 0 | 0 | 0 | 8 | 22 | 0 | 0 | 0 |
-| fast | 0 | 0 | 5 | 25 | 0 | 0 | 0 | 0 |
+| typical | 0 | 0 | 0 | 29 | 1 | 0 | 0 | 0 |
+| slow | 0 | 0 | 0 | 9 | 21 | 0 | 0 | 0 |
+| fast | 0 | 0 | 7 | 23 | 0 | 0 | 0 | 0 |
 
 No sample ended at code 0, so every sample was trimmed in four runs. The same report gives the
 trimmed current at the trim point and, with the code held, over 1.08 to 1.32 V and -20 to 85 C:
 
 | Corner | At 1.2 V, 27 C (mA) | Least over supply and temperature (mA) | Greatest (mA) |
 |---|---|---|---|
-| typical | 2.337 to 2.454 | 1.988 | 2.777 |
-| slow | 2.316 to 2.486 | 1.915 | 2.834 |
-| fast | 2.314 to 2.493 | 1.981 | 2.814 |
+| typical | 2.334 to 2.489 | 1.990 | 2.811 |
+| slow | 2.315 to 2.484 | 1.920 | 2.828 |
+| fast | 2.305 to 2.489 | 1.973 | 2.810 |
 
 Every sample meets 2.16 to 2.64 mA at the trim point. Over supply and temperature the trimmed current
-leaves that window by up to 0.25 mA, which the specification does not hold. Note that the report
-predates the follower's weak gate at 0.3u/0.13u (design review, case D9). That gate carries no DC
-current, so the trim currents should not move, but no run has checked this yet.
+leaves that window by up to 0.24 mA (1.92 mA at slow), which the specification does not hold.

@@ -8,35 +8,35 @@ specification, which holds the trimmed current at 1.2 V and 27 C only.
 
 | Figure | Corner | Samples | Least | Mean | Sigma | Greatest |
 |---|---|---|---|---|---|---|
-| current at code 3, 1.2 V, 27 C (mA) | typical | 30 | 2.337 | 2.385 | 0.0273 | 2.454 |
-| current at code 3, 1.2 V, 27 C (mA) | slow | 30 | 2.263 | 2.305 | 0.0242 | 2.367 |
-| current at code 3, 1.2 V, 27 C (mA) | fast | 30 | 2.423 | 2.477 | 0.0309 | 2.553 |
-| trimmed current, 1.2 V, 27 C (mA) | typical | 30 | 2.337 | 2.385 | 0.0273 | 2.454 |
-| trimmed current, 1.2 V, 27 C (mA) | slow | 30 | 2.316 | 2.433 | 0.0613 | 2.486 |
-| trimmed current, 1.2 V, 27 C (mA) | fast | 30 | 2.314 | 2.444 | 0.0541 | 2.493 |
-| trimmed current, least over 1.08 to 1.32 V and -20 to 85 C (mA) | typical | 30 | 1.988 | 2.027 | 0.0207 | 2.075 |
-| trimmed current, least over 1.08 to 1.32 V and -20 to 85 C (mA) | slow | 30 | 1.915 | 2.014 | 0.0522 | 2.058 |
-| trimmed current, least over 1.08 to 1.32 V and -20 to 85 C (mA) | fast | 30 | 1.981 | 2.091 | 0.0459 | 2.134 |
-| trimmed current, greatest over the same (mA) | typical | 30 | 2.638 | 2.693 | 0.032 | 2.777 |
-| trimmed current, greatest over the same (mA) | slow | 30 | 2.631 | 2.767 | 0.0699 | 2.834 |
-| trimmed current, greatest over the same (mA) | fast | 30 | 2.605 | 2.754 | 0.0619 | 2.814 |
-| trim code | typical | 30 | 3 | 3 | 0 | 3 |
-| trim code | slow | 30 | 3 | 3.733 | 0.45 | 4 |
-| trim code | fast | 30 | 2 | 2.833 | 0.379 | 3 |
-| output bias at the corner (V) | typical | 30 | 0.2774 | 0.2922 | 0.00628 | 0.3032 |
-| output bias at the corner (V) | slow | 30 | 0.2247 | 0.2385 | 0.00587 | 0.2493 |
-| output bias at the corner (V) | fast | 30 | 0.3033 | 0.323 | 0.00957 | 0.3382 |
-| C_eff at 150 MHz at the corner (pF) | typical | 30 | 85.73 | 88.3 | 1.26 | 90.66 |
-| C_eff at 150 MHz at the corner (pF) | slow | 30 | 86.03 | 89.07 | 1.44 | 90.85 |
-| C_eff at 150 MHz at the corner (pF) | fast | 30 | 76.2 | 83.37 | 2.82 | 87.12 |
+| current at code 3, 1.2 V, 27 C (mA) | typical | 30 | 2.306 | 2.38 | 0.0307 | 2.436 |
+| current at code 3, 1.2 V, 27 C (mA) | slow | 30 | 2.235 | 2.3 | 0.028 | 2.352 |
+| current at code 3, 1.2 V, 27 C (mA) | fast | 30 | 2.387 | 2.47 | 0.0337 | 2.531 |
+| trimmed current, 1.2 V, 27 C (mA) | typical | 30 | 2.334 | 2.386 | 0.0336 | 2.489 |
+| trimmed current, 1.2 V, 27 C (mA) | slow | 30 | 2.315 | 2.422 | 0.0606 | 2.484 |
+| trimmed current, 1.2 V, 27 C (mA) | fast | 30 | 2.305 | 2.424 | 0.0619 | 2.489 |
+| trimmed current, least over 1.08 to 1.32 V and -20 to 85 C (mA) | typical | 30 | 1.99 | 2.029 | 0.0263 | 2.117 |
+| trimmed current, least over 1.08 to 1.32 V and -20 to 85 C (mA) | slow | 30 | 1.92 | 2.007 | 0.0514 | 2.058 |
+| trimmed current, least over 1.08 to 1.32 V and -20 to 85 C (mA) | fast | 30 | 1.973 | 2.074 | 0.0533 | 2.127 |
+| trimmed current, greatest over the same (mA) | typical | 30 | 2.632 | 2.693 | 0.0396 | 2.811 |
+| trimmed current, greatest over the same (mA) | slow | 30 | 2.631 | 2.755 | 0.0688 | 2.828 |
+| trimmed current, greatest over the same (mA) | fast | 30 | 2.594 | 2.731 | 0.0699 | 2.81 |
+| trim code | typical | 30 | 3 | 3.033 | 0.183 | 4 |
+| trim code | slow | 30 | 3 | 3.7 | 0.466 | 4 |
+| trim code | fast | 30 | 2 | 2.767 | 0.43 | 3 |
+| output bias at the corner (V) | typical | 30 | 0.2766 | 0.2913 | 0.00695 | 0.3023 |
+| output bias at the corner (V) | slow | 30 | 0.2261 | 0.2383 | 0.0058 | 0.2481 |
+| output bias at the corner (V) | fast | 30 | 0.2996 | 0.3225 | 0.0103 | 0.3451 |
+| C_eff at 150 MHz at the corner (pF) | typical | 30 | 83.47 | 86.52 | 1.64 | 90.67 |
+| C_eff at 150 MHz at the corner (pF) | slow | 30 | 83.91 | 87.38 | 1.57 | 89.99 |
+| C_eff at 150 MHz at the corner (pF) | fast | 30 | 74.35 | 81.07 | 2.86 | 85.72 |
 
 ## Trim codes
 
 | Corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0 | 0 | 0 | 30 | 0 | 0 | 0 | 0 |
-| slow | 0 | 0 | 0 | 8 | 22 | 0 | 0 | 0 |
-| fast | 0 | 0 | 5 | 25 | 0 | 0 | 0 | 0 |
+| typical | 0 | 0 | 0 | 29 | 1 | 0 | 0 | 0 |
+| slow | 0 | 0 | 0 | 9 | 21 | 0 | 0 | 0 |
+| fast | 0 | 0 | 7 | 23 | 0 | 0 | 0 | 0 |
 
 ## Netlists
 
