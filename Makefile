@@ -7,7 +7,7 @@ BENCHES := ac resonance droop driver wake rewake idd startup function trim ampli
 RESULTS := build/results
 PACKAGES := build/.python-packages
 
-.PHONY: all results plots layout test pytest signoff pending crossings corners clean
+.PHONY: all results plots layout test pytest signoff pending crossings corners droopsteps currents clean
 .NOTPARALLEL: test
 
 all: results plots
@@ -49,6 +49,15 @@ crossings: $(PACKAGES)
 corners: $(PACKAGES)
 	@mkdir -p doc/records
 	$(PYTHON) -m coupledecap.records corners
+
+# records on the extracted core, two simulations at a time: first droop against step size, and currents by trim code
+droopsteps: $(PACKAGES) layout
+	@mkdir -p doc/records
+	RECORD_JOBS=$${RECORD_JOBS:-2} $(PYTHON) -m coupledecap.records droopsteps
+
+currents: $(PACKAGES) layout
+	@mkdir -p doc/records
+	RECORD_JOBS=$${RECORD_JOBS:-2} $(PYTHON) -m coupledecap.records currents
 
 test: pytest signoff pending
 

@@ -73,6 +73,32 @@ def wake(netlist, out):
     figure.savefig(out / "wake.png")
 
 
+def droop_steps(table, path):
+    """First droop of both copies against step size, one colour for each corner."""
+    figure, axis = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for color, (corner, rows) in zip(("C0", "C1", "C2", "C3"), table.items()):
+        steps = [step for step, _ in rows]
+        axis.plot(steps, [figures["droop_enabled_mv"] for _, figures in rows], "o-", color=color,
+                  label=f"enabled, {corner}")
+        axis.plot(steps, [figures["droop_disabled_mv"] for _, figures in rows], "s--", color=color,
+                  label=f"disabled, {corner}")
+    _finish(figure, axis, "step (mA)", "first droop (mV)", "First droop, extracted core (make droopsteps)", path)
+
+
+def currents_by_code(table, path):
+    """Enabled minus disabled current against trim code, one line for each corner, the picked code marked."""
+    figure, axis = plt.subplots(figsize=(5, 3.5), dpi=100)
+    codes = list(range(8))
+    for color, (corner, figures) in zip(("C0", "C1", "C2", "C3"), table.items()):
+        currents = [figures[f"code{code}_ma"] for code in codes]
+        axis.plot(codes, currents, "o-", color=color, label=corner)
+        picked = int(figures["code"])
+        axis.plot([picked], [currents[picked]], "o", color=color, markersize=11, fillstyle="none",
+                  label="picked code" if color == "C0" else None)
+    axis.axhspan(2.16, 2.64, color="grey", alpha=0.15, label="trimmed limits, 2.16 to 2.64 mA")
+    _finish(figure, axis, "trim code", "enabled minus disabled current (mA)", "Extracted core at 1.2 V, 27 C (make currents)", path)
+
+
 def main(argv):
     netlist = argv[0] if argv else "extracted"
     out = Path("doc")

@@ -1,11 +1,17 @@
-"""Records run outside CI: the corner crossings and the 30-sample corner report."""
+"""Records run outside CI: corner crossings, the 30-sample corner report, droop against step size and currents."""
 
 import os
 import re
 import statistics
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
+
+import numpy as np
+
+from coupledecap import measure, plots
+from coupledecap.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 JOBS = os.environ.get("RECORD_JOBS", "4")
@@ -34,11 +40,18 @@ SAMPLES = 30
 SUMMARY = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 
 
-def simulate(config, benches, corners, out, samples=None):
-    """One 'signoff sim' run; its whole output is kept beside the run folders."""
+def sim_command(config, benches, corners, out, samples=None, at=None):
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", JOBS, "--out", out]
     if samples is not None:
         command += ["--samples", str(samples)]
+    for name, values in (at or {}).items():
+        command += ["--at", f"{name}={','.join(values)}"]
+    return command
+
+
+def simulate(config, benches, corners, out, samples=None, at=None):
+    """One 'signoff sim' run; its whole output is kept beside the run folders."""
+    command = sim_command(config, benches, corners, out, samples, at)
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = run.stdout + run.stderr
     Path(ROOT, out).mkdir(parents=True, exist_ok=True)
@@ -182,6 +195,276 @@ def corners_markdown(runs):
     return "\n".join(lines) + "\n"
 
 
+# DROOP AGAINST STEP SIZE
+STEPS_MA = [4, 6, 8, 10, 12]
+STEP_CORNERS = ["typical", "slow", "fast"]
+STEP_FIGURES = ["code", "droop_enabled_mv", "droop_disabled_mv", "droop_reduction_pct", "damping_ratio",
+                "damping_ratio_disabled"]
+STEP_START = 150e-9  # tstep of the droop deck
+STEP_EDGE = 1e-9
+REDUCTION_FLOOR_PCT = 10
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def grid_segment(path):
+    """R, L and C of the grid segment, as its include file gives them."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower() in ("rgrid", "lgrid", "cgrid"):
+            values[words[0].lower()] = spice_number(words[3])
+    if sorted(values) != ["cgrid", "lgrid", "rgrid"]:
+        raise ValueError(f"{path} lacks Rgrid, Lgrid or Cgrid: found {sorted(values)}")
+    return values["rgrid"], values["lgrid"], values["cgrid"]
+
+
+def delivered_current(t, v, step_a, grid, t_step=STEP_START, edge=STEP_EDGE):
+    """Current out of the macro's VDD pin into the grid node, less its level before the step, as (t, i).
+
+    The bench saves no current, so the inductor's current is integrated from the node voltage
+    (trapezoidal rule, settled 5 ns before the step), and the node capacitor's current and the
+    step are taken from it.
+    """
+    resistance, inductance, capacitance = grid
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise and match the voltage sample for sample")
+    start = t_step - 5e-9
+    if t[0] > start or t[-1] < t_step + 2 * edge:
+        raise ValueError("the data must reach from 5 ns before the step to past its edge")
+    keep = t >= start
+    t, v = t[keep], v[keep]
+    deviation = v - np.mean(v[t < t_step])
+
+    inductor = np.zeros_like(t)
+    for index in range(1, len(t)):
+        half = 0.5 * (t[index] - t[index - 1]) / inductance
+        inductor[index] = (inductor[index - 1] * (1 - half * resistance)
+                           - half * (deviation[index] + deviation[index - 1])) / (1 + half * resistance)
+    step = np.interp(t, [t_step, t_step + edge], [0.0, step_a])
+    return t, step + capacitance * np.gradient(v, t) - inductor
+
+
+def first_droop_current(t, v, step_a, grid):
+    """Largest current out of the macro from the step to the bottom of the first droop."""
+    _, t_bottom = measure.first_droop(t, v, STEP_START)
+    times, current = delivered_current(t, v, step_a, grid)
+    window = (times >= STEP_START) & (times <= t_bottom)
+    return float(current[window].max())
+
+
+def step_folder(runs, corner, step_ma):
+    return Path(runs) / "droop" / f"{corner}_istep_{step_ma}m"
+
+
+def step_figures(folder, step_ma, grid):
+    """The droop run's figures, each printed once, and the peak currents of both copies."""
+    found = printed(folder)
+    figures = {}
+    for name in STEP_FIGURES:
+        values = found.get(name, [])
+        if len(values) != 1:
+            raise ValueError(f"{folder} printed {name} {len(values)} times, expected once")
+        figures[name] = values[0]
+    data = read_wrdata(Path(folder) / "droop.txt")
+    step_a = step_ma * 1e-3
+    figures["current_enabled_ma"] = first_droop_current(data["time"], data["v(vdd)"], step_a, grid) * 1e3
+    figures["current_disabled_ma"] = first_droop_current(data["time"], data["v(grid2)"], step_a, grid) * 1e3
+    return figures
+
+
+def droop_steps(text, runs, grid, corners=STEP_CORNERS, steps=STEPS_MA):
+    """corner -> [(step in mA, figures)], refusing a failed run and a step that did not reach the deck."""
+    said = {(match[1], match[2]): match[3]
+            for match in re.finditer(r"^droop (\w+) istep=(\d+)m: (.*)$", text, re.M)}
+    table = {}
+    for corner in corners:
+        rows = []
+        for step_ma in steps:
+            folder = step_folder(runs, corner, step_ma)
+            if not (folder / "droop.txt").is_file():
+                raise ValueError(f"droop at {corner}, {step_ma} mA: {said.get((corner, str(step_ma)), 'no run')}")
+            rows.append((step_ma, step_figures(folder, step_ma, grid)))
+        # the disabled copy is a plain decap, so its droop must follow the step
+        per_ma = [figures["droop_disabled_mv"] / step_ma for step_ma, figures in rows]
+        if max(per_ma) > 1.1 * min(per_ma):
+            raise ValueError(f"the disabled droop at {corner} does not scale with the step "
+                             f"({min(per_ma):.3g} to {max(per_ma):.3g} mV/mA), so istep did not reach the deck")
+        table[corner] = rows
+    return table
+
+
+def reduction_summary(corner, rows):
+    first_step, first = rows[0]
+    last_step, last = rows[-1]
+    below = [step_ma for step_ma, figures in rows if figures["droop_reduction_pct"] < REDUCTION_FLOOR_PCT]
+    where = (f"falls below {REDUCTION_FLOOR_PCT}% from {below[0]} mA" if below
+             else f"stays at {REDUCTION_FLOOR_PCT}% or more up to {last_step} mA")
+    against = []
+    for figures in (first, last):
+        extra = figures["current_enabled_ma"] - figures["current_disabled_ma"]
+        against.append(f"{abs(extra):.2f} mA {'more' if extra >= 0 else 'less'} than the disabled one")
+    return (f"- {corner}: the reduction is {first['droop_reduction_pct']:.1f}% at {first_step} mA and "
+            f"{last['droop_reduction_pct']:.1f}% at {last_step} mA, and {where}. In the first droop the "
+            f"enabled macro delivers at most {first['current_enabled_ma']:.2f} mA at {first_step} mA, "
+            f"{against[0]}, and {last['current_enabled_ma']:.2f} mA at {last_step} mA, {against[1]}.")
+
+
+def droop_steps_markdown(text, table, command, netlist):
+    lines = ["# First droop against step size", "",
+             "Generated by `make droopsteps` (coupledecap/records.py) from",
+             "", f"    {' '.join(command)}", "",
+             "The droop bench steps the grid segment (100 pF fed through 0.4 ohm and 10 nH) with a 1 ns edge,",
+             "beside a copy of the grid with a disabled macro. Its step size is the deck parameter istep",
+             "(4 mA unless swept). Each run first trims its macro by the tester's search at 1.2 V and 27 C.",
+             "The core is the extracted layout, and control and bias are schematics (see Netlists).",
+             "The same target draws doc/droop-steps.png from these runs.", "",
+             "The bench saves no current, so the peak current out of each macro's VDD pin, from the step",
+             "to the bottom of the first droop, is worked out from the grid node's voltage. The inductor's",
+             "current is integrated from that voltage, and the node capacitor's current and the step are",
+             "taken from it. The disabled copy's figure is close to the plain load's share of the step,",
+             "20 / 120 of it less what the 1 ns edge takes.", "",
+             "The flipped follower can push no more current into `out` than its source gives, since the",
+             "shunt sink can only turn off. The source is budgeted at 1.6 mA at code 3 for the 1.4 mA peak",
+             "that the 4 mA droop asks of the follower (CoupleDecap architecture, current budget). Once the",
+             "sink has turned off, the load's current stays near what the source gives, and the rest of a",
+             "larger step falls on the grid, so the reduction falls with the step. The grounded load of the",
+             "disabled copy has no such limit, so at the largest steps its peak current can pass the",
+             "enabled one's, while the enabled macro still delivers more charge over the first droop."]
+    for corner, rows in table.items():
+        lines += ["", f"## {corner}", "",
+                  "| Step (mA) | Trim code | First droop, enabled (mV) | First droop, disabled (mV) | Reduction (%) "
+                  "| Damping ratio, enabled | Damping ratio, disabled | Enabled droop per mA (mV/mA) "
+                  "| Peak current, enabled (mA) | Peak current, disabled (mA) |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        for step_ma, figures in rows:
+            lines.append(
+                f"| {step_ma} | {figures['code']:.0f} | {figures['droop_enabled_mv']:.2f} | "
+                f"{figures['droop_disabled_mv']:.2f} | {figures['droop_reduction_pct']:.1f} | "
+                f"{figures['damping_ratio']:.3f} | {figures['damping_ratio_disabled']:.4f} | "
+                f"{figures['droop_enabled_mv'] / step_ma:.2f} | {figures['current_enabled_ma']:.2f} | "
+                f"{figures['current_disabled_ma']:.2f} |")
+    lines += ["", "## Reduction", ""] + [reduction_summary(corner, rows) for corner, rows in table.items()]
+    rows = [line for line in text.splitlines() if line.startswith("row ")]
+    lines += ["", "## Rows", "",
+              "These are the rows that signoff judged in these runs, as it printed them. The droop row holds",
+              "at typical only, and its limit is for the 4 mA step.", ""]
+    lines += [f"- {row[4:]}" for row in rows] or ["- none printed"]
+    verdict = [line for line in text.splitlines() if line.strip()][-1:]
+    lines += ["", "## Netlists", ""] + verdict + [""] + netlist
+    return "\n".join(lines) + "\n"
+
+
+# SUPPLY CURRENTS BY TRIM CODE
+CURRENT_CORNERS = ["typical", "slow", "slow_cold", "fast"]
+CODE_CORNERS = ["typical", "slow", "fast"]
+CODES = range(8)
+
+
+def corner_settings(limits):
+    """corner -> 'ss, 1.08 V, 85 C, wcs passives', from the locked corners."""
+    with open(limits, "rb") as file:
+        corners = tomllib.load(file)["corner"]
+    return {corner["name"]: f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C"
+            + (f", {corner['res']} passives" if "res" in corner else "") for corner in corners}
+
+
+def run_conditions(folder):
+    """(vdd, temp) that signoff gave a run, read from its header, which each run keeps."""
+    header = Path(folder) / "header.spice"
+    path = header if header.is_file() else Path(folder) / "run.sp"
+    text = path.read_text(errors="replace")
+    supplies = set(re.findall(r"^\.param vdd=(\S+)\s*$", text, re.M))
+    temps = set(re.findall(r"^\.temp (\S+)\s*$", text, re.M))
+    if len(supplies) != 1 or len(temps) != 1:
+        raise ValueError(f"{path} sets vdd {sorted(supplies)} and temp {sorted(temps)}, expected one of each")
+    return float(supplies.pop()), float(temps.pop())
+
+
+def one_figure(folder, name):
+    values = printed(folder).get(name, [])
+    if len(values) != 1:
+        raise ValueError(f"{folder} printed {name} {len(values)} times, expected once")
+    return values[0]
+
+
+def code_currents(runs, corners=CURRENT_CORNERS):
+    """corner -> figures of the trim run, which must have run at 1.2 V and 27 C."""
+    table = {}
+    for corner in corners:
+        folders = [folder for folder in (Path(runs) / "trim").glob(f"{corner}*")
+                   if re.fullmatch(r"(_(temp|vdd)_[-\d.]+)*", folder.name[len(corner):])]
+        if len(folders) != 1:
+            raise ValueError(f"trim at {corner}: {len(folders)} run folders, expected one")
+        conditions = run_conditions(folders[0])
+        if conditions != (1.2, 27.0):
+            raise ValueError(f"trim at {corner} ran at {conditions[0]} V and {conditions[1]} C, not 1.2 V and 27 C")
+        names = [f"code{code}_ma" for code in CODES] + ["code", "trimmed_ma", "min_step_pct"]
+        table[corner] = {name: one_figure(folders[0], name) for name in names}
+    return table
+
+
+def idle_currents(runs, corners=CURRENT_CORNERS):
+    """corner -> figures of the idd runs at the corner and at 85 C."""
+    table = {}
+    for corner in corners:
+        own, hot = Path(runs) / "idd" / corner, Path(runs) / "idd" / f"{corner}_temp_85"
+        for folder in (own, hot):
+            if not folder.is_dir():
+                raise ValueError(f"idd: no run folder {folder.name}")
+        if run_conditions(hot)[1] != 85:
+            raise ValueError(f"idd at {corner} with temp=85 ran at {run_conditions(hot)[1]} C")
+        table[corner] = {"disabled_ua": one_figure(own, "disabled_ua"), "max_code_ma": one_figure(own, "max_code_ma"),
+                         "disabled_85_ua": one_figure(hot, "disabled_ua")}
+    return table
+
+
+def currents_markdown(text, codes, idle, settings, command, netlist):
+    corners = list(codes)
+    lines = ["# Supply currents by trim code", "",
+             "Generated by `make currents` (coupledecap/records.py) from",
+             "", f"    {' '.join(command)}", "",
+             "The trim bench is the tester model. It measures the enabled minus the disabled supply current",
+             "of the whole macro at every code, and its search picks the code. The trim rows hold it at",
+             "1.2 V and 27 C, so signoff runs it there at every corner, on the corner's process and",
+             "passives, and the run's header was checked for both. The tester also sets 1.2 V and 27 C",
+             "itself before each measurement. slow and slow_cold differ only in temperature, so at",
+             "1.2 V and 27 C they run under the same conditions and check each other. The core is the extracted layout, and",
+             "control and bias are schematics (see Netlists). The same target draws doc/currents.png",
+             "(typical, slow and fast) from these runs.", "",
+             "| Corner | Process, supply, temperature |", "|---|---|"]
+    lines += [f"| {corner} | {settings[corner]} |" for corner in idle]
+    lines += ["", "## Current by trim code", "",
+              "Enabled minus disabled supply current at 1.2 V and 27 C (mA).", "",
+              "| Code | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for code in CODES:
+        lines.append(f"| {code} | " + " | ".join(f"{codes[corner][f'code{code}_ma']:.3f}" for corner in corners) + " |")
+    lines.append("| picked code | " + " | ".join(f"{codes[corner]['code']:.0f}" for corner in corners) + " |")
+    lines.append("| trimmed (mA) | " + " | ".join(f"{codes[corner]['trimmed_ma']:.3f}" for corner in corners) + " |")
+    lines.append("| smallest step (%) | " + " | ".join(f"{codes[corner]['min_step_pct']:.2f}" for corner in corners) + " |")
+    lines += ["", "## Disabled current", "",
+              "The idd bench runs at each corner's own supply and temperature, and again at 85 C, where the",
+              "specification holds the disabled current (at the fast corner). The enabled current at code 7",
+              "is the whole supply current at the corner's own supply and temperature.", "",
+              "| Corner | Disabled (uA) | Disabled at 85 C (uA) | Enabled at code 7 (mA) |", "|---|---|---|---|"]
+    for corner, figures in idle.items():
+        lines.append(f"| {corner} | {figures['disabled_ua']:.3g} | {figures['disabled_85_ua']:.3g} | "
+                     f"{figures['max_code_ma']:.3f} |")
+    rows = [line for line in text.splitlines() if line.startswith("row ")]
+    lines += ["", "## Rows", ""] + ([f"- {row[4:]}" for row in rows] or ["- none printed"])
+    verdict = [line for line in text.splitlines() if line.strip()][-1:]
+    lines += ["", "## Netlists", ""] + verdict + [""] + netlist
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv == ["crossings"]:
@@ -192,8 +475,29 @@ def main(argv=None):
         out = "build/records/corners"
         simulate("records/corners.toml", REPORT_BENCHES, REPORT_CORNERS, out, SAMPLES)
         Path(ROOT, "doc/records/corners.md").write_text(corners_markdown(Path(ROOT, out, "spec")))
+    elif argv == ["droopsteps"]:
+        out = "build/records/droopsteps"
+        config, at = "signoff/coupledecap.toml", {"istep": [f"{step}m" for step in STEPS_MA]}
+        text = simulate(config, ["droop"], STEP_CORNERS, out, samples=0, at=at)
+        runs = Path(ROOT, out, "spec")
+        table = droop_steps(text, runs, grid_segment(Path(ROOT, "benches/grid.inc")))
+        command = sim_command(config, ["droop"], STEP_CORNERS, out, samples=0, at=at)
+        netlist = netlists(step_folder(runs, STEP_CORNERS[0], STEPS_MA[0]))
+        Path(ROOT, "doc/records/droop-steps.md").write_text(droop_steps_markdown(text, table, command, netlist))
+        plots.droop_steps(table, Path(ROOT, "doc/droop-steps.png"))
+    elif argv == ["currents"]:
+        out = "build/records/currents"
+        config = "signoff/coupledecap.toml"
+        text = simulate(config, ["trim", "idd"], CURRENT_CORNERS, out, samples=0)
+        runs = Path(ROOT, out, "spec")
+        codes, idle = code_currents(runs), idle_currents(runs)
+        command = sim_command(config, ["trim", "idd"], CURRENT_CORNERS, out, samples=0)
+        settings = corner_settings(Path(ROOT, "signoff/coupledecap.limits.toml"))
+        netlist = netlists(Path(runs, "idd", CURRENT_CORNERS[0]))
+        Path(ROOT, "doc/records/currents.md").write_text(currents_markdown(text, codes, idle, settings, command, netlist))
+        plots.currents_by_code({corner: codes[corner] for corner in CODE_CORNERS}, Path(ROOT, "doc/currents.png"))
     else:
-        raise SystemExit("usage: python3 -m coupledecap.records {crossings|corners}")
+        raise SystemExit("usage: python3 -m coupledecap.records {crossings|corners|droopsteps|currents}")
     return 0
 
 
