@@ -7,7 +7,7 @@ BENCHES := ac resonance droop driver wake rewake idd startup function trim ampli
 RESULTS := build/results
 PACKAGES := build/.python-packages
 
-.PHONY: all model results plots layout test pytest signoff pending crossings corners sweeps frames clean
+.PHONY: all model results plots layout test pytest signoff pending crossings corners droopsteps currents sweeps frames clean
 .NOTPARALLEL: test
 
 all: results plots
@@ -66,6 +66,15 @@ sweeps: $(PACKAGES) $(MODEL)
 frames: $(PACKAGES) $(MODEL)
 	@mkdir -p doc/records
 	$(PYTHON) -m coupledecap.model_records frames
+
+# records on the extracted core, two simulations at a time: first droop against step size, and currents by trim code
+droopsteps: $(PACKAGES) $(MODEL) layout
+	@mkdir -p doc/records
+	RECORD_JOBS=$${RECORD_JOBS:-2} $(PYTHON) -m coupledecap.records droopsteps
+
+currents: $(PACKAGES) $(MODEL) layout
+	@mkdir -p doc/records
+	RECORD_JOBS=$${RECORD_JOBS:-2} $(PYTHON) -m coupledecap.records currents
 
 test: pytest signoff pending
 
