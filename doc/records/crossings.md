@@ -128,15 +128,15 @@ Missed rows and failed runs are listed as they were printed.
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| k_inp | 0.934 | 0.9284 | 0.9331 | 0.9226 |
-| k_tail | 0.8345 | 0.8617 | 0.8424 | 0.8612 |
-| a_total | 3.374 | 2.425 | 2.497 | 3.78 |
-| pair_gain | 1.623 | 0.9965 | 1.255 | 1.391 |
-| drive_pole | 5.767e+08 | 6.994e+08 | 7.104e+08 | 5.79e+08 |
-| drive_pole_mhz | 576.7 | 699.4 | 710.4 | 579 |
-| tail_gain | 1.835 | 1.502 | 1.293 | 2.517 |
-| a_pair | 1.516 | 0.9252 | 1.171 | 1.283 |
-| a_tail | 1.531 | 1.295 | 1.089 | 2.168 |
+| k_inp | 0.9269 | 0.9182 | 0.9261 | 0.9091 |
+| k_tail | 0.8331 | 0.8624 | 0.8418 | 0.8618 |
+| a_total | 4.042 | 3.108 | 3.021 | 4.903 |
+| pair_gain | 2 | 1.203 | 1.541 | 1.679 |
+| drive_pole | 6.333e+08 | 7.53e+08 | 7.737e+08 | 6.324e+08 |
+| drive_pole_mhz | 633.3 | 753 | 773.7 | 632.4 |
+| tail_gain | 2.119 | 2.001 | 1.526 | 3.396 |
+| a_pair | 1.854 | 1.104 | 1.427 | 1.526 |
+| a_tail | 1.765 | 1.726 | 1.285 | 2.927 |
 
 ## driver
 
@@ -162,9 +162,9 @@ Missed rows and failed runs are listed as they were printed.
 | code | 4 | 3 | 1 | 6 |
 | trimmed_ma | 2.483 | 2.479 | 2.353 | 2.463 |
 | out_bias_v | 0.2309 | 0.2514 | 0.2437 | 0.2995 |
+| clamp_delay_ns | 1.1 | 0.7824 | 1.139 | 0.533 |
 | settle_ns | 11.06 | 6.848 | 14.6 | 7.069 |
 | wake_pulse_ns | 11.9 | 7.012 | 8.12 | 9.267 |
-| clamp_delay_ns | 1.1 | 0.7824 | 1.139 | 0.533 |
 | input_read_after_pulse_ns | 1.505 | 1.352 | 1.519 | 1.237 |
 | input_cm_error_mv | -4.463 | 7.04 | 2.907 | 2.839 |
 | input_diff_error_mv | -0.09101 | 0.08266 | -0.1843 | -0.3061 |
@@ -194,7 +194,7 @@ Missed rows and failed runs are listed as they were printed.
 - wake, met on the schematic: 14.6034 ns (at most 20) at slow_mos_bcs; 4 values from 6.8483 to 14.603
 - trimmed_current, met on the schematic: 2.4831 mA (at least 2.16, at most 2.64) at slow_cold temp=27 vdd=1.2; 4 values from 2.3534 to 2.4831
 - driver_stability, met on the schematic: 63.2428 deg (at least 45) at slow_cold; 4 values from 63.243 to 70.49
-- amplifier_gain, missed on the schematic: 2.425325 (at least 2.6) at fast_hot_low; 4 values from 2.4253 to 3.7795, 2 outside
+- amplifier_gain, met on the schematic: 3.021059 (at least 2.6) at slow_mos_bcs; 4 values from 3.0211 to 4.903
 - out_bias, met on the schematic: 0.299524 V (at least 0.1, at most 0.4) at fast_mos_wcs; 4 values from 0.23086 to 0.29952
 - trim_monotonic, met on the schematic: 5.8609 % (at least 1) at slow_mos_bcs temp=27 vdd=1.2; 4 values from 5.8609 to 6.2797
 - wake_pulse, met on the schematic: 6.70259 ns (at least 5, at most 14) at fast_hot_low; 4 values from 6.7026 to 11.453
