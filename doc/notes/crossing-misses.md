@@ -13,9 +13,11 @@ while every locked corner holds them.
   (wake-tail-after-pulse.md), took this crossing to 14.6 ns on the extracted core; mended.
 - inputs_common_mode at fast_hot_low (ff MOS, 1.08 V, 85 C, bcs passives): 7.0 mV against 5 mV.
   The halved wake divider current leaves the wake tap further from the main tap at this corner.
-- amplifier_gain at fast_hot_low (2.43) and slow_mos_bcs (2.50), at code 3, against the plan's
-  2.6. C_eff at 150 MHz still reads about 60 pF at fast_hot_low on the schematic, well above 40 pF.
+- amplifier_gain at fast_hot_low (2.43) and slow_mos_bcs (2.50), against the plan's 2.6. These
+  were the gain at code 0, not code 3, because the amplifier bench set its code before the trim
+  pins' default (amplifier-bench-at-code-0.md). At code 3 the remade record reads 3.11 and 3.02;
+  mended.
 
-The two that remain stand in signoff/pending with their figures. The mended wake crossing is not
+The one that remains stands in signoff/pending with its figure. The mended wake crossing is not
 a row of the project: a corner added to signoff/coupledecap.toml would run every row there,
 locked rows included, so it stays in the crossing record.
