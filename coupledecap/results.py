@@ -34,6 +34,9 @@ TABLE = [
     ("startup", "settle_us", "Start-up on a 1 us ramp with EN high", "us", "at most 10"),
     ("amplifier", "a_pair", "Gain a at 30 MHz, pair term", "", ""),
     ("amplifier", "a_tail", "Gain a at 30 MHz, tail term", "", ""),
+    ("amplifier", "a_total", "Gain a at 30 MHz, code 3", "", "at least 2.6 (project row)"),
+    ("model", "model_ceff_pf", "Model's effective capacitance at 150 MHz", "pF", ""),
+    ("model", "ceff_error_pct", "Model against the macro at 150 MHz", "%", "at most 15"),
 ]
 
 # the nominal point; a bench whose rows all name 1.2 V and 27 C prints it with those settings
