@@ -121,83 +121,33 @@ The picture is drawn by `klayout -zz -r layout/layout_png.py` (part of `make plo
 
 ## Results
 
-The figures below come from one `signoff run signoff/coupledecap.toml` on this design (its table
-is build/signoff/coupledecap/spec/table.md), on the extracted core with control and bias simulated
-as schematics beside it. It met 34 of its 35 items at every corner; the one open item is
-model_agreement, which has no model yet.
+The datasheet (doc/datasheet.md) gives the figures, plots and records for the SoC team. The
+figures below come from `signoff run signoff/coupledecap.toml` on this design, on the extracted
+core with control and bias simulated as schematics beside it.
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
 | C_eff at 150 MHz (pF) | 85.9 | 87.8 | 97.4 | 81.8 | at least 40 |
 | Peak grid impedance reduction (dB) | 14.9 | 15.7 | 15.6 | 14.4 | at least 6 |
-| Wake, EN to out within 20 mV (ns) | 11.7 | 11.0 | 11.1 | 8.3 | at most 20 |
-| Wake after an EN low of 1 to 400 ns, worst (ns) | 8.0 | 12.0 | 12.0 | 5.9 | at most 20 (project row) |
 | First droop reduction, 4 mA step (%) | 21.9 | | | | at least 8 (typical only) |
 | Damping ratio of the grid ring | 0.134 | 0.162 | 0.148 | 0.117 | at least 0.03 |
-| Supply step when EN rises (mV) | 12.0 | 14.7 | 14.6 | 16.3 | at most 17 (project row) |
-| Supply step when EN falls (mV) | 7.0 | 6.0 | 6.0 | 10.1 | at most 17 (project row) |
-| Output bias (V) | 0.292 | 0.237 | 0.231 | 0.322 | 0.1 to 0.4 (project row) |
-| Inputs' common-mode error after the pulse (mV) | 0.41 | 2.3 | 4.5 | 4.2 | at most 5 (project row) |
+| Wake, EN to out within 20 mV (ns) | 11.7 | 11.0 | 11.1 | 8.3 | at most 20 |
+| Model against the macro, C_eff at 150 MHz (%) | 2.8 | 1.8 | 3.0 | 3.3 | at most 15 |
 
-The port turns inductive near 480 MHz at typical (port_inductive_mhz of the ac bench, `signoff sim`
-at typical on the extracted core), so the 500 MHz stretch row reads a negative value there and is
-missed.
+`make results` puts every bench at typical on the core's schematic beside the extracted core, and
+the records outside CI (doc/records/) hold the 30-sample corner report, the corner crossings, the
+first droop against step size, the currents by trim code and the model's sweeps and frames.
 
-The typical table of `make` (`make results`, run on this design; logs in build/results/) puts
-every bench on the core's schematic beside the same bench on the extracted core. Control and bias
-are schematics in both columns. The amplifier and driver benches build their loop from the block
-schematics, so their figures are the same in both. The wake reads 15.4 ns on the schematic and
-11.7 ns extracted: in both `out` leaves the pulse a little under its bias and creeps back through
-the follower's weak gate (design review, case D9), and the figure is where that creep enters the
-20 mV band.
+## Model
 
-| Figure | Schematic | Extracted | Unit | Limit |
-|---|---|---|---|---|
-| Effective capacitance at 150 MHz | 85.51 | 85.91 | pF | at least 40 |
-| Effective capacitance at 500 MHz | 1254 | -897.3 | pF | at least 30 (stretch) |
-| Least port conductance, 1 kHz to 10 GHz | 1.53 | 1.529 | mS | above 0 (project row) |
-| Effective capacitance from a 150 MHz ripple, after wake | 86.35 | 86.95 | pF | at least 40 |
-| Peak grid impedance reduction | 14.69 | 14.95 | dB | at least 6 |
-| Peak grid impedance, enabled | 32.62 | 31.48 | ohm |  |
-| Peak grid impedance, disabled | 176.9 | 175.9 | ohm |  |
-| First droop reduction, 4 mA step | 22.47 | 21.88 | % | at least 8 |
-| Damping ratio of the grid ring, enabled | 0.128 | 0.1341 |  | at least 0.03 |
-| Damping ratio of the grid ring, disabled | 0.02573 | 0.0258 |  |  |
-| Supply step when EN rises | 11.31 | 12.03 | mV | at most 17 (project row) |
-| Supply step when EN falls | 10.06 | 7.04 | mV | at most 17 (project row) |
-| Driver loop phase margin, worst code | 65.44 | 65.44 | deg | at least 45 |
-| Driver loop crossover at that code | 369.5 | 369.5 | MHz |  |
-| Wake time, EN to out within 20 mV | 15.39 | 11.69 | ns | at most 20 |
-| Output bias | 0.2921 | 0.2921 | V |  |
-| Inputs' common-mode error after the wake pulse | 0.008493 | 0.4056 | mV | at most 5 (project row) |
-| Inputs' differential error after the wake pulse | 0.1711 | 0.143 | mV | at most 2 (project row) |
-| Wake after an EN low of 1 to 400 ns, worst | 10.3 | 8.005 | ns | at most 20 (project row) |
-| Disabled supply current | 0.2997 | 0.299 | uA | at most 5 (fast, 85 C) |
-| Enabled supply current at code 7 | 3.121 | 3.12 | mA | at most 5 |
-| Trimmed current, enabled minus disabled | 2.388 | 2.387 | mA | 2.16 to 2.64 |
-| Trim code found | 3 | 3 |  |  |
-| Current at code 3 | 2.388 | 2.387 | mA |  |
-| Smallest trim step | 6.164 | 6.176 | % | at least 1 (project row) |
-| Start-up on a 1 us ramp with EN high | 0.9834 | 0.9837 | us | at most 10 |
-| Gain a at 30 MHz, pair term | 1.203 | 1.203 |  |  |
-| Gain a at 30 MHz, tail term | 1.776 | 1.776 |  |  |
-
-The corner report (doc/records/corners.md, `make corners`, 30 samples at each process corner on
-the extracted core) was made before the follower's weak gate was shortened (design review, case
-D9), which lowers C_eff at 150 MHz by about 2 pF; a new run was started and stopped, since it takes
-over an hour on 8 cores, and the report stands in signoff/pending until it is remade. It gives
-C_eff at 150 MHz of 76.2 to 90.9 pF, the output bias between 0.225 and
-0.338 V, and every sample trimmed to 2.31 to 2.49 mA at 1.2 V and 27 C (typical on code 3).
-After that trim the current moves from 1.92 to 2.83 mA over 1.08 to 1.32 V and -20 to 85 C, which
-the specification does not hold. The crossing record (doc/records/crossings.md, `make crossings`)
-runs each block's shortest bench at four crossings; the rows it misses stand in signoff/pending.
-
-![Effective capacitance over frequency](doc/ceff.png)
-![Grid droop, enabled and disabled](doc/droop.png)
-![Wake from the disabled state](doc/wake.png)
-
-These three plots are drawn by `make plots` (coupledecap/plots.py) from the typical runs of
-`make results` on the extracted core.
+models/coupledecap.va is a Verilog-A model for OpenVAF (`make model`). It carries the gain a with
+the `drive` pole and the coupling network's high-pass, the driver's gain A_f, its output
+conductance g_o and its own feed from the supply, the load with its series resistance, the gating
+switches, the supply current with its response to the supply, and a first-order enable state
+written with ddt. The model bench (coupledecap/model.py) fits it at each corner to the schematic's
+amplifier, driver and load blocks at the macro's trimmed code, matching each response at 150 MHz,
+then runs the model and the extracted macro on the same AC bench. Two supply paths that the first
+equation lacked are in doc/notes/model-missing-supply-paths.md.
 
 ## Using the project
 
@@ -206,9 +156,10 @@ pytest from PyPI:
 
 - `make` runs every bench at the typical corner, on the schematic and on the extracted core, prints
   the table of both and draws the plots and the layout picture.
-- `make crossings` and `make corners` write the records under doc/records/ (outside CI).
+- `make crossings`, `make corners`, `make droopsteps` and `make currents` write the transistor
+  records under doc/records/, and `make sweeps` and `make frames` the model's (all outside CI).
 - `make test` runs the Python tests, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending.
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command installed on the machine. Its last line
+The project needs ngspice, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command installed on the machine. Its last line
 is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending with its reason.

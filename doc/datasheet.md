@@ -1,0 +1,177 @@
+# CoupleDecap datasheet
+
+CoupleDecap is an active decoupling capacitor for the 1.2 V digital supply of IHP SG13G2. A
+20 pF cap_cmim load has its top plate on VDD, and its bottom plate is driven with the inverted,
+amplified supply noise, so the supply grid sees 82 to 97 pF at 150 MHz (at least 40 pF is asked).
+A designed phase lag turns part of the boost into loss, which damps the grid's resonance. With EN
+low the macro is a plain 20 pF decap that draws under 5 uA, and it wakes within 20 ns of EN.
+
+Every figure below names the run that made it and whether it comes from the extracted layout of
+the core, the schematic or the Verilog-A model. In every transistor run the control and bias
+blocks are schematics beside the core, with estimated wire loads, since only the core is drawn.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V, the load's top plate |
+| VSS | ground | ground, the driver's sink and the gating switches' return |
+| EN | input | high enables the boost, low leaves a plain 20 pF decap; drive it from an sg13g2 standard-cell buffer |
+| TRIM0, TRIM1, TRIM2 | input | static binary trim code (TRIM0 the LSB), VDD levels, set by the tester |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| Enabled supply current after trim | 2.4 mA nominal at 1.2 V and 27 C (2.16 to 2.64 mA) |
+| Disabled supply current | under 5 uA at 1.32 V and 85 C on fast MOS |
+| EN low between bursts | any length; every rising EN after a low of about 0.3 ns or more gets a full wake |
+| Trim | once per part at test, then static |
+
+The macro needs no external bias or reference. The core is 153.8 by 178.9 um (27,515 um2), and
+control and bias, not yet drawn, will add to it.
+
+## Summary over corners
+
+From `signoff run signoff/coupledecap.toml` on this design, extracted core. The corners are
+typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff,
+1.32 V, -20 C), with the passives at their matching corner. Every part is trimmed first by the
+tester's search at 1.2 V and 27 C.
+
+| Figure | typical | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| C_eff at 150 MHz (pF) | 85.9 | 87.8 | 97.4 | 81.8 | at least 40 |
+| Peak grid impedance reduction (dB) | 14.9 | 15.7 | 15.6 | 14.4 | at least 6 |
+| Damping ratio of the grid ring | 0.134 | 0.162 | 0.148 | 0.117 | at least 0.03 |
+| First droop reduction, 4 mA step (%) | 21.9 | | | | at least 8 (typical only) |
+| Wake, EN to `out` within 20 mV (ns) | 11.7 | 11.0 | 11.1 | 8.3 | at most 20 |
+| Wake after an EN low of 1 to 400 ns, worst (ns) | 8.0 | 12.0 | 12.0 | 5.9 | at most 20 |
+| Supply step when EN rises (mV) | 12.0 | 14.7 | 14.6 | 16.3 | at most 17 |
+| Supply step when EN falls (mV) | 7.0 | 6.0 | 6.0 | 10.1 | at most 17 |
+| Model against the extracted macro at 150 MHz (%) | 2.8 | 1.8 | 3.0 | 3.3 | at most 15 |
+
+Over 30 fixed-seed mismatch samples at each process corner, C_eff at 150 MHz stays between 74.4
+and 90.7 pF, and `out` between 0.226 and 0.345 V (corner report, `make corners`, extracted core).
+
+## Boost over frequency
+
+![Effective capacitance over frequency](ceff.png)
+
+C_eff is -1/(2 pi f Im Z) of the supply port, load included. From `make results` at typical (the
+ac bench on the core's schematic and on its extracted layout, and the model bench):
+
+| Frequency (MHz) | 10 | 30 | 100 | 150 | 300 |
+|---|---|---|---|---|---|
+| Schematic (pF) | 232.8 | 90.8 | 82.0 | 85.5 | 116.3 |
+| Extracted (pF) | 240.2 | 91.4 | 81.9 | 85.9 | 124.2 |
+| Model, code 3 (pF) | 458.2 | 129.4 | 88.9 | 88.3 | 97.9 |
+
+Below about 30 MHz the port's own conductance (the bias and driver currents follow the supply)
+makes the series C_eff rise steeply, and near 480 MHz the port turns inductive, so the 500 MHz
+stretch figure is not met. The least port conductance from 1 kHz to 10 GHz is 1.53 mS, so the port
+is passive and cannot make a passive grid oscillate. The model is fitted at 150 MHz and follows the
+transistors within 10 % from 100 to about 240 MHz only (8.5 % at 100 MHz, 3.2 % at 200 MHz at typical). The boost scales with the trim code by
+about 6 % a step (model sweeps, `make sweeps`, doc/records/sweeps.md):
+
+![Model C_eff for every code and corner](sweeps.png)
+
+## Grid impedance and droop
+
+On the grid segment of the specification (100 pF fed through 0.4 ohm and 10 nH from an ideal
+supply), one enabled macro lowers the impedance peak near 145 MHz from 175.9 to 31.5 ohm at
+typical (resonance bench, `make results`, extracted). A 4 mA step with a 1 ns edge droops the grid
+by 27.5 mV with the macro enabled and 35.2 mV with it disabled, and the ring's damping ratio
+rises from 0.026 to 0.134.
+
+The driver's follower can source no more than its PMOS current into `out`, so the help that the
+macro gives is about 1.2 to 1.9 mA of peak current, and the reduction falls with larger steps
+(`make droopsteps`, extracted core, doc/records/droop-steps.md):
+
+| Step (mA) | 4 | 6 | 8 | 10 | 12 |
+|---|---|---|---|---|---|
+| First droop, enabled, typical (mV) | 27.5 | 44.1 | 61.8 | 79.9 | 98.1 |
+| First droop, disabled, typical (mV) | 35.2 | 52.8 | 70.5 | 88.0 | 105.7 |
+| Reduction, typical (%) | 21.9 | 16.6 | 12.3 | 9.2 | 7.2 |
+| Reduction, slow (%) | 18.0 | 12.5 | 8.5 | 5.9 | 4.0 |
+| Reduction, fast (%) | 23.4 | 19.6 | 15.7 | 12.6 | 10.3 |
+| Damping ratio, enabled, typical | 0.134 | 0.154 | 0.168 | 0.163 | 0.157 |
+
+![First droop against step size](droop-steps.png)
+
+The 8 % reduction that the specification asks of the 4 mA step is met at every corner. Above
+8 mA (slow) or 10 mA (typical) the macro is worth more as damping than as droop reduction, so a
+segment with larger steps needs more than one macro.
+
+## Wake and enable
+
+![Wake from the disabled state](wake.png)
+
+On EN rising the clamp releases `out` within 2 ns (0.9 ns at typical, control block bench) and a one-shot pulse of 5 to 14 ns starts the
+bias and charges the inputs and the tail line. `out` is within 20 mV of its bias 8.3 to 11.7 ns
+after EN (summary above). After an EN low of 1 to 400 ns the worst re-wake is 12.0 ns. The
+macro's own supply steps on the grid segment are at most 16.3 mV on enable and 10.1 mV on disable,
+half the disabled first droop of a 4 mA step or less, because the wake legs ramp off and the clamp
+rises over 120 to 210 ns after a disable.
+
+## Readout frames
+
+The model runs duty-cycled readout frames on the grid segment (`make frames`, model at each
+corner's trimmed code, doc/records/frames.md): EN rises 50 ns before a 1.5 us burst of 4 mA with
+a 1 mA ripple at 150 MHz and falls 50 ns after it, once every 4 us.
+
+| Per frame, typical | Enabled for the burst | Plain decap |
+|---|---|---|
+| First droop (mV) | 32.1 | 103 |
+| Ripple late in the burst (mV p-p) | 29.7 | 186 |
+| Supply energy (nJ) | 11.8 | 7.2 |
+
+The macro's own share is 4.6 nJ a frame at this duty cycle, against 11.5 nJ if it stayed on. The
+model has no limit on the driver's current, so it overstates the help where the load's current
+nears the driver's source current.
+
+![One readout frame, model](frames.png)
+
+## Supply currents
+
+Enabled minus disabled current at 1.2 V and 27 C by trim code (`make currents`, trim bench, the
+tester model, extracted core, doc/records/currents.md):
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| typical (mA) | 1.828 | 2.015 | 2.202 | 2.387 | 2.572 | 2.755 | 2.937 | 3.119 |
+| slow (mA) | 1.771 | 1.951 | 2.129 | 2.307 | 2.483 | 2.657 | 2.830 | 3.001 |
+| fast (mA) | 1.893 | 2.089 | 2.284 | 2.478 | 2.672 | 2.864 | 3.055 | 3.246 |
+
+![Current by trim code](currents.png)
+
+The whole enabled current at code 7 is at most 3.67 mA (fast), and the disabled current is 0.3 uA
+at typical and 4.4 uA at fast and 85 C (idd bench, same record).
+
+## Trim
+
+The tester measures the enabled minus the disabled supply current at 1.2 V and 27 C, finds the
+three bits by successive approximation and keeps the nearer of the two codes that bracket 2.4 mA.
+A part takes four measurements, or five when every trial is above 2.4 mA. Over 30 samples at each
+process corner the codes are 3 (typical, one sample at 4), 3 or 4 (slow) and 2 or 3 (fast), and
+every sample trims to 2.31 to 2.49 mA. The flow, its resolution and the code distribution are in
+the trim note (doc/trim.md).
+
+## Layout
+
+![Core layout](layout.png)
+
+The core (`make layout`) holds the pulse generator, the amplifier, the driver and the load with
+its gating switches, in 153.8 by 178.9 um. It is clean in the kit's KLayout DRC and matched by
+signoff's LVS. VDD enters on the load's TopMetal1 sheet, which covers the 2 x 2 array of 57.9 um
+MIM units. The macro's pins for the SoC come with the control and bias blocks, once they are
+drawn.
+
+## Open items
+
+- The disabled grid peaks at 185 ohm at slow, against the 190 ohm that the design review asked of
+  a disabled macro.
+- At the ff MOS, 1.08 V, 85 C crossing with bcs passives, the inputs' common-mode error after the
+  wake pulse is 7.0 mV against the project's 5 mV (crossing record, `make crossings`).
+- C_eff at 500 MHz is a stretch figure and is not met, since the port turns inductive near 480 MHz.
