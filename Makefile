@@ -49,32 +49,19 @@ plots: results layout
 layout:
 	$(PYTHON_EXE) layout/coupledecap_core.py build/gds/coupledecap_core.gds
 
-# records outside CI: each block's shortest bench at the crossings, and 30 samples at each process corner
-crossings: $(PACKAGES) $(MODEL)
-	@mkdir -p doc/records
-	$(PYTHON) -m coupledecap.records crossings
+# records outside CI, on the extracted core: each block's shortest bench at the crossings, 30 samples
+# at each process corner, first droop against step size and currents by trim code; and on the model:
+# impedance sweeps of every code and duty-cycled readout frames at each corner
+RECORDS := crossings corners droopsteps currents
+MODEL_RECORDS := sweeps frames
 
-corners: $(PACKAGES) $(MODEL)
+$(RECORDS): $(PACKAGES) $(MODEL) layout
 	@mkdir -p doc/records
-	$(PYTHON) -m coupledecap.records corners
+	$(PYTHON) -m coupledecap.records $@
 
-# records on the model: impedance sweeps of every code and duty-cycled readout frames, at each corner
-sweeps: $(PACKAGES) $(MODEL)
+$(MODEL_RECORDS): $(PACKAGES) $(MODEL)
 	@mkdir -p doc/records
-	$(PYTHON) -m coupledecap.model_records sweeps
-
-frames: $(PACKAGES) $(MODEL)
-	@mkdir -p doc/records
-	$(PYTHON) -m coupledecap.model_records frames
-
-# records on the extracted core, two simulations at a time: first droop against step size, and currents by trim code
-droopsteps: $(PACKAGES) $(MODEL) layout
-	@mkdir -p doc/records
-	RECORD_JOBS=$${RECORD_JOBS:-2} $(PYTHON) -m coupledecap.records droopsteps
-
-currents: $(PACKAGES) $(MODEL) layout
-	@mkdir -p doc/records
-	RECORD_JOBS=$${RECORD_JOBS:-2} $(PYTHON) -m coupledecap.records currents
+	$(PYTHON) -m coupledecap.model_records $@
 
 test: pytest signoff pending
 
