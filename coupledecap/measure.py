@@ -85,6 +85,16 @@ def impedance(v, i):
     return v / i
 
 
+def response_at(freq_hz, values, f_hz):
+    """A complex response at f_hz, interpolated linearly in log frequency."""
+    freq_hz = _frequencies("freq_hz", freq_hz)
+    values = _complex("values", values)
+    _same_length(freq_hz=freq_hz, values=values)
+    position = math.log(_inside("f_hz", f_hz, freq_hz))
+    grid = np.log(freq_hz)
+    return complex(np.interp(position, grid, values.real), np.interp(position, grid, values.imag))
+
+
 def ceff_from_impedance(freq_hz, z, f_hz):
     """Effective capacitance -1/(2 pi f Im Z) in farads at f_hz.
 

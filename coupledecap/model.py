@@ -3,14 +3,12 @@
 import cmath
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from coupledecap import measure
+from coupledecap import measure, session
 from coupledecap.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -202,49 +200,11 @@ def corner_vdd():
         raise SystemExit("model: SIGNOFF_VDD is not set to a number") from None
 
 
-def environment():
-    try:
-        return tuple(os.environ[key] for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        raise SystemExit(f"model: {missing} is not set; run it as a signoff command bench") from None
-
-
 def simulate(folder, name, text):
-    """One ngspice session on a deck written into the run folder; its output, or SystemExit."""
+    """One ngspice session on a deck written into the run folder; its standard output."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
-    try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                             timeout=1800)
-    except FileNotFoundError:
-        raise SystemExit("model: ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SystemExit(f"model: ngspice timed out on {deck.name}") from None
-    output = run.stdout + run.stderr
-    (Path(folder) / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.match(r"\s*Error", line)]
-    if run.returncode != 0 or errors:
-        raise SystemExit(f"model: ngspice failed on {deck.name} ({run.returncode}): {errors[:3]}")
-    return output
-
-
-def logged(text, name):
-    """The one number that a deck echoed as 'name = number'."""
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise ValueError(f"the log holds {len(found)} lines '{name} = number', expected one")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise ValueError(f"'{name} = {found[0]}' is not a number") from None
-
-
-def at(freq_hz, values, f_hz):
-    """A complex response at f_hz, interpolated in log frequency."""
-    if not freq_hz[0] <= f_hz <= freq_hz[-1]:
-        raise ValueError(f"{f_hz:g} Hz is outside the sweep")
-    grid = np.log(freq_hz)
-    return complex(np.interp(math.log(f_hz), grid, values.real), np.interp(math.log(f_hz), grid, values.imag))
+    return session.ngspice(deck, folder, f"{name}.log", "model")
 
 
 def corner_below(freq_hz, magnitude, reference, f_ref):
@@ -273,9 +233,12 @@ def fit(gain, follow, output, idd_on, out_bias):
     freq = gain["frequency"]
     w = 2 * math.pi * F_MAIN
 
+    def at(values, f_hz=F_MAIN):
+        return measure.response_at(freq, values, f_hz)
+
     # load alone: C_L and its series resistance, then the switches' resistance from unit B
-    load_a = at(freq, gain["load_a"], F_MAIN)
-    load_b = at(freq, gain["load_b"], F_MAIN)
+    load_a = at(gain["load_a"])
+    load_b = at(gain["load_b"])
     if not load_a.imag < 0:
         raise ValueError(f"the load's impedance {load_a:g} at {F_MAIN:g} Hz is not capacitive")
     y_load = 1 / load_a
@@ -283,20 +246,20 @@ def fit(gain, follow, output, idd_on, out_bias):
 
     # amplifier: the coupling network's high-pass, then one pole that gives the rest of the lag
     gain_main = gain["gain"]
-    f_in = corner_below(freq, np.abs(gain_main), abs(at(freq, gain_main, F_GAIN)), F_GAIN)
-    lagged = at(freq, gain_main, F_MAIN) / (1 - 1 / (1 + 1j * F_MAIN / f_in))
+    f_in = corner_below(freq, np.abs(gain_main), abs(at(gain_main, F_GAIN)), F_GAIN)
+    lagged = at(gain_main) / (1 - 1 / (1 + 1j * F_MAIN / f_in))
     f_drive = pole_from_phase(lagged, F_MAIN)
 
     # driver: output conductance with the load and out's wire taken off, then its gain from drive and
     # its feed from the supply with drive held, both as Thevenin terms behind g_o
-    go = (1 / at(freq, output["z_out"], F_MAIN) - y_load - y_wire).real
+    go = (1 / at(output["z_out"]) - y_load - y_wire).real
     node = go + y_load + y_wire
-    follow_main = at(freq, follow["follow"], F_MAIN)
-    feed = at(freq, gain["out_supply"], F_MAIN) - follow_main * at(freq, gain["drive_supply"], F_MAIN)
+    follow_main = at(follow["follow"])
+    feed = at(gain["out_supply"]) - follow_main * at(gain["drive_supply"])
     feed = (feed * node - y_load) / go
 
     # what the blocks draw from the supply besides the load's current
-    other = at(freq, gain["supply_other"], F_MAIN)
+    other = at(gain["supply_other"])
 
     values = {
         "a": abs(lagged) * math.hypot(1, F_MAIN / f_drive),
@@ -328,7 +291,7 @@ def fit_codes(folder, header, netlist, codes):
     for code in codes:
         fitted[code] = fit(read_wrdata(Path(folder) / f"gain_{code}"), read_wrdata(Path(folder) / f"follow_{code}"),
                            read_wrdata(Path(folder) / f"output_{code}"),
-                           logged(log, f"fit {code} idd_on"), logged(log, f"fit {code} out_bias"))
+                           session.echoed(log, f"fit {code} idd_on"), session.echoed(log, f"fit {code} out_bias"))
     return fitted
 
 
@@ -389,7 +352,7 @@ def trimmed_code(folder, header, netlist, port=True):
     """The tester's code for this corner and sample, from the macro's own session, and its port in AC."""
     log = simulate(folder, "macro", MACRO.format(header=header, netlist=netlist, root=ROOT,
                                                  port=PORT.format(sweep=SWEEP) if port else ""))
-    code = logged(log, "code")
+    code = session.echoed(log, "code")
     if code not in range(8):
         raise ValueError(f"the trim search gave code {code:g}")
     return int(code)
@@ -473,7 +436,7 @@ def main(argv=None):
     modes = {(): agreement, ("sweep",): sweep, ("frames",): frames}
     if tuple(argv) not in modes:
         raise SystemExit(f"usage: python3 -m coupledecap.model [sweep | frames], not {' '.join(argv)}")
-    header, netlist, folder = environment()
+    header, netlist, folder = session.signoff_run("model")
     if not OSDI.is_file():
         raise SystemExit(f"model: {OSDI.relative_to(ROOT)} is missing; run make model")
     try:

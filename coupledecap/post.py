@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coupledecap import measure
+from coupledecap import measure, session
 from coupledecap.wrdata import read_wrdata
 
 
@@ -20,18 +20,7 @@ def _folder():
 
 def _logged(folder, name):
     """The one value that the deck echoed as 'name = number' into run.log."""
-    text = (folder / "run.log").read_text(errors="replace")
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise ValueError(f"run.log holds {len(found)} lines '{name} = number', expected one")
-    return float(found[0])
-
-
-def _at(freq_hz, values, f_hz):
-    if not freq_hz[0] <= f_hz <= freq_hz[-1]:
-        raise ValueError(f"{f_hz:g} Hz is outside the sweep")
-    log_f = np.log(freq_hz)
-    return complex(np.interp(np.log(f_hz), log_f, values.real), np.interp(np.log(f_hz), log_f, values.imag))
+    return session.echoed((folder / "run.log").read_text(errors="replace"), name)
 
 
 def _show(name, value):
@@ -45,10 +34,10 @@ def ac(folder):
     _show("ceff_150_pf", measure.ceff_from_impedance(freq, z, 150e6) * 1e12)
     _show("ceff_500_pf", measure.ceff_from_impedance(freq, z, 500e6) * 1e12)
     _show("ceff_30_pf", measure.ceff_from_impedance(freq, z, 30e6) * 1e12)
-    _show("port_current_150_ma", abs(_at(freq, i_port, 150e6)) * 1e3)
+    _show("port_current_150_ma", abs(measure.response_at(freq, i_port, 150e6)) * 1e3)
 
     # B, the voltage across the load over the supply's
-    boost = _at(freq, (v - v_out) / v, 150e6)
+    boost = measure.response_at(freq, (v - v_out) / v, 150e6)
     _show("boost_150", abs(boost))
     _show("boost_150_lag_deg", -np.degrees(np.angle(boost)))
 

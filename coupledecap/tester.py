@@ -1,18 +1,17 @@
 """Production tester model: trims the macro's current in one ngspice session."""
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from coupledecap import session
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_MA = 2.4
 NOMINAL_CODE = 3
 CODES = range(8)
-TIMEOUT_S = 1800
-ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+TIMEOUT_S = session.TIMEOUT_S
 
 DECK = """CoupleDecap tester model
 .include {header}
@@ -71,10 +70,6 @@ foreach drift_vdd 1.08 1.2 1.32
 end
 """
 DRIFT_POINTS = [(vdd, temp) for vdd in (1.08, 1.2, 1.32) for temp in (-20, 27, 85)]
-
-# ngspice can leave an aborted analysis or a failed measure behind with exit status 0
-FAILURE = re.compile(r"^\s*error\b|^\s*doAnalyses:|simulation\(s\) aborted", re.I)
-
 
 def steps_pct(currents):
     """Each code's step over the one below it, in percent of the lower current."""
@@ -143,54 +138,19 @@ def parse_drift(log):
     return found
 
 
-def session(deck, folder):
-    """Runs the deck in one ngspice session and returns its standard output."""
-    try:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                             timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise SystemExit("tester: ngspice is not on PATH") from None
-    except OSError as error:
-        raise SystemExit(f"tester: ngspice could not be started: {error}") from None
-    except subprocess.TimeoutExpired as expired:
-        partial = expired.stdout or b""
-        if isinstance(partial, bytes):
-            partial = partial.decode(errors="replace")
-        (Path(folder) / "tester.log").write_text(partial)
-        raise SystemExit(f"tester: ngspice did not finish {deck.name} within {TIMEOUT_S} s") from None
-
-    output = run.stdout + run.stderr
-    (Path(folder) / "tester.log").write_text(output)
-    failures = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-    if run.returncode != 0:
-        raise SystemExit(f"tester: ngspice exited with status {run.returncode}: {failures[:3]}")
-    if failures:
-        raise SystemExit(f"tester: ngspice reported a failure: {failures[:3]}")
-    return run.stdout
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv not in ([], ["drift"]):
         raise SystemExit(f"tester: unexpected arguments {argv}; usage: python3 -m coupledecap.tester [drift]")
     drift = argv == ["drift"]
 
-    # the run that signoff set up
-    missing = [key for key in ENVIRONMENT if not os.environ.get(key)]
-    if missing:
-        raise SystemExit(f"tester: {', '.join(missing)} not set; run it as a signoff command bench")
-    header, netlist, folder = (Path(os.environ[key]).absolute() for key in ENVIRONMENT)
-    for key, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-        if not path.is_file():
-            raise SystemExit(f"tester: {key} names no file: {path}")
-    if not folder.is_dir():
-        raise SystemExit(f"tester: SIGNOFF_DIR names no folder: {folder}")
+    header, netlist, folder = session.signoff_run("tester")
 
     deck = folder / "tester.sp"
     codes = [NOMINAL_CODE] if drift else list(CODES)
     deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, drift=DRIFT if drift else "",
                                 codes=" ".join(str(code) for code in codes)))
-    output = session(deck, folder)
+    output = session.ngspice(deck, folder, "tester.log", "tester")
     try:
         code, trimmed, sweep = parse(output, codes)
         steps = [] if drift else steps_pct(sweep)

@@ -20,6 +20,7 @@ from coupledecap.measure import (
     phasor,
     reduction_db,
     reduction_pct,
+    response_at,
     settle_time,
     worst,
 )
@@ -525,3 +526,21 @@ def test_crossing_times_counts_every_edge():
     assert crossing_times(t, v, 0.0, "rise") == pytest.approx([2, 4, 6, 8], abs=1e-3)
     assert crossing_times(t, v, 0.0, "fall") == pytest.approx([1, 3, 5, 7, 9], abs=1e-3)
     assert crossing_times(t, v, 2.0, "rise") == []
+
+
+# RESPONSE AT A FREQUENCY
+
+def test_response_at_interpolates_in_log_frequency():
+    freq = np.logspace(6, 9, 31)
+    values = np.log10(freq) * (1 + 1j)
+    assert response_at(freq, values, 150e6) == pytest.approx(math.log10(150e6) * (1 + 1j), rel=1e-9)
+
+
+def test_response_at_refuses_outside_the_sweep_and_a_bad_grid():
+    freq = np.logspace(6, 9, 31)
+    with pytest.raises(ValueError, match="outside"):
+        response_at(freq, freq.astype(complex), 5e9)
+    with pytest.raises(ValueError):
+        response_at(freq[::-1], freq.astype(complex), 150e6)
+    with pytest.raises(ValueError):
+        response_at(freq, freq[:-1].astype(complex), 150e6)

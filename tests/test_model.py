@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from coupledecap import model
+from coupledecap import model, session
 
 FREQ = np.logspace(4, math.log10(3e9), 400)
 
@@ -93,13 +93,6 @@ def test_pole_from_phase():
         model.pole_from_phase(1 + 0.1j, 150e6)
 
 
-def test_at_interpolates_and_refuses_outside_the_sweep():
-    values = FREQ.astype(complex)
-    assert model.at(FREQ, values, 150e6).real == pytest.approx(150e6, rel=2e-2)
-    with pytest.raises(ValueError, match="outside"):
-        model.at(FREQ, values, 5e9)
-
-
 # FIGURES
 def test_error_is_the_same_in_both_orders():
     assert model.error_pct(90.0, 100.0) == pytest.approx(10.0)
@@ -116,13 +109,6 @@ def test_error_refuses_what_it_cannot_divide():
     for macro in (0.0, float("nan")):
         with pytest.raises(ValueError, match="no error"):
             model.error_pct(84.0, macro)
-
-
-def test_logged_reads_one_number():
-    assert model.logged("x\nfit 3 idd_on = 2.4e-3\n", "fit 3 idd_on") == 2.4e-3
-    for text in ("", "fit 3 idd_on = 1\nfit 3 idd_on = 2\n", "fit 3 idd_on = nope\n"):
-        with pytest.raises(ValueError):
-            model.logged(text, "fit 3 idd_on")
 
 
 def frames_data(droop_on=0.05, droop_off=0.2):
@@ -167,7 +153,7 @@ def test_main_refuses_a_wrong_argument():
 def test_main_needs_the_signoff_variables(monkeypatch):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(key, raising=False)
-    with pytest.raises(SystemExit, match="is not set"):
+    with pytest.raises(SystemExit, match="model: .*not set"):
         model.main([])
 
 
@@ -175,7 +161,7 @@ def test_simulate_fails_without_ngspice(monkeypatch, tmp_path):
     def missing(*args, **kwargs):
         raise FileNotFoundError("ngspice")
     monkeypatch.setattr(subprocess, "run", missing)
-    with pytest.raises(SystemExit, match="not on the PATH"):
+    with pytest.raises(SystemExit, match="model: ngspice is not on PATH"):
         model.simulate(tmp_path, "deck", "title\n.end\n")
 
 
@@ -183,8 +169,16 @@ def test_simulate_fails_on_an_error_line(monkeypatch, tmp_path):
     def erring(*args, **kwargs):
         return subprocess.CompletedProcess(args, 0, "Error: unknown parameter on .tran\n", "")
     monkeypatch.setattr(subprocess, "run", erring)
-    with pytest.raises(SystemExit, match="ngspice failed"):
+    with pytest.raises(SystemExit, match="model: ngspice reported a failure"):
         model.simulate(tmp_path, "deck", "title\n.end\n")
+    assert "unknown parameter" in (tmp_path / "deck.log").read_text()
+
+
+def test_echoed_reads_one_number():
+    assert session.echoed("x\nfit 3 idd_on = 2.4e-3\n", "fit 3 idd_on") == 2.4e-3
+    for text in ("", "fit 3 idd_on = 1\nfit 3 idd_on = 2\n", "fit 3 idd_on = nope\n"):
+        with pytest.raises(ValueError):
+            session.echoed(text, "fit 3 idd_on")
 
 
 # THE VERILOG-A MODEL AGAINST ITS EQUATION

@@ -127,7 +127,7 @@ def bench(tmp_path, monkeypatch):
             raise fake["raise"]
         return subprocess.CompletedProcess(command, fake["returncode"], fake["stdout"], fake["stderr"])
 
-    monkeypatch.setattr(tester.subprocess, "run", run)
+    monkeypatch.setattr(subprocess, "run", run)
     fake["folder"] = folder
     return fake
 
