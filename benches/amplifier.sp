@@ -6,9 +6,8 @@ CoupleDecap amplifier gain, pair and tail terms apart
 * THE MACRO'S BLOCKS AT CODE 3, WITH PROBES INTO THE AMPLIFIER'S INPUT AND TAIL LINES
 * The amplifier and driver are the schematic's blocks, since the drawn core cannot be opened here.
 Vsup vdd 0 dc {vdd} ac 1
-.include $ROOT/benches/trim_pins.inc
-* after the include, whose own default would otherwise stand
 .param code=3
+.include $ROOT/benches/trim_pins.inc
 Ven en_src 0 dc {vdd}
 Xbuf en en_src vdd 0 sg13g2_buf_1
 Xcontrol vdd 0 en trim0 trim1 trim2 enable enable_b te0 te1 te2 clamp coupledecap_control

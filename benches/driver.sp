@@ -7,6 +7,8 @@ CoupleDecap flipped-follower loop, broken at the shunt sink's gate
 * THE MACRO'S BLOCKS, WIRED AS AT THE TOP LEVEL BUT FOR THE BREAK
 * The core's blocks are the schematic's, since the loop cannot be broken inside the drawn core.
 Vsup vdd 0 dc {vdd}
+* the loop below steps the code
+.param code=0
 .include $ROOT/benches/trim_pins.inc
 Ven en_src 0 dc {vdd}
 Xbuf en en_src vdd 0 sg13g2_buf_1

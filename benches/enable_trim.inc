@@ -1,3 +1,5 @@
+* the trim search sets the code before each measurement
+.param code=0
 .include trim_pins.inc
 
 * ENABLE

@@ -1,5 +1,7 @@
 CoupleDecap wake after short enable-low gaps
 .include $ROOT/cells/coupledecap.spice
+* the trim search sets the code
+.param code=0
 .include $ROOT/benches/trim_pins.inc
 
 * ENABLE

@@ -55,6 +55,8 @@ BLOCKS = """CoupleDecap model fit, the amplifier, driver and load blocks
 * MACRO'S BLOCKS AT THE MACRO'S CODE
 Vsup vsup 0 dc {{vdd}} ac 0
 Vidd vsup vdd 0
+* each code of the loop below in turn
+.param code=0
 .include {root}/benches/trim_pins.inc
 Ven en_src 0 dc {{vdd}}
 Xbuf en en_src vdd 0 sg13g2_buf_1

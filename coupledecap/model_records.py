@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from coupledecap.model import FRAME
-from coupledecap.records import nominal_folder, printed, simulate, summaries
+from coupledecap.records import nominal_folder, one_figure, printed, simulate, summaries
 from coupledecap.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -132,17 +132,11 @@ def frames_markdown(folders):
                  "linear, with no limit on the driver's current, so it overstates the macro where the load's "
                  "current nears the driver's source current.", 100), "",
              "| Figure | Frame | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
-    figures = {corner: printed(folder) for corner, folder in folders.items()}
-    lines.append("| trim code | | " + " | ".join(f"{figures[c]['code'][0]:g}" for c in CORNERS) + " |")
+    lines.append("| trim code | | " + " | ".join(f"{one_figure(folders[c], 'code'):g}" for c in CORNERS) + " |")
     for name, what in FRAME_FIGURES:
         for index in (1, 2):
             key = f"frame{index}_{name}"
-            values = []
-            for corner in CORNERS:
-                found = figures[corner].get(key, [])
-                if len(found) != 1:
-                    raise ValueError(f"{folders[corner]}: {key} printed {len(found)} times, expected once")
-                values.append(f"{found[0]:.3g}")
+            values = [f"{one_figure(folders[corner], key):.3g}" for corner in CORNERS]
             lines.append(f"| {what} | {index} | " + " | ".join(values) + " |")
     return "\n".join(lines) + "\n"
 

@@ -267,13 +267,7 @@ def step_folder(runs, corner, step_ma):
 
 def step_figures(folder, step_ma, grid):
     """The droop run's figures, each printed once, and the peak currents of both copies."""
-    found = printed(folder)
-    figures = {}
-    for name in STEP_FIGURES:
-        values = found.get(name, [])
-        if len(values) != 1:
-            raise ValueError(f"{folder} printed {name} {len(values)} times, expected once")
-        figures[name] = values[0]
+    figures = {name: one_figure(folder, name) for name in STEP_FIGURES}
     data = read_wrdata(Path(folder) / "droop.txt")
     step_a = step_ma * 1e-3
     figures["current_enabled_ma"] = first_droop_current(data["time"], data["v(vdd)"], step_a, grid) * 1e3
@@ -400,15 +394,14 @@ def code_currents(runs, corners=CURRENT_CORNERS):
     """corner -> figures of the trim run, which must have run at 1.2 V and 27 C."""
     table = {}
     for corner in corners:
-        folders = [folder for folder in (Path(runs) / "trim").glob(f"{corner}*")
-                   if re.fullmatch(r"(_(temp|vdd)_[-\d.]+)*", folder.name[len(corner):])]
-        if len(folders) != 1:
-            raise ValueError(f"trim at {corner}: {len(folders)} run folders, expected one")
-        conditions = run_conditions(folders[0])
+        folder = nominal_folder(Path(runs) / "trim", corner)
+        if folder is None:
+            raise ValueError(f"trim at {corner}: no run folder")
+        conditions = run_conditions(folder)
         if conditions != (1.2, 27.0):
             raise ValueError(f"trim at {corner} ran at {conditions[0]} V and {conditions[1]} C, not 1.2 V and 27 C")
         names = [f"code{code}_ma" for code in CODES] + ["code", "trimmed_ma", "min_step_pct"]
-        table[corner] = {name: one_figure(folders[0], name) for name in names}
+        table[corner] = {name: one_figure(folder, name) for name in names}
     return table
 
 
