@@ -80,17 +80,19 @@ stands in signoff/pending.
      - faults check
      - Faults rechosen: the load's top plate on VSS, the wake NAND on an even tap, an open load
        unit.
-     - The open load unit is planted in the drawn core's configuration, where LVS catches it. Not
-       yet run: the two circuit faults, which come with the model.
+     - The open load unit is planted in the drawn core's configuration, where LVS catches it. The
+       load on VSS is caught by model_agreement and the even tap by the wake row, both in the faults
+       check of the sign-off run, with the patches in the layout script and the schematic.
    * - 10
      - 500 um of gating switch is 1.45 to 2.2 ohm and lowers the disabled peak; driving 1,100 um
        from a small buffer delays the clamp.
      - costs margin
      - About 1,100 um of switch split over the load units and a tapered clamp driver.
      - resonance bench prints peak_disabled_ohm; wake bench prints clamp_delay_ns. The disabled
-       peak reads 192 ohm at typical and 185 ohm at slow, under the 190 ohm that this case asked
-       for at slow: a listed miss. 1.5 times the switch width gave only 189 ohm, because part of
-       the loss is not in the switches' channel.
+       peak read 192 ohm at typical and 185 ohm at slow on the schematic with estimated wire
+       loads, and reads 175.9 and 171.9 ohm on the extracted core (sign-off run), under the 190 ohm
+       that this case asked for at slow: a listed miss. 1.5 times the switch width gave only 189
+       ohm on the schematic, because part of the loss is not in the switches' channel.
    * - 11
      - A class-A follower big enough for 31 mS loads drive with 0.3 pF.
      - costs margin

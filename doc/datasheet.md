@@ -2,7 +2,8 @@
 
 CoupleDecap is an active decoupling capacitor for the 1.2 V digital supply of IHP SG13G2. A
 20 pF cap_cmim load has its top plate on VDD, and its bottom plate is driven with the inverted,
-amplified supply noise, so the supply grid sees 82 to 97 pF at 150 MHz (at least 40 pF is asked).
+amplified supply noise, so the supply grid sees 82 to 97 pF at 150 MHz over the corners (at least
+40 pF is asked; extracted core, sign-off run under Summary over corners).
 A designed phase lag turns part of the boost into loss, which damps the grid's resonance. With EN
 low the macro is a plain 20 pF decap that draws under 5 uA, and it wakes within 20 ns of EN.
 
@@ -83,7 +84,7 @@ On the grid segment of the specification (100 pF fed through 0.4 ohm and 10 nH f
 supply), one enabled macro lowers the impedance peak near 145 MHz from 175.9 to 31.5 ohm at
 typical (resonance bench, `make results`, extracted). A 4 mA step with a 1 ns edge droops the grid
 by 27.5 mV with the macro enabled and 35.2 mV with it disabled, and the ring's damping ratio
-rises from 0.026 to 0.134.
+rises from 0.026 to 0.134 (droop bench at typical, `make droopsteps`, extracted).
 
 The driver's follower can source no more than its PMOS current into `out`, so the help that the
 macro gives is about 1.2 to 1.9 mA of peak current, and the reduction falls with larger steps
@@ -108,12 +109,14 @@ segment with larger steps needs more than one macro.
 
 ![Wake from the disabled state](wake.png)
 
-On EN rising the clamp releases `out` within 2 ns (0.9 ns at typical, control block bench) and a one-shot pulse of 5 to 14 ns starts the
+On EN rising the clamp releases `out` within 2 ns (0.9 ns at typical, control block bench,
+schematic) and a one-shot pulse of 5 to 14 ns starts the
 bias and charges the inputs and the tail line. `out` is within 20 mV of its bias 8.3 to 11.7 ns
-after EN (summary above). After an EN low of 1 to 400 ns the worst re-wake is 12.0 ns. The
-macro's own supply steps on the grid segment are at most 16.3 mV on enable and 10.1 mV on disable,
-half the disabled first droop of a 4 mA step or less, because the wake legs ramp off and the clamp
-rises over 120 to 210 ns after a disable.
+after EN. After an EN low of 1 to 400 ns the worst re-wake is 12.0 ns. The macro's own supply
+steps on the grid segment are at most 16.3 mV on enable and 10.1 mV on disable, half the disabled
+first droop of a 4 mA step or less, because the wake legs ramp off and the clamp rises over 120 to
+210 ns after a disable. These figures are from the sign-off run under Summary over corners (the
+clamp's rise from its control block bench, schematic; the rest on the extracted core).
 
 ## Readout frames
 
@@ -155,7 +158,7 @@ The tester measures the enabled minus the disabled supply current at 1.2 V and 2
 three bits by successive approximation and keeps the nearer of the two codes that bracket 2.4 mA.
 A part takes four measurements, or five when every trial is above 2.4 mA. Over 30 samples at each
 process corner the codes are 3 (typical, one sample at 4), 3 or 4 (slow) and 2 or 3 (fast), and
-every sample trims to 2.31 to 2.49 mA. The flow, its resolution and the code distribution are in
+every sample trims to 2.31 to 2.49 mA (corner report, `make corners`, extracted core). The flow, its resolution and the code distribution are in
 the trim note (doc/trim.md).
 
 ## Layout
@@ -163,15 +166,16 @@ the trim note (doc/trim.md).
 ![Core layout](layout.png)
 
 The core (`make layout`) holds the pulse generator, the amplifier, the driver and the load with
-its gating switches, in 153.8 by 178.9 um. It is clean in the kit's KLayout DRC and matched by
-signoff's LVS. VDD enters on the load's TopMetal1 sheet, which covers the 2 x 2 array of 57.9 um
+its gating switches, in 153.8 by 178.9 um of drawn layout. It is clean in the kit's KLayout DRC and
+matched by LVS in `signoff run signoff/core.toml`. VDD enters on the load's TopMetal1 sheet, which covers the 2 x 2 array of 57.9 um
 MIM units. The macro's pins for the SoC come with the control and bias blocks, once they are
 drawn.
 
 ## Open items
 
-- The disabled grid peaks at 185 ohm at slow, against the 190 ohm that the design review asked of
-  a disabled macro.
+- The disabled grid peaks at 171.9 ohm at slow (175.9 at typical), against the 190 ohm that the
+  design review asked of a disabled macro (resonance bench, sign-off run, extracted core).
 - At the ff MOS, 1.08 V, 85 C crossing with bcs passives, the inputs' common-mode error after the
-  wake pulse is 7.0 mV against the project's 5 mV (crossing record, `make crossings`).
+  wake pulse is 7.0 mV against the project's 5 mV (crossing record, `make crossings`, extracted
+  core).
 - C_eff at 500 MHz is a stretch figure and is not met, since the port turns inductive near 480 MHz.
