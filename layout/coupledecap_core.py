@@ -1,12 +1,24 @@
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
 os.environ["KLAYOUT_PATH"] = KIT
 sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# The kit's PCell library writes each device's preprocessed code to a file of fixed name in the
+# temporary folder, loads it and deletes it, so two layout builds at once delete each other's files
+# and one of them exits 1. Each build takes a temporary folder of its own for that import.
+_own_temp = tempfile.mkdtemp(prefix="coupledecap-pcells-")
+tempfile.tempdir = _own_temp
+try:
+    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_own_temp, ignore_errors=True)
 
 # LAYERS
 LAYERS = {
