@@ -101,17 +101,20 @@ def ceff_from_impedance(freq_hz, z, f_hz):
     Z is interpolated linearly in log frequency. An inductive port gives a
     negative value.
     """
-    freq_hz = _frequencies("freq_hz", freq_hz)
-    z = _complex("z", z)
-    _same_length(freq_hz=freq_hz, z=z)
-    f_hz = _inside("f_hz", f_hz, freq_hz)
-
-    position = math.log(f_hz)
-    grid = np.log(freq_hz)
-    reactance = float(np.interp(position, grid, z.imag))
+    reactance = response_at(freq_hz, z, f_hz).imag
     if reactance == 0:
         raise ValueError(f"Im Z is zero at {f_hz:g} Hz")
     return -1.0 / (2 * math.pi * f_hz * reactance)
+
+
+def ceff_curve(freq_hz, z):
+    """Effective capacitance -1/(2 pi f Im Z) in farads at every point of a sweep."""
+    freq_hz = _frequencies("freq_hz", freq_hz)
+    z = _complex("z", z)
+    _same_length(freq_hz=freq_hz, z=z)
+    if np.any(z.imag == 0):
+        raise ValueError("Im Z is zero at some frequency")
+    return -1.0 / (2 * math.pi * freq_hz * z.imag)
 
 
 def least_conductance(freq_hz, z):

@@ -384,8 +384,7 @@ def sweep(folder, header, netlist):
     columns = [freq[keep]]
     names = ["frequency"]
     for code, z in impedances.items():
-        ceff = -1 / (2 * math.pi * freq[keep] * z[keep].imag)
-        columns += [np.abs(z[keep]), ceff * 1e12]
+        columns += [np.abs(z[keep]), measure.ceff_curve(freq[keep], z[keep]) * 1e12]
         names += [f"zmag_{code}", f"ceff_pf_{code}"]
         show(f"code{code}_ceff150_pf", ceff_pf(freq, z))
         show(f"code{code}_fit_a", fitted[code]["a"])

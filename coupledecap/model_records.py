@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from coupledecap import measure
 from coupledecap.model import FRAME
 from coupledecap.records import nominal_folder, one_figure, printed, simulate, summaries
 from coupledecap.wrdata import read_wrdata
@@ -62,10 +63,7 @@ def read_sweep(path):
 
 
 def at_mhz(sweep, name, f_mhz):
-    freq = sweep["frequency"]
-    if not freq[0] <= f_mhz * 1e6 <= freq[-1]:
-        raise ValueError(f"{f_mhz} MHz is outside the sweep")
-    return float(np.interp(np.log(f_mhz * 1e6), np.log(freq), sweep[name]))
+    return measure.response_at(sweep["frequency"], sweep[name], f_mhz * 1e6).real
 
 
 def sweeps_markdown(folders):

@@ -33,9 +33,9 @@ def _finish(figure, axis, xlabel, ylabel, title, path):
 
 
 def _port(freq, v, i):
-    z = measure.impedance(v, i)
     keep = (freq >= 10e6) & (freq <= 1e9)
-    return freq[keep] / 1e6, np.clip(-1e12 / (2 * np.pi * freq[keep] * z[keep].imag), -50, 300)
+    ceff = measure.ceff_curve(freq[keep], measure.impedance(v[keep], i[keep]))
+    return freq[keep] / 1e6, np.clip(ceff * 1e12, -50, 300)
 
 
 def boost(netlist, out):

@@ -50,8 +50,11 @@ def sim_command(config, benches, corners, out, samples=None, at=None):
 
 
 def simulate(config, benches, corners, out, samples=None, at=None):
+    return run_sim(sim_command(config, benches, corners, out, samples, at), out)
+
+
+def run_sim(command, out):
     """One 'signoff sim' run; its whole output is kept beside the run folders."""
-    command = sim_command(config, benches, corners, out, samples, at)
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = run.stdout + run.stderr
     Path(ROOT, out).mkdir(parents=True, exist_ok=True)
@@ -471,20 +474,20 @@ def main(argv=None):
     elif argv == ["droopsteps"]:
         out = "build/records/droopsteps"
         config, at = "signoff/coupledecap.toml", {"istep": [f"{step}m" for step in STEPS_MA]}
-        text = simulate(config, ["droop"], STEP_CORNERS, out, samples=0, at=at)
+        command = sim_command(config, ["droop"], STEP_CORNERS, out, samples=0, at=at)
+        text = run_sim(command, out)
         runs = Path(ROOT, out, "spec")
         table = droop_steps(text, runs, grid_segment(Path(ROOT, "benches/grid.inc")))
-        command = sim_command(config, ["droop"], STEP_CORNERS, out, samples=0, at=at)
         netlist = netlists(step_folder(runs, STEP_CORNERS[0], STEPS_MA[0]))
         Path(ROOT, "doc/records/droop-steps.md").write_text(droop_steps_markdown(text, table, command, netlist))
         plots.droop_steps(table, Path(ROOT, "doc/droop-steps.png"))
     elif argv == ["currents"]:
         out = "build/records/currents"
         config = "signoff/coupledecap.toml"
-        text = simulate(config, ["trim", "idd"], CURRENT_CORNERS, out, samples=0)
+        command = sim_command(config, ["trim", "idd"], CURRENT_CORNERS, out, samples=0)
+        text = run_sim(command, out)
         runs = Path(ROOT, out, "spec")
         codes, idle = code_currents(runs), idle_currents(runs)
-        command = sim_command(config, ["trim", "idd"], CURRENT_CORNERS, out, samples=0)
         settings = corner_settings(Path(ROOT, "signoff/coupledecap.limits.toml"))
         netlist = netlists(Path(runs, "idd", CURRENT_CORNERS[0]))
         Path(ROOT, "doc/records/currents.md").write_text(currents_markdown(text, codes, idle, settings, command, netlist))

@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET_MA = 2.4
 NOMINAL_CODE = 3
 CODES = range(8)
-TIMEOUT_S = session.TIMEOUT_S
 
 DECK = """CoupleDecap tester model
 .include {header}

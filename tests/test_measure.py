@@ -6,6 +6,7 @@ from scipy.optimize import brentq
 
 from coupledecap.measure import (
     NoEvent,
+    ceff_curve,
     ceff_from_impedance,
     ceff_from_ripple,
     crossing_time,
@@ -544,3 +545,19 @@ def test_response_at_refuses_outside_the_sweep_and_a_bad_grid():
         response_at(freq[::-1], freq.astype(complex), 150e6)
     with pytest.raises(ValueError):
         response_at(freq, freq[:-1].astype(complex), 150e6)
+
+
+def test_ceff_curve_of_a_capacitor_and_an_inductor():
+    freq = np.logspace(6, 9, 31)
+    capacitor = 1 / (2j * np.pi * freq * 20e-12) + 0.5
+    assert ceff_curve(freq, capacitor) == pytest.approx(np.full(31, 20e-12), rel=1e-9)
+    inductor = 2j * np.pi * freq * 1e-9
+    assert np.all(ceff_curve(freq, inductor) < 0)
+
+
+def test_ceff_curve_refuses_a_resistor_and_a_short_sweep():
+    freq = np.logspace(6, 9, 31)
+    with pytest.raises(ValueError, match="Im Z is zero"):
+        ceff_curve(freq, np.full(31, 1.0 + 0j))
+    with pytest.raises(ValueError):
+        ceff_curve(freq, np.full(30, 1j))

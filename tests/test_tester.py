@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from coupledecap import tester
+from coupledecap import session, tester
 
 # an ideal trim of 0.21 mA per unit, I = 0.21 mA (8 + code), so code 3 (2.31 mA) is nearest 2.4 mA
 UNIT_MA = 0.21
@@ -154,7 +154,7 @@ def test_main_runs_one_session_in_the_run_folder(bench, capsys):
     [(command, options)] = bench["calls"]
     deck = bench["folder"] / "tester.sp"
     assert command == ["ngspice", "-b", str(deck)]
-    assert options["cwd"] == bench["folder"] and options["timeout"] == tester.TIMEOUT_S
+    assert options["cwd"] == bench["folder"] and options["timeout"] == session.TIMEOUT_S
     text = deck.read_text()
     assert "foreach code_text 0 1 2 3 4 5 6 7\n" in text and "foreach drift_vdd" not in text
     assert (bench["folder"] / "tester.log").read_text() == SESSION
@@ -208,8 +208,8 @@ def test_main_refuses_wrong_arguments(bench, capsys, argv):
 @pytest.mark.parametrize("error, message", [
     (FileNotFoundError(2, "No such file or directory", "ngspice"), "ngspice is not on PATH"),
     (PermissionError(13, "Permission denied", "ngspice"), "ngspice could not be started: .*Permission denied"),
-    (subprocess.TimeoutExpired(["ngspice"], tester.TIMEOUT_S, output=b"partial"),
-     f"ngspice did not finish tester.sp within {tester.TIMEOUT_S} s"),
+    (subprocess.TimeoutExpired(["ngspice"], session.TIMEOUT_S, output=b"partial"),
+     f"ngspice did not finish tester.sp within {session.TIMEOUT_S} s"),
 ])
 def test_main_fails_when_ngspice_does_not_run(bench, capsys, error, message):
     bench["raise"] = error
@@ -219,7 +219,7 @@ def test_main_fails_when_ngspice_does_not_run(bench, capsys, error, message):
 
 
 def test_main_keeps_the_partial_log_of_a_timeout(bench, capsys):
-    bench["raise"] = subprocess.TimeoutExpired(["ngspice"], tester.TIMEOUT_S, output=b"code = 3\n")
+    bench["raise"] = subprocess.TimeoutExpired(["ngspice"], session.TIMEOUT_S, output=b"code = 3\n")
     with pytest.raises(SystemExit):
         tester.main([])
     assert (bench["folder"] / "tester.log").read_text() == "code = 3\n"
