@@ -9,7 +9,7 @@ XMlp wake_late wake_b_local VDD VDD sg13_lv_pmos w=4u l=0.13u ; opens replica ga
 XMln wake_late wake_b_local VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMlp
 XMhp wake_b_late wake_late VDD VDD sg13_lv_pmos w=1u l=0.13u ; switches the leg off one stage after wake_late
 XMhn wake_b_late wake_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMhp
-XMfp foot_gate wake_b_local VDD VDD sg13_lv_pmos w=0.3u l=1u ; weak, so the wake divider's current rises over about 2 ns
+XMfp foot_gate wake_b_local VDD VDD sg13_lv_pmos w=0.45u l=1u ; weak, so the wake divider's current rises over 1 to 2 ns; at 0.3u the inputs were 7 mV short of the tap at ff, 1.08 V, 85 C
 XMfn foot_gate wake_b_local VSS VSS sg13_lv_nmos w=0.15u l=4u ; about 2 uA, so the footer's current falls over about 5 ns after the pulse
 XMgp head_gate foot_gate VDD VDD sg13_lv_pmos w=0.15u l=1u ; weak, so the header lets go only once the footer is nearly off
 XMgn head_gate foot_gate VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMgp, switching point near the footer's threshold
