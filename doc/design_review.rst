@@ -53,9 +53,10 @@ stands in signoff/pending.
      - risks wake
      - A 200 ohm divider leg and complementary strong switches for the pulse.
      - wake bench prints input_cm_error_mv and input_diff_error_mv at every corner, and the
-       inputs_at_pulse_end row holds the larger of the two to 5 mV. The crossing ff, 85 C, 1.08 V
-       was run only on the first cut of the bias block (1.5 mV and 0.1 mV), not on the present
-       block or the macro.
+       inputs_common_mode and inputs_differential rows hold them to 5 and 2 mV at every corner.
+       At the crossing ff, 85 C, 1.08 V with bcs passives the common-mode error was 7.0 mV on the
+       macro (crossing record); a faster ramp of the wake divider's footer took it to 4.25 mV, and
+       the row inputs_common_mode_hot_low now holds that crossing.
    * - 6
      - The damping ratio read from the first droop and first overshoot gives 0.036 to 0.053 on a
        bare grid whose true ratio is 0.022, so an undamped macro passes 0.03.
@@ -88,11 +89,12 @@ stands in signoff/pending.
        from a small buffer delays the clamp.
      - costs margin
      - About 1,100 um of switch split over the load units and a tapered clamp driver.
-     - resonance bench prints peak_disabled_ohm; wake bench prints clamp_delay_ns. The disabled
-       peak read 192 ohm at typical and 185 ohm at slow on the schematic with estimated wire
-       loads, and reads 175.9 and 171.9 ohm on the extracted core (sign-off run), under the 190 ohm
-       that this case asked for at slow: a listed miss. 1.5 times the switch width gave only 189
-       ohm on the schematic, because part of the loss is not in the switches' channel.
+     - resonance bench prints peak_disabled_ohm, and the row peak_disabled holds it to 190 ohm at
+       slow; wake bench prints clamp_delay_ns. The disabled peak had fallen to 171.9 ohm at slow
+       because the kick supply's reservoir and its feed resistor damped the disabled grid. With the
+       feed opened while disabled it reads 185.0 ohm on the extracted core, still under 190: a
+       listed miss after three attempts, the rest being the load's own series resistance. Twice
+       the switch width would reach 190.6 ohm on the schematic and is not drawn.
    * - 11
      - A class-A follower big enough for 31 mS loads drive with 0.3 pF.
      - costs margin

@@ -10,14 +10,19 @@ while every locked corner holds them.
   gate. First attempt: the weak gate at half its length took the schematic's figure from 49 ns to
   34 ns only, and was dropped. A longer pulse would help, but the pulse row allows 14 ns and
   slow_cold already makes 11.9 ns. Second attempt, kept: the weak gate at l=0.13u, 0.3u wide
-  (wake-tail-after-pulse.md), took this crossing to 14.6 ns on the extracted core; mended.
+  (wake-tail-after-pulse.md), took this crossing to 14.6 ns on the extracted core; mended. The
+  faster footer ramp below moved it to 16.6 ns.
 - inputs_common_mode at fast_hot_low (ff MOS, 1.08 V, 85 C, bcs passives): 7.0 mV against 5 mV.
-  The halved wake divider current leaves the wake tap further from the main tap at this corner.
+  The inputs had not reached the wake tap when the short pulse ended, because the wake divider's
+  footer ramped on slowly at the low supply. A faster footer ramp took it to 4.25 mV on the
+  extracted core (inputs-short-of-tap-at-fast-hot-low.md); mended, and kept as the project row
+  inputs_common_mode_hot_low.
 - amplifier_gain at fast_hot_low (2.43) and slow_mos_bcs (2.50), against the plan's 2.6. These
   were the gain at code 0, not code 3, because the amplifier bench set its code before the trim
   pins' default (amplifier-bench-at-code-0.md). At code 3 the remade record reads 3.11 and 3.02;
   mended.
 
-The one that remains stands in signoff/pending with its figure. The mended wake crossing is not
-a row of the project: a corner added to signoff/coupledecap.toml would run every row there,
-locked rows included, so it stays in the crossing record.
+None remains. The mended wake crossing is not a row of the project, since a corner added to
+signoff/coupledecap.toml would run every row there, locked rows included, so it stays in the
+crossing record. The inputs' crossing shares its process and passives with the fast corner, so its
+row runs there with the supply and temperature set.

@@ -85,32 +85,32 @@ Missed rows and failed runs are listed as they were printed.
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
 | t_en | 5.175e-09 | 5.136e-09 | 5.175e-09 | 5.115e-09 |
-| t_wf | 5.736e-09 | 5.487e-09 | 5.726e-09 | 5.353e-09 |
+| t_wf | 5.735e-09 | 5.487e-09 | 5.725e-09 | 5.352e-09 |
 | t_wr | 1.719e-08 | 1.219e-08 | 1.347e-08 | 1.429e-08 |
 | t_w2r | 1.026e-08 | 1.019e-08 | 1.026e-08 | 1.015e-08 |
 | nf_fin | 0.5564 | 0.3902 | 0.5323 | 0.4308 |
-| nb_fin | 0.5544 | 0.393 | 0.5288 | 0.4303 |
+| nb_fin | 0.5544 | 0.3929 | 0.5288 | 0.4303 |
 | pb_fin | 0.2567 | 0.3875 | 0.2535 | 0.6138 |
-| tap_fin | 0.756 | 0.7579 | 0.7572 | 0.9249 |
-| tap2_fin | 0.7632 | 0.7606 | 0.7637 | 0.9282 |
-| i_off | 2.293e-08 | 2.185e-06 | 1.27e-07 | 9.135e-07 |
-| i_on | 0.0002486 | 0.0002255 | 0.00027 | 0.0002264 |
-| inp_end | 0.8195 | 0.7912 | 0.8407 | 0.9487 |
-| inn_end | 0.8166 | 0.7914 | 0.8404 | 0.9488 |
+| tap_fin | 0.756 | 0.7575 | 0.7566 | 0.9249 |
+| tap2_fin | 0.76 | 0.7589 | 0.7594 | 0.9273 |
+| i_off | 2.229e-08 | 1.91e-06 | 1.229e-07 | 5.945e-07 |
+| i_on | 0.0002488 | 0.000226 | 0.0002702 | 0.000227 |
+| inp_end | 0.791 | 0.7754 | 0.79 | 0.9432 |
+| inn_end | 0.7889 | 0.7754 | 0.7897 | 0.9433 |
 | nfast_v | 0.5564 | 0.3902 | 0.5323 | 0.4308 |
-| nbias_v | 0.5544 | 0.393 | 0.5288 | 0.4303 |
+| nbias_v | 0.5544 | 0.3929 | 0.5288 | 0.4303 |
 | pbias_v | 0.2567 | 0.3875 | 0.2535 | 0.6138 |
-| nfast_settle_ns | 3.978 | 4.798 | 4.534 | 3.381 |
-| nbias_settle_ns | 7.289 | 3.698 | 6.744 | 3.401 |
-| pbias_settle_ns | 6.669 | 3.918 | 6.764 | 5.141 |
-| nbias_offset_pct | -0.354 | 0.7248 | -0.6519 | -0.1189 |
+| nfast_settle_ns | 3.988 | 4.75 | 4.542 | 3.355 |
+| nbias_settle_ns | 7.268 | 3.71 | 6.743 | 3.395 |
+| pbias_settle_ns | 6.688 | 4.55 | 6.803 | 4.899 |
+| nbias_offset_pct | -0.3534 | 0.7034 | -0.6504 | -0.1192 |
 | wake_pulse_ns | 11.45 | 6.706 | 7.748 | 8.939 |
-| tap_v | 0.756 | 0.7579 | 0.7572 | 0.9249 |
-| tap_ratio | 0.7 | 0.7018 | 0.7011 | 0.7007 |
-| inputs_cm_mv | 54.93 | 30.67 | 76.92 | 20.53 |
-| inputs_dm_mv | 2.906 | 0.1377 | 0.2734 | 0.0935 |
-| idd_enabled_ua | 248.6 | 225.5 | 270 | 226.4 |
-| idd_disabled_ua | 0.02293 | 2.185 | 0.127 | 0.9135 |
+| tap_v | 0.756 | 0.7575 | 0.7566 | 0.9249 |
+| tap_ratio | 0.7 | 0.7014 | 0.7006 | 0.7007 |
+| inputs_cm_mv | 29.95 | 16.49 | 30.44 | 15.92 |
+| inputs_dm_mv | 2.132 | 0.0029 | 0.257 | 0.1675 |
+| idd_enabled_ua | 248.8 | 226 | 270.2 | 227 |
+| idd_disabled_ua | 0.02229 | 1.91 | 0.1229 | 0.5945 |
 | nfast_unit_ua | 11.14 | 10.37 | 12.96 | 9.822 |
 | nbias_unit_ua | 11.15 | 10.13 | 12.95 | 9.998 |
 | pbias_unit_ua | 21.73 | 19.94 | 21.58 | 20.52 |
@@ -158,18 +158,18 @@ Missed rows and failed runs are listed as they were printed.
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| trim_meas | 7.612e-08 to 0.002484 | 1.137e-06 to 0.002673 | 7.612e-08 to 0.002982 | 1.136e-06 to 0.002465 |
+| trim_meas | 7.18e-08 to 0.002483 | 8.392e-07 to 0.002673 | 7.18e-08 to 0.00298 | 8.388e-07 to 0.002464 |
 | code | 4 | 3 | 1 | 6 |
 | trimmed_ma | 2.483 | 2.479 | 2.353 | 2.463 |
 | out_bias_v | 0.2309 | 0.2514 | 0.2437 | 0.2995 |
 | clamp_delay_ns | 1.1 | 0.7824 | 1.139 | 0.533 |
-| settle_ns | 11.06 | 6.848 | 14.6 | 7.069 |
-| wake_pulse_ns | 11.9 | 7.012 | 8.12 | 9.267 |
-| input_read_after_pulse_ns | 1.505 | 1.352 | 1.519 | 1.237 |
-| input_cm_error_mv | -4.463 | 7.04 | 2.907 | 2.839 |
-| input_diff_error_mv | -0.09101 | 0.08266 | -0.1843 | -0.3061 |
-| input_cm_mv | 4.463 | 7.04 | 2.907 | 2.839 |
-| input_diff_mv | 0.09101 | 0.08266 | 0.1843 | 0.3061 |
+| settle_ns | 11.12 | 7.493 | 16.63 | 7.751 |
+| wake_pulse_ns | 11.9 | 7.011 | 8.12 | 9.266 |
+| input_read_after_pulse_ns | 1.509 | 1.353 | 1.522 | 1.239 |
+| input_cm_error_mv | -4.784 | 4.253 | -2.337 | 2.682 |
+| input_diff_error_mv | -0.1327 | -0.02854 | -0.2546 | -0.3326 |
+| input_cm_mv | 4.784 | 4.253 | 2.337 | 2.682 |
+| input_diff_mv | 0.1327 | 0.02854 | 0.2546 | 0.3326 |
 
 ## trim
 
@@ -177,26 +177,26 @@ Missed rows and failed runs are listed as they were printed.
 |---|---|---|---|---|
 | code | 4 | 3 | 1 | 6 |
 | trimmed_ma | 2.483 | 2.478 | 2.353 | 2.463 |
-| untrimmed_ma | 2.307 | 2.478 | 2.774 | 1.995 |
+| untrimmed_ma | 2.307 | 2.478 | 2.773 | 1.995 |
 | code0_ma | 1.771 | 1.893 | 2.139 | 1.523 |
 | code1_ma | 1.951 | 2.089 | 2.353 | 1.681 |
-| code2_ma | 2.129 | 2.284 | 2.565 | 1.838 |
-| code3_ma | 2.307 | 2.478 | 2.774 | 1.995 |
-| code4_ma | 2.483 | 2.672 | 2.982 | 2.152 |
-| code5_ma | 2.657 | 2.864 | 3.185 | 2.308 |
-| code6_ma | 2.83 | 3.055 | 3.386 | 2.463 |
-| code7_ma | 3.001 | 3.246 | 3.584 | 2.617 |
-| min_step_pct | 6.047 | 6.247 | 5.861 | 6.28 |
-| max_step_pct | 10.16 | 10.35 | 10.01 | 10.38 |
+| code2_ma | 2.129 | 2.284 | 2.564 | 1.838 |
+| code3_ma | 2.307 | 2.478 | 2.773 | 1.995 |
+| code4_ma | 2.483 | 2.672 | 2.98 | 2.152 |
+| code5_ma | 2.657 | 2.863 | 3.184 | 2.308 |
+| code6_ma | 2.829 | 3.054 | 3.384 | 2.463 |
+| code7_ma | 3 | 3.245 | 3.582 | 2.617 |
+| min_step_pct | 6.045 | 6.251 | 5.859 | 6.279 |
+| max_step_pct | 10.16 | 10.35 | 10.01 | 10.39 |
 
 ## Rows
 
-- wake, met on the schematic: 14.6034 ns (at most 20) at slow_mos_bcs; 4 values from 6.8483 to 14.603
-- trimmed_current, met on the schematic: 2.4831 mA (at least 2.16, at most 2.64) at slow_cold temp=27 vdd=1.2; 4 values from 2.3534 to 2.4831
+- wake, met on the schematic: 16.6304 ns (at most 20) at slow_mos_bcs; 4 values from 7.4934 to 16.63
+- trimmed_current, met on the schematic: 2.48293 mA (at least 2.16, at most 2.64) at slow_cold temp=27 vdd=1.2; 4 values from 2.3528 to 2.4829
 - driver_stability, met on the schematic: 63.2428 deg (at least 45) at slow_cold; 4 values from 63.243 to 70.49
 - amplifier_gain, met on the schematic: 3.021059 (at least 2.6) at slow_mos_bcs; 4 values from 3.0211 to 4.903
 - out_bias, met on the schematic: 0.299524 V (at least 0.1, at most 0.4) at fast_mos_wcs; 4 values from 0.23086 to 0.29952
-- trim_monotonic, met on the schematic: 5.8609 % (at least 1) at slow_mos_bcs temp=27 vdd=1.2; 4 values from 5.8609 to 6.2797
+- trim_monotonic, met on the schematic: 5.85857 % (at least 1) at slow_mos_bcs temp=27 vdd=1.2; 4 values from 5.8586 to 6.2792
 - wake_pulse, met on the schematic: 6.70259 ns (at least 5, at most 14) at fast_hot_low; 4 values from 6.7026 to 11.453
 - clamp_fall, met on the schematic: 1.38909 ns (at most 2) at slow_mos_bcs; 4 values from 0.6541 to 1.3891
 - clamp_rise, met on the schematic: 120.746 ns (at least 20) at fast_mos_wcs; 4 values from 120.75 to 209.91
@@ -204,10 +204,11 @@ Missed rows and failed runs are listed as they were printed.
 - coupling_inn, met on the schematic: 0.951839 (at least 0.85) at fast_mos_wcs; 4 values from 0.95184 to 0.96131
 - input_corner_inp, met on the schematic: 0.753312 MHz (at least 0.2, at most 5) at slow_cold; 4 values from 0.75331 to 1.7562
 - input_corner_inn, met on the schematic: 0.914049 MHz (at least 0.2, at most 5) at slow_mos_bcs; 4 values from 0.91405 to 1.9643
-- bias_settle_nbias, met on the schematic: 7.28889 ns (at most 8) at slow_cold; 4 values from 3.4014 to 7.2889
-- bias_settle_pbias, met on the schematic: 6.76366 ns (at most 8) at slow_mos_bcs; 4 values from 3.9179 to 6.7637
-- inputs_common_mode, missed on the schematic: 7.04043 mV (at most 5) at fast_hot_low; 4 values from 2.8391 to 7.0404, 1 outside
-- inputs_differential, met on the schematic: 0.306141 mV (at most 2) at fast_mos_wcs; 4 values from 0.082656 to 0.30614
+- bias_settle_nbias, met on the schematic: 7.26838 ns (at most 8) at slow_cold; 4 values from 3.3948 to 7.2684
+- bias_settle_pbias, met on the schematic: 6.80291 ns (at most 8) at slow_mos_bcs; 4 values from 4.55 to 6.8029
+- inputs_common_mode, met on the schematic: 4.78379 mV (at most 5) at slow_cold; 4 values from 2.3372 to 4.7838
+- inputs_differential, met on the schematic: 0.332555 mV (at most 2) at fast_mos_wcs; 4 values from 0.028542 to 0.33255
+- inputs_common_mode_hot_low, met on the schematic: 4.25309 mV (at most 5) at fast_hot_low temp=85 vdd=1.08; 4 values from 2.3372 to 4.2531
 
 ## Failed runs
 
