@@ -33,7 +33,7 @@ XMin kick kick_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMip
 * take 0.47 mS at 145 MHz and would damp the disabled grid's peak from 185 to 172 ohm at slow.
 XMks kick_feed en_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; feed switch, small beside XRk
 XRk kick_feed kick_supply VSS rppd w=0.5u l=4u ; about 2.1 kohm
-XMkk kick_supply VSS VDD VDD sg13_lv_pmos w=0.15u l=8u ; keeper, charges the capacitor in about a microsecond while disabled
+XMkk kick_supply VSS VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; keeper, holds the capacitor within 25 mV of VDD against its leakage at ff and 85 C
 XCk VSS kick_supply VSS VSS sg13_lv_nmos w=48u l=8u ng=6 ; about 4 pF in inversion
 
 * REFERENCE CELL
