@@ -9,7 +9,7 @@ XMlp wake_late wake_b_local VDD VDD sg13_lv_pmos w=4u l=0.13u ; opens replica ga
 XMln wake_late wake_b_local VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMlp
 XMhp wake_b_late wake_late VDD VDD sg13_lv_pmos w=1u l=0.13u ; switches the leg off one stage after wake_late
 XMhn wake_b_late wake_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMhp
-XMfp foot_gate wake_b_local VDD VDD sg13_lv_pmos w=0.45u l=1u ; weak, so the wake divider's current rises over 1 to 2 ns; at 0.3u the inputs were 7 mV short of the tap at ff, 1.08 V, 85 C
+XMfp foot_gate wake_b_local VDD VDD sg13_lv_pmos w=0.4u l=1u ; weak, so the wake divider's current rises over 1 to 2 ns; 0.3u left the inputs 7 mV short of the tap at ff, 1.08 V, 85 C, and 0.45u lifted the enable step at fast past 17 mV
 XMfn foot_gate wake_b_local VSS VSS sg13_lv_nmos w=0.15u l=4u ; about 2 uA, so the footer's current falls over about 5 ns after the pulse
 XMgp head_gate foot_gate VDD VDD sg13_lv_pmos w=0.15u l=1u ; weak, so the header lets go only once the footer is nearly off
 XMgn head_gate foot_gate VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMgp, switching point near the footer's threshold
@@ -29,11 +29,11 @@ XMin kick kick_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMip
 * The kicks into diode-connected nodes draw their charge from a local capacitor, which the grid refills
 * through XRk over about 8 ns, so the supply does not see their spike. XMrk stays on VDD, because most of
 * its charge goes into XCt and back to VDD, and from the local capacitor it would return a spike instead.
-* While disabled the feed is open and a weak keeper holds the capacitor charged, since XRk and XCk in series
-* take 0.47 mS at 145 MHz and would damp the disabled grid's peak from 185 to 172 ohm at slow.
+* While disabled the feed is open and a small keeper holds the capacitor charged, since XRk and XCk in series
+* take 0.47 mS at 145 MHz and would damp the disabled grid's peak from about 184 to 172 ohm at slow.
 XMks kick_feed en_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; feed switch, small beside XRk
 XRk kick_feed kick_supply VSS rppd w=0.5u l=4u ; about 2.1 kohm
-XMkk kick_supply VSS VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; keeper, holds the capacitor within 25 mV of VDD against its leakage at ff and 85 C
+XMkk kick_supply en VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; keeper while disabled, within 25 mV of VDD at ff and 85 C; off while enabled, where it refilled the capacitor fast enough to lift the enable step at fast past 17 mV
 XCk VSS kick_supply VSS VSS sg13_lv_nmos w=48u l=8u ng=6 ; about 4 pF in inversion
 
 * REFERENCE CELL
