@@ -184,6 +184,9 @@ Nplain pin2 0 0 fitted
 pre_osdi {osdi}
 set num_threads=1
 tran 0.1n {stop} 0 0.2n
+* the enable edges take sub-femtosecond steps that wrdata's digits cannot tell apart, so the record
+* is written on the 0.1 ns grid
+linearize
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -18,9 +18,9 @@ load's current nears the driver's source current.
 |---|---|---|---|---|---|
 | trim code | | 3 | 4 | 4 | 3 |
 | first droop, enabled (mV) | 1 | 32.1 | 32.6 | 31.1 | 32.2 |
-| first droop, enabled (mV) | 2 | 32.1 | 32.8 | 31.1 | 32.2 |
-| first droop, plain decap (mV) | 1 | 103 | 95.9 | 96.4 | 109 |
-| first droop, plain decap (mV) | 2 | 103 | 96 | 96.2 | 109 |
+| first droop, enabled (mV) | 2 | 32.1 | 32.6 | 31.1 | 32.2 |
+| first droop, plain decap (mV) | 1 | 103 | 95.7 | 96.3 | 109 |
+| first droop, plain decap (mV) | 2 | 103 | 95.7 | 96.2 | 109 |
 | ripple late in the burst, enabled (mV p-p) | 1 | 29.7 | 31.1 | 26.4 | 30.5 |
 | ripple late in the burst, enabled (mV p-p) | 2 | 29.7 | 31.1 | 26.4 | 30.5 |
 | ripple late in the burst, plain decap (mV p-p) | 1 | 186 | 160 | 160 | 222 |
