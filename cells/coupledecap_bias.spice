@@ -33,7 +33,7 @@ XMin kick kick_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMip
 * take 0.47 mS at 145 MHz and would damp the disabled grid's peak from about 184 to 172 ohm at slow.
 XMks kick_feed en_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; feed switch, small beside XRk
 XRk kick_feed kick_supply VSS rppd w=0.5u l=4u ; about 2.1 kohm
-XMkk kick_supply en VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; keeper while disabled, within 25 mV of VDD at ff and 85 C; off while enabled, where it refilled the capacitor fast enough to lift the enable step at fast past 17 mV
+XMkk kick_supply en VDD VDD sg13_lv_pmos w=0.3u l=0.5u ; keeper, within 25 mV of VDD at ff and 85 C while disabled; off while enabled, so a kick's refill goes through XRk alone
 XCk VSS kick_supply VSS VSS sg13_lv_nmos w=48u l=8u ng=6 ; about 4 pF in inversion
 
 * REFERENCE CELL

@@ -55,8 +55,8 @@ stands in signoff/pending.
      - wake bench prints input_cm_error_mv and input_diff_error_mv at every corner, and the
        inputs_common_mode and inputs_differential rows hold them to 5 and 2 mV at every corner.
        At the crossing ff, 85 C, 1.08 V with bcs passives the common-mode error was 7.0 mV on the
-       macro (crossing record); a faster ramp of the wake divider's footer took it to 4.25 mV, and
-       the row inputs_common_mode_hot_low now holds that crossing.
+       macro (crossing record); a faster ramp of the wake divider's footer took it to 4.80 mV
+       (sign-off run), and the row inputs_common_mode_hot_low now holds that crossing.
    * - 6
      - The damping ratio read from the first droop and first overshoot gives 0.036 to 0.053 on a
        bare grid whose true ratio is 0.022, so an undamped macro passes 0.03.
@@ -92,9 +92,10 @@ stands in signoff/pending.
      - resonance bench prints peak_disabled_ohm, and the row peak_disabled holds it to 190 ohm at
        slow; wake bench prints clamp_delay_ns. The disabled peak had fallen to 171.9 ohm at slow
        because the kick supply's reservoir and its feed resistor damped the disabled grid. With the
-       feed opened while disabled it reads 185.0 ohm on the extracted core, still under 190: a
-       listed miss after three attempts, the rest being the load's own series resistance. Twice
-       the switch width would reach 190.6 ohm on the schematic and is not drawn.
+       feed opened while disabled it reads 183.8 ohm on the extracted core, still under 190: a
+       listed miss after three attempts, most of the rest being the load's own series
+       resistance. About 2.5 times the switch width would reach 190.4 ohm on the schematic and is
+       not drawn.
    * - 11
      - A class-A follower big enough for 31 mS loads drive with 0.3 pF.
      - costs margin
@@ -210,7 +211,8 @@ extracted core (control and bias as schematics), at the corners given.
        driver's source, the trim segments and then the base tail units ramp down before the clamp
        rises over 120 to 210 ns.
      - droop bench prints enable_step_mv and disable_step_mv; rows enable_step and disable_step
-       (at most 17 mV) at every corner: 11.9 to 16.3 mV and 6.6 to 9.9 mV.
+       (at most 17 mV) at every corner: 12.1 to 16.6 mV and 5.8 to 10.0 mV (sign-off run). The
+       wake footer's ramp sets the fast figure; a faster one took it to 17.1 mV and was narrowed.
    * - D3
      - The trim range sat off centre: code 3 gave 2.15 mA at typical, which trimmed to code 4 or
        5, and a part at 0.77 of typical current could not be trimmed.

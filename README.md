@@ -123,15 +123,17 @@ The picture is drawn by `klayout -zz -r layout/layout_png.py` (part of `make plo
 
 The datasheet (doc/datasheet.md) gives the figures, plots and records for the SoC team. The
 figures below come from `signoff run signoff/coupledecap.toml` on this design, on the extracted
-core with control and bias simulated as schematics beside it.
+core with control and bias simulated as schematics beside it. That run ends SIGNOFF OPEN, because
+the disabled grid peaks at 183.8 ohm at slow against the 190 ohm that the design review asks
+(row peak_disabled, a listed miss in signoff/pending after three attempts).
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| C_eff at 150 MHz (pF) | 85.9 | 87.8 | 97.4 | 81.8 | at least 40 |
-| Peak grid impedance reduction (dB) | 14.9 | 15.7 | 15.6 | 14.4 | at least 6 |
-| First droop reduction, 4 mA step (%) | 21.9 | | | | at least 8 (typical only) |
+| C_eff at 150 MHz (pF) | 85.8 | 87.6 | 97.2 | 81.7 | at least 40 |
+| Peak grid impedance reduction (dB) | 15.6 | 16.3 | 16.2 | 15.1 | at least 6 |
+| First droop reduction, 4 mA step (%) | 22.1 | | | | at least 8 (typical only) |
 | Damping ratio of the grid ring | 0.134 | 0.162 | 0.148 | 0.117 | at least 0.03 |
-| Wake, EN to out within 20 mV (ns) | 11.7 | 11.0 | 11.1 | 8.3 | at most 20 |
+| Wake, EN to out within 20 mV (ns) | 11.8 | 14.7 | 11.1 | 8.4 | at most 20 |
 | Model against the macro, C_eff at 150 MHz (%) | 2.8 | 1.8 | 3.0 | 3.3 | at most 15 |
 
 `make results` puts every bench at typical on the core's schematic beside the extracted core, and

@@ -43,18 +43,21 @@ tester's search at 1.2 V and 27 C.
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| C_eff at 150 MHz (pF) | 85.9 | 87.8 | 97.4 | 81.8 | at least 40 |
-| Peak grid impedance reduction (dB) | 14.9 | 15.7 | 15.6 | 14.4 | at least 6 |
+| C_eff at 150 MHz (pF) | 85.8 | 87.6 | 97.2 | 81.7 | at least 40 |
+| Peak grid impedance reduction (dB) | 15.6 | 16.3 | 16.2 | 15.1 | at least 6 |
 | Damping ratio of the grid ring | 0.134 | 0.162 | 0.148 | 0.117 | at least 0.03 |
-| First droop reduction, 4 mA step (%) | 21.9 | | | | at least 8 (typical only) |
-| Wake, EN to `out` within 20 mV (ns) | 11.7 | 11.0 | 11.1 | 8.3 | at most 20 |
-| Wake after an EN low of 1 to 400 ns, worst (ns) | 8.0 | 12.0 | 12.0 | 5.9 | at most 20 |
-| Supply step when EN rises (mV) | 12.0 | 14.7 | 14.6 | 16.3 | at most 17 |
-| Supply step when EN falls (mV) | 7.0 | 6.0 | 6.0 | 10.1 | at most 17 |
+| First droop reduction, 4 mA step (%) | 22.1 | | | | at least 8 (typical only) |
+| Wake, EN to `out` within 20 mV (ns) | 11.8 | 14.7 | 11.1 | 8.4 | at most 20 |
+| Wake after an EN low of 1 to 400 ns, worst (ns) | 8.0 | 12.1 | 12.0 | 5.9 | at most 20 |
+| Supply step when EN rises (mV) | 12.1 | 12.6 | 13.1 | 16.6 | at most 17 |
+| Supply step when EN falls (mV) | 7.1 | 6.1 | 5.8 | 10.0 | at most 17 |
 | Model against the extracted macro at 150 MHz (%) | 2.8 | 1.8 | 3.0 | 3.3 | at most 15 |
 
 Over 30 fixed-seed mismatch samples at each process corner, C_eff at 150 MHz stays between 74.4
 and 90.7 pF, and `out` between 0.226 and 0.345 V (corner report, `make corners`, extracted core).
+That report was made before the kick reservoir's feed switch and keeper and the faster wake
+footer, and was not remade; at typical the ac bench gives 85.8 pF after them against 85.9 pF
+before, and the same 0.292 V at `out` (`make results`).
 
 ## Boost over frequency
 
@@ -65,9 +68,9 @@ ac bench on the core's schematic and on its extracted layout, and the model benc
 
 | Frequency (MHz) | 10 | 30 | 100 | 150 | 300 |
 |---|---|---|---|---|---|
-| Schematic (pF) | 232.8 | 90.8 | 82.0 | 85.5 | 116.3 |
-| Extracted (pF) | 240.2 | 91.4 | 81.9 | 85.9 | 124.2 |
-| Model, code 3 (pF) | 458.2 | 129.4 | 88.9 | 88.3 | 97.9 |
+| Schematic (pF) | 234.1 | 90.3 | 81.9 | 85.4 | 116.1 |
+| Extracted (pF) | 241.6 | 90.9 | 81.7 | 85.8 | 124.1 |
+| Model, code 3 (pF) | 452.8 | 128.7 | 88.7 | 88.2 | 97.8 |
 
 Below about 30 MHz the port's own conductance (the bias and driver currents follow the supply)
 makes the series C_eff rise steeply, and near 480 MHz the port turns inductive, so the 500 MHz
@@ -81,23 +84,23 @@ about 6 % a step (model sweeps, `make sweeps`, doc/records/sweeps.md):
 ## Grid impedance and droop
 
 On the grid segment of the specification (100 pF fed through 0.4 ohm and 10 nH from an ideal
-supply), one enabled macro lowers the impedance peak near 145 MHz from 175.9 to 31.5 ohm at
+supply), one enabled macro lowers the impedance peak near 145 MHz from 189.4 to 31.6 ohm at
 typical (resonance bench, `make results`, extracted). A 4 mA step with a 1 ns edge droops the grid
-by 27.5 mV with the macro enabled and 35.2 mV with it disabled, and the ring's damping ratio
-rises from 0.026 to 0.134 (droop bench at typical, `make droopsteps`, extracted).
+by 27.5 mV with the macro enabled and 35.3 mV with it disabled, and the ring's damping ratio
+rises from 0.024 to 0.134 (droop bench at typical, `make droopsteps`, extracted).
 
 The driver's follower can source no more than its PMOS current into `out`, so the help that the
-macro gives is about 1.2 to 1.9 mA of peak current, and the reduction falls with larger steps
+macro gives is about 1.2 to 1.9 mA of peak current at typical, and the reduction falls with larger steps
 (`make droopsteps`, extracted core, doc/records/droop-steps.md):
 
 | Step (mA) | 4 | 6 | 8 | 10 | 12 |
 |---|---|---|---|---|---|
-| First droop, enabled, typical (mV) | 27.5 | 44.1 | 61.8 | 79.9 | 98.1 |
-| First droop, disabled, typical (mV) | 35.2 | 52.8 | 70.5 | 88.0 | 105.7 |
-| Reduction, typical (%) | 21.9 | 16.6 | 12.3 | 9.2 | 7.2 |
-| Reduction, slow (%) | 18.0 | 12.5 | 8.5 | 5.9 | 4.0 |
-| Reduction, fast (%) | 23.4 | 19.6 | 15.7 | 12.6 | 10.3 |
-| Damping ratio, enabled, typical | 0.134 | 0.154 | 0.168 | 0.163 | 0.157 |
+| First droop, enabled, typical (mV) | 27.5 | 44.1 | 61.8 | 80.0 | 98.2 |
+| First droop, disabled, typical (mV) | 35.3 | 53.0 | 70.7 | 88.3 | 106.0 |
+| Reduction, typical (%) | 22.1 | 16.8 | 12.5 | 9.4 | 7.4 |
+| Reduction, slow (%) | 18.1 | 12.6 | 8.7 | 6.0 | 4.2 |
+| Reduction, fast (%) | 23.5 | 19.8 | 15.9 | 12.8 | 10.5 |
+| Damping ratio, enabled, typical | 0.134 | 0.154 | 0.168 | 0.162 | 0.157 |
 
 ![First droop against step size](droop-steps.png)
 
@@ -111,9 +114,9 @@ segment with larger steps needs more than one macro.
 
 On EN rising the clamp releases `out` within 2 ns (0.9 ns at typical, control block bench,
 schematic) and a one-shot pulse of 5 to 14 ns starts the
-bias and charges the inputs and the tail line. `out` is within 20 mV of its bias 8.3 to 11.7 ns
-after EN. After an EN low of 1 to 400 ns the worst re-wake is 12.0 ns. The macro's own supply
-steps on the grid segment are at most 16.3 mV on enable and 10.1 mV on disable, half the disabled
+bias and charges the inputs and the tail line. `out` is within 20 mV of its bias 8.4 to 14.7 ns
+after EN. After an EN low of 1 to 400 ns the worst re-wake is 12.1 ns. The macro's own supply
+steps on the grid segment are at most 16.6 mV on enable and 10.0 mV on disable, half the disabled
 first droop of a 4 mA step or less, because the wake legs ramp off and the clamp rises over 120 to
 210 ns after a disable. These figures are from the sign-off run under Summary over corners (the
 clamp's rise from its control block bench, schematic; the rest on the extracted core).
@@ -143,14 +146,14 @@ tester model, extracted core, doc/records/currents.md):
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| typical (mA) | 1.828 | 2.015 | 2.202 | 2.387 | 2.572 | 2.755 | 2.937 | 3.119 |
-| slow (mA) | 1.771 | 1.951 | 2.129 | 2.307 | 2.483 | 2.657 | 2.830 | 3.001 |
+| typical (mA) | 1.827 | 2.015 | 2.201 | 2.387 | 2.572 | 2.755 | 2.937 | 3.119 |
+| slow (mA) | 1.771 | 1.951 | 2.129 | 2.307 | 2.483 | 2.657 | 2.829 | 3.000 |
 | fast (mA) | 1.893 | 2.089 | 2.284 | 2.478 | 2.672 | 2.864 | 3.055 | 3.246 |
 
 ![Current by trim code](currents.png)
 
 The whole enabled current at code 7 is at most 3.67 mA (fast), and the disabled current is 0.3 uA
-at typical and 4.4 uA at fast and 85 C (idd bench, same record).
+at typical and 4.26 uA at fast and 85 C (idd bench, same record).
 
 ## Trim
 
@@ -173,9 +176,8 @@ drawn.
 
 ## Open items
 
-- The disabled grid peaks at 171.9 ohm at slow (175.9 at typical), against the 190 ohm that the
-  design review asked of a disabled macro (resonance bench, sign-off run, extracted core).
-- At the ff MOS, 1.08 V, 85 C crossing with bcs passives, the inputs' common-mode error after the
-  wake pulse is 7.0 mV against the project's 5 mV (crossing record, `make crossings`, extracted
-  core).
+- The disabled grid peaks at 183.8 ohm at slow against the 190 ohm that the design review asked of
+  a disabled macro (resonance bench, `signoff sim` at slow, extracted core; 189.4 ohm at typical
+  from `make results`). Most of the gap is the load's own series resistance, and about 2.5 times
+  the gating switch width would be needed (doc/notes/kick-supply-damps-disabled-grid.md).
 - C_eff at 500 MHz is a stretch figure and is not met, since the port turns inductive near 480 MHz.

@@ -11,11 +11,11 @@ while every locked corner holds them.
   34 ns only, and was dropped. A longer pulse would help, but the pulse row allows 14 ns and
   slow_cold already makes 11.9 ns. Second attempt, kept: the weak gate at l=0.13u, 0.3u wide
   (wake-tail-after-pulse.md), took this crossing to 14.6 ns on the extracted core; mended. The
-  faster footer ramp below moved it to 16.6 ns.
+  faster footer ramp below moved it to 15.7 ns.
 - inputs_common_mode at fast_hot_low (ff MOS, 1.08 V, 85 C, bcs passives): 7.0 mV against 5 mV.
   The inputs had not reached the wake tap when the short pulse ended, because the wake divider's
-  footer ramped on slowly at the low supply. A faster footer ramp took it to 4.25 mV on the
-  extracted core (inputs-short-of-tap-at-fast-hot-low.md); mended, and kept as the project row
+  footer ramped on slowly at the low supply. A faster footer ramp took it to 4.80 mV on the
+  extracted core (sign-off run) (inputs-short-of-tap-at-fast-hot-low.md); mended, and kept as the project row
   inputs_common_mode_hot_low.
 - amplifier_gain at fast_hot_low (2.43) and slow_mos_bcs (2.50), against the plan's 2.6. These
   were the gain at code 0, not code 3, because the amplifier bench set its code before the trim

@@ -85,32 +85,32 @@ Missed rows and failed runs are listed as they were printed.
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
 | t_en | 5.175e-09 | 5.136e-09 | 5.175e-09 | 5.115e-09 |
-| t_wf | 5.735e-09 | 5.487e-09 | 5.725e-09 | 5.352e-09 |
-| t_wr | 1.719e-08 | 1.219e-08 | 1.347e-08 | 1.429e-08 |
+| t_wf | 5.744e-09 | 5.493e-09 | 5.735e-09 | 5.357e-09 |
+| t_wr | 1.72e-08 | 1.22e-08 | 1.348e-08 | 1.43e-08 |
 | t_w2r | 1.026e-08 | 1.019e-08 | 1.026e-08 | 1.015e-08 |
 | nf_fin | 0.5564 | 0.3902 | 0.5323 | 0.4308 |
-| nb_fin | 0.5544 | 0.3929 | 0.5288 | 0.4303 |
+| nb_fin | 0.5544 | 0.393 | 0.5288 | 0.4303 |
 | pb_fin | 0.2567 | 0.3875 | 0.2535 | 0.6138 |
-| tap_fin | 0.756 | 0.7575 | 0.7566 | 0.9249 |
-| tap2_fin | 0.76 | 0.7589 | 0.7594 | 0.9273 |
-| i_off | 2.229e-08 | 1.91e-06 | 1.229e-07 | 5.945e-07 |
-| i_on | 0.0002488 | 0.000226 | 0.0002702 | 0.000227 |
-| inp_end | 0.791 | 0.7754 | 0.79 | 0.9432 |
-| inn_end | 0.7889 | 0.7754 | 0.7897 | 0.9433 |
+| tap_fin | 0.756 | 0.7576 | 0.7567 | 0.9249 |
+| tap2_fin | 0.7606 | 0.7592 | 0.7602 | 0.9275 |
+| i_off | 2.291e-08 | 2.16e-06 | 1.269e-07 | 8.91e-07 |
+| i_on | 0.0002487 | 0.0002257 | 0.0002701 | 0.0002265 |
+| inp_end | 0.7969 | 0.7785 | 0.7995 | 0.9444 |
+| inn_end | 0.7945 | 0.7785 | 0.7992 | 0.9446 |
 | nfast_v | 0.5564 | 0.3902 | 0.5323 | 0.4308 |
-| nbias_v | 0.5544 | 0.3929 | 0.5288 | 0.4303 |
+| nbias_v | 0.5544 | 0.393 | 0.5288 | 0.4303 |
 | pbias_v | 0.2567 | 0.3875 | 0.2535 | 0.6138 |
-| nfast_settle_ns | 3.988 | 4.75 | 4.542 | 3.355 |
-| nbias_settle_ns | 7.268 | 3.71 | 6.743 | 3.395 |
-| pbias_settle_ns | 6.688 | 4.55 | 6.803 | 4.899 |
-| nbias_offset_pct | -0.3534 | 0.7034 | -0.6504 | -0.1192 |
+| nfast_settle_ns | 3.984 | 4.8 | 4.551 | 3.38 |
+| nbias_settle_ns | 7.289 | 3.72 | 6.763 | 3.4 |
+| pbias_settle_ns | 6.689 | 3.98 | 6.783 | 5.144 |
+| nbias_offset_pct | -0.3536 | 0.7219 | -0.6494 | -0.1185 |
 | wake_pulse_ns | 11.45 | 6.706 | 7.748 | 8.939 |
-| tap_v | 0.756 | 0.7575 | 0.7566 | 0.9249 |
-| tap_ratio | 0.7 | 0.7014 | 0.7006 | 0.7007 |
-| inputs_cm_mv | 29.95 | 16.49 | 30.44 | 15.92 |
-| inputs_dm_mv | 2.132 | 0.0029 | 0.257 | 0.1675 |
-| idd_enabled_ua | 248.8 | 226 | 270.2 | 227 |
-| idd_disabled_ua | 0.02229 | 1.91 | 0.1229 | 0.5945 |
+| tap_v | 0.756 | 0.7576 | 0.7567 | 0.9249 |
+| tap_ratio | 0.7 | 0.7015 | 0.7006 | 0.7007 |
+| inputs_cm_mv | 35.05 | 19.27 | 39.14 | 16.96 |
+| inputs_dm_mv | 2.331 | 0.0308 | 0.2793 | 0.1493 |
+| idd_enabled_ua | 248.7 | 225.7 | 270.1 | 226.5 |
+| idd_disabled_ua | 0.02291 | 2.16 | 0.1269 | 0.891 |
 | nfast_unit_ua | 11.14 | 10.37 | 12.96 | 9.822 |
 | nbias_unit_ua | 11.15 | 10.13 | 12.95 | 9.998 |
 | pbias_unit_ua | 21.73 | 19.94 | 21.58 | 20.52 |
@@ -158,18 +158,18 @@ Missed rows and failed runs are listed as they were printed.
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs |
 |---|---|---|---|---|
-| trim_meas | 7.18e-08 to 0.002483 | 8.392e-07 to 0.002673 | 7.18e-08 to 0.00298 | 8.388e-07 to 0.002464 |
+| trim_meas | 7.597e-08 to 0.002483 | 1.114e-06 to 0.002673 | 7.597e-08 to 0.002981 | 1.113e-06 to 0.002464 |
 | code | 4 | 3 | 1 | 6 |
 | trimmed_ma | 2.483 | 2.479 | 2.353 | 2.463 |
 | out_bias_v | 0.2309 | 0.2514 | 0.2437 | 0.2995 |
 | clamp_delay_ns | 1.1 | 0.7824 | 1.139 | 0.533 |
-| settle_ns | 11.12 | 7.493 | 16.63 | 7.751 |
-| wake_pulse_ns | 11.9 | 7.011 | 8.12 | 9.266 |
-| input_read_after_pulse_ns | 1.509 | 1.353 | 1.522 | 1.239 |
-| input_cm_error_mv | -4.784 | 4.253 | -2.337 | 2.682 |
-| input_diff_error_mv | -0.1327 | -0.02854 | -0.2546 | -0.3326 |
-| input_cm_mv | 4.784 | 4.253 | 2.337 | 2.682 |
-| input_diff_mv | 0.1327 | 0.02854 | 0.2546 | 0.3326 |
+| settle_ns | 11.1 | 6.895 | 15.71 | 7.129 |
+| wake_pulse_ns | 11.9 | 7.012 | 8.12 | 9.267 |
+| input_read_after_pulse_ns | 1.507 | 1.353 | 1.52 | 1.239 |
+| input_cm_error_mv | -4.733 | 4.802 | -1.458 | 2.73 |
+| input_diff_error_mv | -0.1219 | 0.09353 | -0.244 | -0.3135 |
+| input_cm_mv | 4.733 | 4.802 | 1.458 | 2.73 |
+| input_diff_mv | 0.1219 | 0.09353 | 0.244 | 0.3135 |
 
 ## trim
 
@@ -177,26 +177,26 @@ Missed rows and failed runs are listed as they were printed.
 |---|---|---|---|---|
 | code | 4 | 3 | 1 | 6 |
 | trimmed_ma | 2.483 | 2.478 | 2.353 | 2.463 |
-| untrimmed_ma | 2.307 | 2.478 | 2.773 | 1.995 |
+| untrimmed_ma | 2.307 | 2.478 | 2.774 | 1.995 |
 | code0_ma | 1.771 | 1.893 | 2.139 | 1.523 |
 | code1_ma | 1.951 | 2.089 | 2.353 | 1.681 |
 | code2_ma | 2.129 | 2.284 | 2.564 | 1.838 |
-| code3_ma | 2.307 | 2.478 | 2.773 | 1.995 |
-| code4_ma | 2.483 | 2.672 | 2.98 | 2.152 |
-| code5_ma | 2.657 | 2.863 | 3.184 | 2.308 |
-| code6_ma | 2.829 | 3.054 | 3.384 | 2.463 |
-| code7_ma | 3 | 3.245 | 3.582 | 2.617 |
-| min_step_pct | 6.045 | 6.251 | 5.859 | 6.279 |
-| max_step_pct | 10.16 | 10.35 | 10.01 | 10.39 |
+| code3_ma | 2.307 | 2.478 | 2.774 | 1.995 |
+| code4_ma | 2.483 | 2.672 | 2.981 | 2.152 |
+| code5_ma | 2.657 | 2.864 | 3.184 | 2.308 |
+| code6_ma | 2.829 | 3.055 | 3.384 | 2.463 |
+| code7_ma | 3 | 3.246 | 3.583 | 2.617 |
+| min_step_pct | 6.045 | 6.249 | 5.859 | 6.278 |
+| max_step_pct | 10.16 | 10.35 | 10.01 | 10.38 |
 
 ## Rows
 
-- wake, met on the schematic: 16.6304 ns (at most 20) at slow_mos_bcs; 4 values from 7.4934 to 16.63
-- trimmed_current, met on the schematic: 2.48293 mA (at least 2.16, at most 2.64) at slow_cold temp=27 vdd=1.2; 4 values from 2.3528 to 2.4829
+- wake, met on the schematic: 15.7122 ns (at most 20) at slow_mos_bcs; 4 values from 6.895 to 15.712
+- trimmed_current, met on the schematic: 2.48295 mA (at least 2.16, at most 2.64) at slow_cold temp=27 vdd=1.2; 4 values from 2.3529 to 2.483
 - driver_stability, met on the schematic: 63.2428 deg (at least 45) at slow_cold; 4 values from 63.243 to 70.49
 - amplifier_gain, met on the schematic: 3.021059 (at least 2.6) at slow_mos_bcs; 4 values from 3.0211 to 4.903
 - out_bias, met on the schematic: 0.299524 V (at least 0.1, at most 0.4) at fast_mos_wcs; 4 values from 0.23086 to 0.29952
-- trim_monotonic, met on the schematic: 5.85857 % (at least 1) at slow_mos_bcs temp=27 vdd=1.2; 4 values from 5.8586 to 6.2792
+- trim_monotonic, met on the schematic: 5.85859 % (at least 1) at slow_mos_bcs temp=27 vdd=1.2; 4 values from 5.8586 to 6.2777
 - wake_pulse, met on the schematic: 6.70259 ns (at least 5, at most 14) at fast_hot_low; 4 values from 6.7026 to 11.453
 - clamp_fall, met on the schematic: 1.38909 ns (at most 2) at slow_mos_bcs; 4 values from 0.6541 to 1.3891
 - clamp_rise, met on the schematic: 120.746 ns (at least 20) at fast_mos_wcs; 4 values from 120.75 to 209.91
@@ -204,11 +204,11 @@ Missed rows and failed runs are listed as they were printed.
 - coupling_inn, met on the schematic: 0.951839 (at least 0.85) at fast_mos_wcs; 4 values from 0.95184 to 0.96131
 - input_corner_inp, met on the schematic: 0.753312 MHz (at least 0.2, at most 5) at slow_cold; 4 values from 0.75331 to 1.7562
 - input_corner_inn, met on the schematic: 0.914049 MHz (at least 0.2, at most 5) at slow_mos_bcs; 4 values from 0.91405 to 1.9643
-- bias_settle_nbias, met on the schematic: 7.26838 ns (at most 8) at slow_cold; 4 values from 3.3948 to 7.2684
-- bias_settle_pbias, met on the schematic: 6.80291 ns (at most 8) at slow_mos_bcs; 4 values from 4.55 to 6.8029
-- inputs_common_mode, met on the schematic: 4.78379 mV (at most 5) at slow_cold; 4 values from 2.3372 to 4.7838
-- inputs_differential, met on the schematic: 0.332555 mV (at most 2) at fast_mos_wcs; 4 values from 0.028542 to 0.33255
-- inputs_common_mode_hot_low, met on the schematic: 4.25309 mV (at most 5) at fast_hot_low temp=85 vdd=1.08; 4 values from 2.3372 to 4.2531
+- bias_settle_nbias, met on the schematic: 7.28851 ns (at most 8) at slow_cold; 4 values from 3.4003 to 7.2885
+- bias_settle_pbias, met on the schematic: 6.78299 ns (at most 8) at slow_mos_bcs; 4 values from 3.9804 to 6.783
+- inputs_common_mode, met on the schematic: 4.80206 mV (at most 5) at fast_hot_low; 4 values from 1.4582 to 4.8021
+- inputs_differential, met on the schematic: 0.313494 mV (at most 2) at fast_mos_wcs; 4 values from 0.093533 to 0.31349
+- inputs_common_mode_hot_low, met on the schematic: 4.80206 mV (at most 5) at fast_hot_low temp=85 vdd=1.08; 4 values from 1.4582 to 4.8021
 
 ## Failed runs
 

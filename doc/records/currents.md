@@ -26,14 +26,14 @@ Enabled minus disabled supply current at 1.2 V and 27 C (mA).
 
 | Code | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| 0 | 1.828 | 1.771 | 1.771 | 1.893 |
+| 0 | 1.827 | 1.771 | 1.771 | 1.893 |
 | 1 | 2.015 | 1.951 | 1.951 | 2.089 |
-| 2 | 2.202 | 2.129 | 2.129 | 2.284 |
+| 2 | 2.201 | 2.129 | 2.129 | 2.284 |
 | 3 | 2.387 | 2.307 | 2.307 | 2.478 |
 | 4 | 2.572 | 2.483 | 2.483 | 2.672 |
 | 5 | 2.755 | 2.657 | 2.657 | 2.864 |
-| 6 | 2.937 | 2.830 | 2.830 | 3.055 |
-| 7 | 3.119 | 3.001 | 3.001 | 3.246 |
+| 6 | 2.937 | 2.829 | 2.829 | 3.055 |
+| 7 | 3.119 | 3.000 | 3.000 | 3.246 |
 | picked code | 3 | 4 | 4 | 3 |
 | trimmed (mA) | 2.387 | 2.483 | 2.483 | 2.478 |
 | smallest step (%) | 6.18 | 6.05 | 6.05 | 6.25 |
@@ -46,17 +46,17 @@ is the whole supply current at the corner's own supply and temperature.
 
 | Corner | Disabled (uA) | Disabled at 85 C (uA) | Enabled at code 7 (mA) |
 |---|---|---|---|
-| typical | 0.299 | 0.851 | 3.120 |
-| slow | 0.143 | 0.143 | 2.463 |
+| typical | 0.297 | 0.846 | 3.120 |
+| slow | 0.143 | 0.143 | 2.462 |
 | slow_cold | 0.0278 | 0.143 | 2.685 |
-| fast | 1.16 | 4.4 | 3.667 |
+| fast | 1.14 | 4.26 | 3.667 |
 
 ## Rows
 
-- disabled_current, met on the schematic: 4.40107 uA (at most 5) at fast temp=85; 4 values from 0.1431 to 4.4011
-- trimmed_current, met on the schematic: 2.4831 mA (at least 2.16, at most 2.64) at slow temp=27 vdd=1.2; 4 values from 2.3872 to 2.4831
-- max_code_current, met on the schematic: 3.66705 mA (at most 5) at fast; 4 values from 2.463 to 3.6671
-- trim_monotonic, met on the schematic: 6.04652 % (at least 1) at slow temp=27 vdd=1.2; 4 values from 6.0465 to 6.247
+- disabled_current, met on the schematic: 4.25768 uA (at most 5) at fast temp=85; 4 values from 0.14296 to 4.2577
+- trimmed_current, met on the schematic: 2.48295 mA (at least 2.16, at most 2.64) at slow temp=27 vdd=1.2; 4 values from 2.3872 to 2.483
+- max_code_current, met on the schematic: 3.66704 mA (at most 5) at fast; 4 values from 2.4623 to 3.667
+- trim_monotonic, met on the schematic: 6.04512 % (at least 1) at slow temp=27 vdd=1.2; 4 values from 6.0451 to 6.2492
 
 ## Netlists
 

@@ -28,47 +28,47 @@ enabled one's, while the enabled macro still delivers more charge over the first
 
 | Step (mA) | Trim code | First droop, enabled (mV) | First droop, disabled (mV) | Reduction (%) | Damping ratio, enabled | Damping ratio, disabled | Enabled droop per mA (mV/mA) | Peak current, enabled (mA) | Peak current, disabled (mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4 | 3 | 27.52 | 35.23 | 21.9 | 0.134 | 0.0258 | 6.88 | 1.23 | 0.63 |
-| 6 | 3 | 44.07 | 52.85 | 16.6 | 0.154 | 0.0258 | 7.34 | 1.49 | 0.96 |
-| 8 | 3 | 61.80 | 70.47 | 12.3 | 0.168 | 0.0258 | 7.72 | 1.64 | 1.28 |
-| 10 | 3 | 79.92 | 88.01 | 9.2 | 0.163 | 0.0258 | 7.99 | 1.77 | 1.55 |
-| 12 | 3 | 98.12 | 105.69 | 7.2 | 0.157 | 0.0258 | 8.18 | 1.88 | 1.91 |
+| 4 | 3 | 27.52 | 35.33 | 22.1 | 0.134 | 0.0240 | 6.88 | 1.23 | 0.62 |
+| 6 | 3 | 44.08 | 52.99 | 16.8 | 0.154 | 0.0240 | 7.35 | 1.49 | 0.95 |
+| 8 | 3 | 61.82 | 70.66 | 12.5 | 0.168 | 0.0240 | 7.73 | 1.64 | 1.26 |
+| 10 | 3 | 79.96 | 88.27 | 9.4 | 0.162 | 0.0240 | 8.00 | 1.76 | 1.53 |
+| 12 | 3 | 98.17 | 105.97 | 7.4 | 0.157 | 0.0240 | 8.18 | 1.87 | 1.89 |
 
 ## slow
 
 | Step (mA) | Trim code | First droop, enabled (mV) | First droop, disabled (mV) | Reduction (%) | Damping ratio, enabled | Damping ratio, disabled | Enabled droop per mA (mV/mA) | Peak current, enabled (mA) | Peak current, disabled (mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4 | 4 | 28.68 | 34.95 | 18.0 | 0.162 | 0.0262 | 7.17 | 1.11 | 0.68 |
-| 6 | 4 | 45.89 | 52.43 | 12.5 | 0.181 | 0.0262 | 7.65 | 1.30 | 1.03 |
-| 8 | 4 | 63.97 | 69.91 | 8.5 | 0.183 | 0.0262 | 8.00 | 1.42 | 1.36 |
-| 10 | 4 | 82.23 | 87.37 | 5.9 | 0.171 | 0.0262 | 8.22 | 1.52 | 1.68 |
-| 12 | 4 | 100.65 | 104.85 | 4.0 | 0.163 | 0.0262 | 8.39 | 1.62 | 2.05 |
+| 4 | 4 | 28.69 | 35.04 | 18.1 | 0.162 | 0.0245 | 7.17 | 1.11 | 0.67 |
+| 6 | 4 | 45.92 | 52.56 | 12.6 | 0.181 | 0.0245 | 7.65 | 1.30 | 1.02 |
+| 8 | 4 | 64.00 | 70.08 | 8.7 | 0.182 | 0.0245 | 8.00 | 1.41 | 1.35 |
+| 10 | 4 | 82.33 | 87.55 | 6.0 | 0.171 | 0.0245 | 8.23 | 1.51 | 1.65 |
+| 12 | 4 | 100.71 | 105.11 | 4.2 | 0.162 | 0.0245 | 8.39 | 1.61 | 2.03 |
 
 ## fast
 
 | Step (mA) | Trim code | First droop, enabled (mV) | First droop, disabled (mV) | Reduction (%) | Damping ratio, enabled | Damping ratio, disabled | Enabled droop per mA (mV/mA) | Peak current, enabled (mA) | Peak current, disabled (mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4 | 3 | 27.21 | 35.50 | 23.4 | 0.117 | 0.0257 | 6.80 | 1.29 | 0.59 |
-| 6 | 3 | 42.80 | 53.25 | 19.6 | 0.131 | 0.0257 | 7.13 | 1.64 | 0.89 |
-| 8 | 3 | 59.88 | 71.00 | 15.7 | 0.149 | 0.0257 | 7.48 | 1.85 | 1.17 |
-| 10 | 3 | 77.54 | 88.75 | 12.6 | 0.157 | 0.0257 | 7.75 | 2.02 | 1.48 |
-| 12 | 3 | 95.50 | 106.50 | 10.3 | 0.154 | 0.0257 | 7.96 | 2.16 | 1.76 |
+| 4 | 3 | 27.23 | 35.60 | 23.5 | 0.117 | 0.0237 | 6.81 | 1.29 | 0.59 |
+| 6 | 3 | 42.83 | 53.41 | 19.8 | 0.130 | 0.0237 | 7.14 | 1.63 | 0.88 |
+| 8 | 3 | 59.92 | 71.21 | 15.9 | 0.149 | 0.0237 | 7.49 | 1.85 | 1.16 |
+| 10 | 3 | 77.59 | 89.01 | 12.8 | 0.156 | 0.0237 | 7.76 | 2.01 | 1.47 |
+| 12 | 3 | 95.56 | 106.81 | 10.5 | 0.154 | 0.0237 | 7.96 | 2.15 | 1.74 |
 
 ## Reduction
 
-- typical: the reduction is 21.9% at 4 mA and 7.2% at 12 mA, and falls below 10% from 10 mA. In the first droop the enabled macro delivers at most 1.23 mA at 4 mA, 0.60 mA more than the disabled one, and 1.88 mA at 12 mA, 0.03 mA less than the disabled one.
-- slow: the reduction is 18.0% at 4 mA and 4.0% at 12 mA, and falls below 10% from 8 mA. In the first droop the enabled macro delivers at most 1.11 mA at 4 mA, 0.43 mA more than the disabled one, and 1.62 mA at 12 mA, 0.43 mA less than the disabled one.
-- fast: the reduction is 23.4% at 4 mA and 10.3% at 12 mA, and stays at 10% or more up to 12 mA. In the first droop the enabled macro delivers at most 1.29 mA at 4 mA, 0.70 mA more than the disabled one, and 2.16 mA at 12 mA, 0.41 mA more than the disabled one.
+- typical: the reduction is 22.1% at 4 mA and 7.4% at 12 mA, and falls below 10% from 10 mA. In the first droop the enabled macro delivers at most 1.23 mA at 4 mA, 0.61 mA more than the disabled one, and 1.87 mA at 12 mA, 0.02 mA less than the disabled one.
+- slow: the reduction is 18.1% at 4 mA and 4.2% at 12 mA, and falls below 10% from 8 mA. In the first droop the enabled macro delivers at most 1.11 mA at 4 mA, 0.44 mA more than the disabled one, and 1.61 mA at 12 mA, 0.42 mA less than the disabled one.
+- fast: the reduction is 23.5% at 4 mA and 10.5% at 12 mA, and stays at 10% or more up to 12 mA. In the first droop the enabled macro delivers at most 1.29 mA at 4 mA, 0.70 mA more than the disabled one, and 2.15 mA at 12 mA, 0.41 mA more than the disabled one.
 
 ## Rows
 
 These are the rows that signoff judged in these runs, as it printed them. The droop row holds
 at typical only, and its limit is for the 4 mA step.
 
-- droop, missed on the schematic: 4.01025 % (at least 8) at slow istep=12m; 15 values from 4.0103 to 23.353, 3 outside
-- stability, met on the schematic: 0.117254 (at least 0.03) at fast istep=4m; 15 values from 0.11725 to 0.18278
-- enable_step, met on the schematic: 16.3434 mV (at most 17) at fast istep=4m; 15 values from 12.03 to 16.343
-- disable_step, met on the schematic: 10.0738 mV (at most 17) at fast istep=4m; 15 values from 5.8827 to 10.074
+- droop, missed on the schematic: 4.19065 % (at least 8) at slow istep=12m; 15 values from 4.1906 to 23.513, 3 outside
+- stability, met on the schematic: 0.116909 (at least 0.03) at fast istep=4m; 15 values from 0.11691 to 0.1823
+- enable_step, met on the schematic: 16.5757 mV (at most 17) at fast istep=4m; 15 values from 12.057 to 16.576
+- disable_step, met on the schematic: 9.95499 mV (at most 17) at fast istep=4m; 15 values from 5.9463 to 9.955
 
 ## Netlists
 
