@@ -266,6 +266,7 @@ extracted core (control and bias as schematics), at the corners given.
      - The weak gate that ties the follower's gate to the replica is 0.3u/0.13u (was 0.3u/0.6u),
        about 15 kohm: the coupling corner moves to about 5 MHz and the error goes in about 30 ns.
        C_eff at 150 MHz falls from 87.9 to 85.9 pF at typical.
-     - wake row at every corner (8.3 to 11.7 ns extracted); the crossing record
-       (doc/records/crossings.md: 14.6 ns at ss, 1.08 V, 85 C, bcs); the typical table of `make`
-       (15.4 ns on the core's schematic).
+     - wake row at every corner (8.4 to 14.7 ns extracted, sign-off run); the crossing record
+       (doc/records/crossings.md: 15.7 ns at ss, 1.08 V, 85 C, bcs); the typical table of `make`
+       (16.0 ns on the core's schematic). These rose from 8.3 to 11.7, 14.6 and 15.4 ns with the
+       kick reservoir's switch and the faster wake footer (doc/notes/inputs-short-of-tap-at-fast-hot-low.md).
