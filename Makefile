@@ -14,7 +14,7 @@ all: results plots
 
 # the Python packages that the measurements, plots and tests import, from PyPI
 $(PACKAGES):
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest klayout
 	@mkdir -p $(dir $@) && touch $@
 
 # the Verilog-A model, which every simulation loads

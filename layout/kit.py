@@ -59,18 +59,33 @@ def wire(cell, name, x1, y1, x2, y2, width=0.3):
     box(cell, name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def cuts(cell, name, x1, y1, x2, y2):
-    """A box filled with cuts, centred, at the array pitch of the layer."""
+def cut_array(name, x1, y1, x2, y2):
+    """A box filled with cuts, centred, at the array pitch of the layer, as a region."""
     size, space = CUT_SIZES.get(name, (0.19, 0.29))
     columns = max(1, int((x2 - x1 - size) / (size + space) + 1e-6) + 1)
     rows = max(1, int((y2 - y1 - size) / (size + space) + 1e-6) + 1)
     x0 = x1 + (x2 - x1 - (columns * size + (columns - 1) * space)) / 2
     y0 = y1 + (y2 - y1 - (rows * size + (rows - 1) * space)) / 2
-    shapes = cell.shapes(layer(name))
+    found = db.Region()
     for column in range(columns):
         for row in range(rows):
             x, y = snap(x0 + column * (size + space)), snap(y0 + row * (size + space))
-            shapes.insert(db.DBox(x, y, x + size, y + size))
+            found.insert(db.DBox(x, y, x + size, y + size).to_itype(layout.dbu))
+    return found
+
+
+def cuts(cell, name, x1, y1, x2, y2):
+    """A box filled with cuts, centred, at the array pitch of the layer."""
+    cell.shapes(layer(name)).insert(cut_array(name, x1, y1, x2, y2))
+
+
+def cuts_inside(cell, name, x1, y1, x2, y2, *regions):
+    """Cuts over the box, inset by 0.05 um, kept only where every region encloses them by 0.05 um."""
+    found = cut_array(name, x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+    for region in regions:
+        found = found.inside(region.sized(-50))
+    cell.shapes(layer(name)).insert(found)
+    return found.count()
 
 
 def stack(cell, bottom, top, x1, y1, x2, y2):

@@ -34,3 +34,54 @@ def test_layout_builds_at_once_all_finish(tmp_path):
         capture_output=True, text=True, timeout=300)
     assert same.returncode == 0, same.stderr
     assert same.stdout.strip() == "True", "builds at once drew different cores"
+
+
+# LAYER PLAN
+# blocks under the load array keep to Metal3 and below; the core puts Via3 over them itself
+ABOVE_METAL3 = {(49, 0): "Via3", (50, 0): "Metal4", (66, 0): "Via4", (67, 0): "Metal5",
+                (125, 0): "TopVia1", (126, 0): "TopMetal1", (36, 0): "MIM", (129, 0): "Vmim"}
+
+
+def blocks_above_metal3(layout, top_name="coupledecap_core", array_name="coupledecap_load"):
+    """For each instance under the array: its cell's name and the layers above Metal3 it draws on."""
+    import klayout.db as db
+    top = layout.cell(top_name)
+    array = next(inst for inst in top.each_inst() if inst.cell.name == array_name)
+    under = {}
+    for inst in top.each_inst():
+        if inst.cell.name == array_name or not inst.bbox().overlaps(array.bbox()):
+            continue
+        found = set()
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            name = ABOVE_METAL3.get((info.layer, info.datatype))
+            if name and not db.Region(inst.cell.begin_shapes_rec(index)).is_empty():
+                found.add(name)
+        under[inst.cell.name] = sorted(found | set(under.get(inst.cell.name, [])))
+    return under
+
+
+def built_core(tmp_path):
+    assert Path(PYTHON_EXE).exists(), f"{PYTHON_EXE} (PYTHON_EXE) is needed to draw the core"
+    path = tmp_path / "core.gds"
+    run = subprocess.run([PYTHON_EXE, str(ROOT / "layout" / "coupledecap_core.py"), str(path)],
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def test_blocks_under_the_array_keep_below_metal4(tmp_path):
+    under = blocks_above_metal3(built_core(tmp_path))
+    assert {"coupledecap_wake", "coupledecap_amplifier", "coupledecap_driver", "coupledecap_switch"} <= set(under)
+    assert {name: layers for name, layers in under.items() if layers} == {}
+
+
+def test_layer_plan_check_finds_a_metal4_shape(tmp_path):
+    import klayout.db as db
+    layout = built_core(tmp_path)
+    amplifier = layout.cell("coupledecap_amplifier")
+    amplifier.shapes(layout.layer(50, 0)).insert(db.Box(0, 0, 1000, 1000))
+    assert blocks_above_metal3(layout)["coupledecap_amplifier"] == ["Metal4"]
