@@ -40,8 +40,8 @@ SAMPLES = 30
 SUMMARY = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 
 
-def sim_command(config, benches, corners, out, samples=None, at=None):
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", JOBS, "--out", out]
+def sim_command(config, benches, corners, out, samples=None, at=None, jobs=JOBS):
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(jobs), "--out", out]
     if samples is not None:
         command += ["--samples", str(samples)]
     for name, values in (at or {}).items():
@@ -53,15 +53,21 @@ def simulate(config, benches, corners, out, samples=None, at=None):
     return run_sim(sim_command(config, benches, corners, out, samples, at), out)
 
 
-def run_sim(command, out):
-    """One 'signoff sim' run; its whole output is kept beside the run folders."""
+def run_logged(command, out, log="sim.log"):
+    """(exit status, output) of one signoff command run from the project's root; the output is kept in OUT/LOG."""
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = run.stdout + run.stderr
     Path(ROOT, out).mkdir(parents=True, exist_ok=True)
-    Path(ROOT, out, "sim.log").write_text(text)
+    Path(ROOT, out, log).write_text(text)
+    return run.returncode, text
+
+
+def run_sim(command, out):
+    """One 'signoff sim' run; its whole output is kept beside the run folders."""
+    status, text = run_logged(command, out)
     # exit 1 is a missed row, which the record shows; anything else is a failed run
-    if run.returncode not in (0, 1):
-        raise SystemExit(f"records: signoff sim exited with {run.returncode}:\n{text[-2000:]}")
+    if status not in (0, 1):
+        raise SystemExit(f"records: signoff sim exited with {status}:\n{text[-2000:]}")
     return text
 
 
