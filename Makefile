@@ -7,7 +7,7 @@ BENCHES := ac resonance droop driver wake rewake idd startup function trim ampli
 RESULTS := build/results
 PACKAGES := build/.python-packages
 
-.PHONY: all model results plots layout test pytest signoff pending crossings corners droopsteps currents sweeps frames clean
+.PHONY: all model results plots layout test pytest signoff pending crossings corners droopsteps currents sweeps frames wiring clean
 .NOTPARALLEL: test
 
 all: results plots
@@ -62,6 +62,12 @@ $(RECORDS): $(PACKAGES) $(MODEL) layout
 $(MODEL_RECORDS): $(PACKAGES) $(MODEL)
 	@mkdir -p doc/records
 	$(PYTHON) -m coupledecap.model_records $@
+
+# the core extracted with resistance as well: series resistance of the load's current paths, and the
+# resonance and ac benches beside the capacitance-only extraction
+wiring: $(PACKAGES) $(MODEL) layout
+	@mkdir -p doc/records
+	$(PYTHON) -m coupledecap.wiring
 
 test: pytest signoff pending
 

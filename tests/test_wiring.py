@@ -1,0 +1,201 @@
+import pytest
+
+from coupledecap import wiring
+from coupledecap.wiring import NetlistError
+
+
+def between(text, group_a, group_b):
+    return wiring.resistance_between(wiring.read_resistors(text), group_a, group_b)
+
+
+# RESISTANCE BETWEEN GROUPS
+def test_series():
+    assert between("R1 a m 1\nR2 m b 2.5\n", ["a"], ["b"]) == pytest.approx(3.5)
+
+
+def test_parallel():
+    assert between("R1 a b 2\nR2 a b 2\nR3 b a 4\n", ["a"], ["b"]) == pytest.approx(0.8)
+
+
+def test_suffixes_and_continuation():
+    assert between("R1 a m 1k\nR2 m\n+ b 500m\n", ["a"], ["b"]) == pytest.approx(1000.5)
+
+
+def test_balanced_bridge_ignores_its_middle():
+    text = "R1 a c 1\nR2 c b 2\nR3 a d 1\nR4 d b 2\nR5 c d 7\n"
+    assert between(text, ["a"], ["b"]) == pytest.approx(1.5)
+
+
+def test_unbalanced_bridge():
+    # by symmetry v(c) = 4/7 and v(d) = 3/7 with 1 V across, so 5/7 A flows
+    text = "R1 a c 1\nR2 c b 2\nR3 a d 2\nR4 d b 1\nR5 c d 1\n"
+    assert between(text, ["a"], ["b"]) == pytest.approx(1.4)
+
+
+def test_groups_are_shorted():
+    text = "R1 a1 b1 2\nR2 a2 b2 2\nR3 a1 a2 1000\n"
+    assert between(text, ["a1", "a2"], ["b1", "b2"]) == pytest.approx(1.0)
+
+
+def test_a_dangling_branch_carries_nothing():
+    text = "R1 a b 1\nR2 b stub 5\nRfloat x 0 1e15\n"
+    assert between(text, ["a"], ["b"]) == pytest.approx(1.0)
+
+
+def test_a_node_in_both_groups_is_a_short():
+    assert between("R1 a b 1\n", ["a", "b"], ["b"]) == 0.0
+
+
+# FAILURES
+def test_missing_node_fails():
+    with pytest.raises(NetlistError, match="no resistor reaches c"):
+        between("R1 a b 1\n", ["a"], ["c"])
+
+
+def test_open_path_fails():
+    with pytest.raises(NetlistError, match="no resistor path"):
+        between("R1 a m 1\nR2 n b 1\n", ["a"], ["b"])
+
+
+@pytest.mark.parametrize("line", ["R1 a b\n", "R1 a b one\n", "R1 a b 0\n", "R1 a b -2\n", "+ b 1\n"])
+def test_garbled_line_fails(line):
+    with pytest.raises(NetlistError):
+        wiring.read_resistors(line)
+
+
+def test_empty_group_fails():
+    with pytest.raises(NetlistError):
+        between("R1 a b 1\n", [], ["b"])
+
+
+# PATHS IN AN EXTRACTED CORE
+CORE = """* coupledecap_core, extracted by Magic
+.subckt coupledecap_core VDD VSS clamp
+X0 out__t1 clamp__t0 VSS__t1 VSS__t9 sg13_lv_nmos w=5.5u l=0.13u
+X1 VSS__t2 clamp__t0 out__t2 VSS__t9 sg13_lv_nmos w=5.5u l=0.13u
+X2 fold__t0 xdriver_fgate__t0 out__t3 VSS__t9 sg13_lv_nmos w=5u l=0.13u
+X3 VDD__t1 out__t4 cap_cmim l=57.9u w=57.9u
+X4 VDD__t2 out__t5 cap_cmim l=57.9u w=57.9u
+Rw0 VDD VDD__t1 0.1
+Rw1 VDD VDD__t2 0.1
+Rw2 VSS VSS__t1 2
+Rw3 VSS VSS__t2 2
+Rw4 out__t1 out__t4 0.2
+Rw5 out__t2 out__t5 0.2
+Rw6 out__t4 out__t5 1
+Rw7 out__t3 out__t4 3
+Cw0 out__t4 VSS__t1 1f
+.ends coupledecap_core
+"""
+
+
+def test_core_paths():
+    paths = wiring.path_resistances(CORE)
+    assert paths["VDD"][2] == pytest.approx(0.05)
+    assert paths["VSS"][2] == pytest.approx(1.0)
+    assert paths["out"][2] == pytest.approx(3.0)
+    assert paths["switches"][2] == pytest.approx(0.1)
+    assert "2 fingers" in paths["VSS"][1]
+
+
+def test_core_path_that_cannot_be_solved_is_kept_as_a_failure():
+    paths = wiring.path_resistances(CORE.replace("Rw7 out__t3 out__t4 3\n", ""))
+    assert paths["out"][2].startswith("not measured: no resistor reaches out__t3")
+    assert paths["VSS"][2] == pytest.approx(1.0)
+
+
+def test_core_without_switches_fails():
+    text = "\n".join(line for line in CORE.splitlines() if "clamp__t0" not in line)
+    with pytest.raises(NetlistError, match="gating switch"):
+        wiring.path_groups(text)
+
+
+def test_switch_off_its_nets_fails():
+    with pytest.raises(NetlistError, match="not out and VSS"):
+        wiring.path_groups(CORE.replace("X0 out__t1 clamp__t0 VSS__t1", "X0 out__t1 clamp__t0 fold__t1"))
+
+
+# RECORD
+def test_record_prints_failures_and_misses():
+    figures = {("resonance", "slow"): {"peak_disabled_ohm": [183.8], "peak_enabled_ohm": [28.3],
+                                       "peak_reduction_db": [16.0, 16.1]}}
+    figures |= {("ac", corner): {"ceff_150_pf": [90.0], "port_conductance_ms": [0.1], "port_inductive_mhz": [516.0]}
+                for corner in wiring.AC_CORNERS}
+    command = ["signoff", "sim", "x.toml", "ac"]
+    plain = {"command": command, "status": 0, "resistors": 0, "verdict": "Not a sign-off.",
+             "netlist": ["coupledecap_core, extracted by Magic"]}
+    results = {
+        "c": {"figures": figures, "said": {}, "runs": [plain], "text": "row ceff_150, met: 90 pF\n"},
+        "rc": {"figures": {key: {} for key in figures}, "said": {("ac", "fast"): "ngspice failed"},
+               "runs": [dict(plain, status=2, resistors=None, verdict="", netlist=[]),
+                        dict(plain, status=1)], "text": ""},
+    }
+    paths = {"VSS": ("VSS port", "sources", 3.96), "out": ("out", "plates", "not measured: no resistor reaches x")}
+    extraction = {"command": ["signoff", "extract", "records/wiring.toml"], "status": 0, "text": ""}
+    text = wiring.markdown(extraction, paths, results)
+    assert "Generated by `make wiring`" in text
+    assert "| VSS | VSS port | sources | 3.960 | missed, 13.2 times the budget |" in text
+    assert "| out | out | plates | | failed: not measured: no resistor reaches x |" in text
+    assert "| ac | fast | C_eff at 150 MHz (pF) | 90 | failed: ngspice failed |  |" in text
+    assert "| ac | typical | C_eff at 150 MHz (pF) | 90 | failed: no run |  |" in text
+    assert "| ac | slow | port turns inductive (MHz) | 516 | failed: no run |  |" in text
+    assert "| resonance | slow | disabled grid peak (ohm) | 183.8 | failed: no run |  |" in text
+    assert "| resonance | slow | peak reduction (dB) | failed: peak_reduction_db printed 2 times |" in text
+    assert "failed, exit status 2 | no netlist |" in text
+    assert "| ran, but its core has no wire resistor | 0 |" in text
+    assert "- capacitance only, ac: Not a sign-off.; coupledecap_core, extracted by Magic" in text
+    assert "- with resistance, ac: no netlist" in text
+    assert "- capacitance only: ceff_150, met: 90 pF" in text
+
+
+def test_record_shows_a_failed_extraction():
+    extraction = {"command": ["signoff", "extract"], "status": 1, "text": "FAIL  coupledecap_core: Magic wrote no resistor\n"}
+    figures = {("resonance", "slow"): {}} | {("ac", corner): {} for corner in wiring.AC_CORNERS}
+    results = {kind: {"figures": figures, "said": {}, "runs": [], "text": ""} for kind in wiring.EXTRACTIONS}
+    text = wiring.markdown(extraction, None, results)
+    assert "failed with exit status 1" in text
+    assert "FAIL  coupledecap_core: Magic wrote no resistor" in text
+    assert "| every path | | | not measured | failed: no netlist with resistance |" in text
+
+
+# KIT'S WIRE RESISTANCE
+RULES = """extract
+ style ngspice variants (),(lvs),(hrhc)
+variants (lvs)
+ substrate *psd
+variants (),(lvs)
+ resist (allm3)/metal3            88
+ contact via3           9000
+variants (hrhc),(hrlc)
+ resist (allm3)/metal3           103
+ contact via3          20000
+variants *
+ resist pres/active		260000
+"""
+
+
+def test_kit_resistances_by_variant():
+    found = wiring.kit_resistances(RULES)
+    assert found[""] == {"metal3": pytest.approx(0.088), "via3": pytest.approx(9.0)}
+    assert found["hrhc"] == {"metal3": pytest.approx(0.103), "via3": pytest.approx(20.0)}
+    assert "pres/active" not in str(found)
+
+
+def test_kit_table_says_when_the_rules_are_missing(tmp_path):
+    assert wiring.kit_table(tmp_path / "none.tech")[0].startswith("The kit's Magic extraction rules could not be read")
+
+
+def test_inductive_bound_when_the_sweep_ends_capacitive():
+    figures = {("resonance", "slow"): {}} | {("ac", corner): {"port_inductive_above_mhz": [10000.0]}
+                                             for corner in wiring.AC_CORNERS}
+    results = {kind: {"figures": figures, "said": {}, "runs": [], "text": ""} for kind in wiring.EXTRACTIONS}
+    rows = [row for row in wiring.figure_rows(results) if row[2] == "port turns inductive (MHz)"]
+    assert rows[0][3:] == ("none up to 10000", "none up to 10000", "")
+
+
+def test_change_between_both_extractions():
+    figures = {("resonance", "slow"): {"peak_disabled_ohm": [183.8]}} | {("ac", corner): {} for corner in wiring.AC_CORNERS}
+    resistive = {("resonance", "slow"): {"peak_disabled_ohm": [139.8]}} | {("ac", corner): {} for corner in wiring.AC_CORNERS}
+    results = {"c": {"figures": figures, "said": {}, "runs": [], "text": ""},
+               "rc": {"figures": resistive, "said": {}, "runs": [], "text": ""}}
+    assert wiring.figure_rows(results)[0] == ("resonance", "slow", "disabled grid peak (ohm)", "183.8", "139.8", "-44")
