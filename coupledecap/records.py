@@ -23,6 +23,7 @@ CROSSINGS = {
     "fast_hot_low": "ff, 1.08 V, 85 C, bcs passives",
     "slow_mos_bcs": "ss, 1.08 V, 85 C, bcs passives",
     "fast_mos_wcs": "ff, 1.32 V, -20 C, wcs passives",
+    "fast_hot": "ff, 1.32 V, 85 C, bcs passives",
 }
 REPORT_BENCHES = ["trim_drift", "ac"]
 REPORT_CORNERS = ["typical", "slow", "fast"]

@@ -96,28 +96,49 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 
 ## Layout
 
-The core (coupledecap_core) is drawn by one klayout.db script, layout/coupledecap_core.py, from the
-kit's PCells; `make layout` writes build/gds/coupledecap_core.gds. It is 153.8 by 178.9 um
-(27,515 um2), clean in the kit's KLayout DRC and matched by LVS in `signoff run signoff/core.toml`.
-Control and bias are not drawn yet and are simulated as schematics beside the extracted core.
+The core (coupledecap_core) is drawn from the kit's PCells by the scripts in layout/, one for each
+block as in cells/: load.py (the array and the gating switch), wake.py, amplifier.py and driver.py,
+with kit.py for the PCells, cuts, straps and labels, floorplan.py for the array's skeleton and the
+capacitor strip, and coupledecap_core.py, which places and wires them. `make layout` writes
+build/gds/coupledecap_core.gds. The core is 162.6 by 121.6 um (19,766 um2, against 27,515 um2 for
+the first drawing), clean in the kit's KLayout DRC and matched by LVS in
+`signoff run signoff/core.toml`. Control and bias are not drawn yet and are simulated as schematics
+beside the extracted core; their places under the array and their strip capacitors are kept free.
 
-- The four 57.9 um load units sit in a 2 x 2 array under one TopMetal1 VDD sheet. Their bottom
-  plates reach `out` through Via4 arrays on Metal5 tabs, and `out` runs as an 11 um Metal4 strap
-  in a 10 um channel between the columns, over the four 275 um gating switches.
-- The driver sits under the array with `out` at its right edge, the amplifier to its left so that
-  `drive` stays short, and the pulse generator, turned a quarter, left of the array.
+Every block sits under the load array, drawn to one layer plan:
+
+| Level | Content |
+|---|---|
+| TopMetal1 | VDD sheet over the array, which carries the load's top plates; a 3.4 um VSS stripe on each side of it |
+| MIM, Metal5 | four 57.9 um load units in a 2 x 2 array, each plate joined by a Metal5 tab to an `out` spine between the columns; VDD islands in the channel between the rows; XCC, XCD, XC1 and XC2 in a strip left of the array, each on its own plates |
+| Metal4 | VSS sheet under the array and the stripes, with 3 um holes on a 20 um grid (slit rule Slt.c); `out` islands over the driver's output and the gating switches; a VDD strip under the channel |
+| Metal1 to Metal3, devices | the amplifier, the pulse generator and the four 275 um gating switches under the lower row; the driver, mirrored, under the upper row; the blocks' VDD rails meet the VDD strip on the channel's centre line |
+
+- `out` drops from the plates through Via4 and Via3 arrays straight onto the follower and sink
+  and onto the switches' drain straps, and the switches' and the sink's sources rise through Via3
+  straight into the VSS sheet, which reaches the TopMetal1 stripes through Via4 and TopVia1 along
+  their length. doc/records/wiring.md (`make wiring`) gives each path's drawn resistance from an
+  extraction with resistance, beside the benches run on it.
 - The pair is one 12-finger diffusion in ABBA order with dummies at both ends. Each load resistor
   is two pieces, interleaved between dummies. The tail units and the driver's source units stand
   in rows with a dummy at each end, and the 25-copy wake leg of the replica matches the replica
   piece for piece.
+- Every block keeps to Metal3 and below, and a test (tests/test_layout.py) holds every cell placed
+  under the array to that. `inp`, `inn`, `nbias`, `pbias`, `drive` and `fgate` run under the
+  Metal4 sheet, away from the `out` islands.
+- The global density rules of the kit's density deck are for a whole chip with its fill, and the
+  MIMs' own plates cover 68 % of the core, so signoff/core.toml runs the DRC deck without the
+  density deck (doc/notes/metal4-sheet-holes-and-density.md gives the trial with it).
 
 Extracted wiring (capacitance only, summed from `signoff extract signoff/core.toml coupledecap_core`)
-is 514 fF on `out`, 28 fF on `drive` and 60 fF on `fold`, against the 120, 15 and 10 fF that the
-schematic estimated.
+is 1,298 fF on `out`, most of it the Metal5 plates over the VSS sheet, 36.8 fF on `drive`, 28.4 fF
+on `fgate` and 65.7 fF on `fold`.
 
 ![Core layout](doc/layout.png)
 
-The picture is drawn by `klayout -zz -r layout/layout_png.py` (part of `make plots`).
+The picture is drawn by `klayout -zz -r layout/layout_png.py` (part of `make plots`), with the
+Metal4 sheet, the Metal5 plates and the TopMetal1 sheet left out so that the blocks under the array
+show.
 
 ## Results
 

@@ -21,10 +21,10 @@ Each path is held to 0.3 ohm of drawn metal and cuts.
 
 | Path | From | To | Resistance (ohm) | Result |
 |---|---|---|---|---|
-| VDD | VDD port | load units' top plates (4) | 0.037 | met |
-| VSS | VSS port | gating switches' sources (200 fingers) | 3.957 | missed, 13.2 times the budget |
-| out | driver's out diffusion (24 fingers) | load units' bottom plates (4) | 3.057 | missed, 10.2 times the budget |
-| switches | gating switches' drains (200 fingers) | load units' bottom plates (4) | 0.081 | met |
+| VDD | VDD port | load units' top plates (4) | 0.004 | met |
+| VSS | VSS port | gating switches' sources (200 fingers) | 0.553 | missed, 1.8 times the budget |
+| out | driver's out diffusion (24 fingers) | load units' bottom plates (4) | 0.316 | missed, 1.1 times the budget |
+| switches | gating switches' drains (200 fingers) | load units' bottom plates (4) | 0.071 | met |
 
 ## Kit's wire resistance
 
@@ -51,21 +51,21 @@ corner, which would go with the wcs passives of the slow corners, is not applied
 
 | Bench | Corner | Figure | Capacitance only | With resistance | Change |
 |---|---|---|---|---|---|
-| resonance | slow | disabled grid peak (ohm) | 183.8 | 139.8 | -44 |
-| resonance | slow | enabled grid peak (ohm) | 28.11 | 25.79 | -2.32 |
-| resonance | slow | peak reduction (dB) | 16.31 | 14.68 | -1.63 |
-| ac | typical | C_eff at 150 MHz (pF) | 85.81 | 89.31 | +3.51 |
-| ac | typical | least port conductance (mS) | 1.529 | 1.507 | -0.0227 |
-| ac | typical | port turns inductive (MHz) | 480.7 | 439.6 | -41.1 |
-| ac | slow | C_eff at 150 MHz (pF) | 87.64 | 91.47 | +3.83 |
-| ac | slow | least port conductance (mS) | 2.857 | 2.831 | -0.0265 |
-| ac | slow | port turns inductive (MHz) | 391.9 | 364.3 | -27.6 |
-| ac | slow_cold | C_eff at 150 MHz (pF) | 97.24 | 100.5 | +3.23 |
-| ac | slow_cold | least port conductance (mS) | 3.761 | 3.723 | -0.0377 |
-| ac | slow_cold | port turns inductive (MHz) | 439 | 402.6 | -36.4 |
-| ac | fast | C_eff at 150 MHz (pF) | 81.73 | 84.75 | +3.03 |
-| ac | fast | least port conductance (mS) | 1.387 | 1.36 | -0.0277 |
-| ac | fast | port turns inductive (MHz) | 581.3 | 523.2 | -58.1 |
+| resonance | slow | disabled grid peak (ohm) | 183.8 | 167.3 | -16.4 |
+| resonance | slow | enabled grid peak (ohm) | 28.25 | 26.59 | -1.66 |
+| resonance | slow | peak reduction (dB) | 16.27 | 15.98 | -0.288 |
+| ac | typical | C_eff at 150 MHz (pF) | 85.75 | 87.22 | +1.47 |
+| ac | typical | least port conductance (mS) | 1.529 | 1.504 | -0.0252 |
+| ac | typical | port turns inductive (MHz) | 471.3 | 445.8 | -25.4 |
+| ac | slow | C_eff at 150 MHz (pF) | 87.84 | 89.48 | +1.64 |
+| ac | slow | least port conductance (mS) | 2.857 | 2.828 | -0.0296 |
+| ac | slow | port turns inductive (MHz) | 385.6 | 368.5 | -17 |
+| ac | slow_cold | C_eff at 150 MHz (pF) | 97.29 | 98.15 | +0.858 |
+| ac | slow_cold | least port conductance (mS) | 3.761 | 3.714 | -0.047 |
+| ac | slow_cold | port turns inductive (MHz) | 430.6 | 409.2 | -21.4 |
+| ac | fast | C_eff at 150 MHz (pF) | 81.54 | 82.64 | +1.1 |
+| ac | fast | least port conductance (mS) | 1.387 | 1.357 | -0.0299 |
+| ac | fast | port turns inductive (MHz) | 568.7 | 532.4 | -36.3 |
 
 ## Runs
 
@@ -73,22 +73,22 @@ corner, which would go with the wcs passives of the slow corners, is not applied
 |---|---|---|---|
 | capacitance only | `signoff sim signoff/coupledecap.toml ac --corner typical,slow,slow_cold,fast -j 1 --out build/records/wiring/c/ac --samples 0` | ran | 0 |
 | capacitance only | `signoff sim signoff/coupledecap.toml resonance --corner slow -j 1 --out build/records/wiring/c/resonance --samples 0` | ran | 0 |
-| with resistance | `signoff sim records/wiring.toml ac --corner typical,slow,slow_cold,fast -j 1 --out build/records/wiring/rc/ac --samples 0` | ran | 6125 |
-| with resistance | `signoff sim records/wiring.toml resonance --corner slow -j 1 --out build/records/wiring/rc/resonance --samples 0` | ran | 6125 |
+| with resistance | `signoff sim records/wiring.toml ac --corner typical,slow,slow_cold,fast -j 1 --out build/records/wiring/rc/ac --samples 0` | ran | 8108 |
+| with resistance | `signoff sim records/wiring.toml resonance --corner slow -j 1 --out build/records/wiring/rc/resonance --samples 0` | ran | 8108 |
 
 ## Rows
 
 The rows that signoff judged in these runs, as it printed them. It calls them schematic figures
 because control and bias are schematics, while the core is extracted in every run (see Netlists).
 
-- capacitance only: ceff_150, met on the schematic: 81.7266 pF (at least 40) at fast; 4 values from 81.727 to 97.245
-- capacitance only: ceff_500, missed on the schematic: -897.381 pF (at least 30) at typical; 4 values from -897.38 to 279.44, 3 outside
+- capacitance only: ceff_150, met on the schematic: 81.5385 pF (at least 40) at fast; 4 values from 81.538 to 97.293
+- capacitance only: ceff_500, missed on the schematic: -575.648 pF (at least 30) at typical; 4 values from -575.65 to 315.75, 3 outside
 - capacitance only: port_passive, met on the schematic: 1.38731 mS (at least 0) at fast; 4 values from 1.3873 to 3.7609
-- capacitance only: peak_impedance, met on the schematic: 16.3074 dB (at least 6) at slow
-- capacitance only: peak_disabled, missed on the schematic: 183.7734 ohm (at least 190) at slow
-- with resistance: ceff_150, met on the schematic: 84.7533 pF (at least 40) at fast; 4 values from 84.753 to 100.48
-- with resistance: ceff_500, missed on the schematic: -254.244 pF (at least 30) at typical; 4 values from -254.24 to 854.19, 3 outside
-- with resistance: peak_impedance, met on the schematic: 14.6781 dB (at least 6) at slow
+- capacitance only: peak_impedance, met on the schematic: 16.2654 dB (at least 6) at slow
+- capacitance only: peak_disabled, missed on the schematic: 183.7618 ohm (at least 190) at slow
+- with resistance: ceff_150, met on the schematic: 82.6387 pF (at least 40) at fast; 4 values from 82.639 to 98.151
+- with resistance: ceff_500, missed on the schematic: -279.415 pF (at least 30) at typical; 4 values from -279.42 to 606.88, 3 outside
+- with resistance: peak_impedance, met on the schematic: 15.9773 dB (at least 6) at slow
 
 ## Netlists
 
