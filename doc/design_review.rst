@@ -270,3 +270,55 @@ extracted core (control and bias as schematics), at the corners given.
        (doc/records/crossings.md: 15.7 ns at ss, 1.08 V, 85 C, bcs); the typical table of `make`
        (16.0 ns on the core's schematic). These rose from 8.3 to 11.7, 14.6 and 15.4 ns with the
        kick reservoir's switch and the faster wake footer (doc/notes/inputs-short-of-tap-at-fast-hot-low.md).
+
+Review after the core was drawn, and of the layer plan for the whole macro
+--------------------------------------------------------------------------
+
+A third reading covered the drawn core, the model and the plan for the whole macro, with single
+benches at one corner and a trial of the kit's DRC deck on a floorplan. Cases D10 to D12 are on the
+design as built, F1 to F4 on the layer plan. The figures after the fix come from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D11
+     - The extraction is capacitance only, and the drawn paths that carry the load's current had
+       ohms in them: 3.96 ohm from the VSS pin to the gating switches' sources and 3.06 ohm from
+       the driver's output to the plates. With them the disabled grid peak at slow falls from
+       183.8 to 139.8 ohm and the port turns inductive 41 MHz lower at typical.
+     - false figure on a listed miss; costs margin
+     - The core redrawn under its array: the switches' and the sink's sources rise straight into a
+       Metal4 VSS sheet under the array, which rises to TopMetal1 stripes, and `out` drops from the
+       plates straight onto the driver's output and the switches' drains. VSS now 0.553 ohm (from
+       the pin at the foot of the left stripe), `out` 0.316 ohm, the switches' drains 0.071 ohm;
+       the disabled peak at slow is 167.3 ohm with resistance against 183.8 ohm without.
+     - doc/records/wiring.md (`make wiring`, resonance at slow and ac at the four corners on the
+       core extracted with and without resistance); the VSS and `out` figures over the 0.3 ohm
+       budget stand in signoff/pending.
+   * - F1
+     - A solid Metal4 sheet under the array fails the kit's slit rule Slt.c.M4.
+     - blocks DRC
+     - The sheet is holed on a fixed 20 um grid with bare 3 um openings, since the deck refuses a
+       drawn slit under a MIM (Slt.e1). Via3 onto the sheet is placed only where the sheet is.
+     - The floorplan alone clean in the kit's DRC (a solid sheet gave Slt.c.M4 twice); core.toml's
+       DRC; doc/notes/metal4-sheet-holes-and-density.md gives the density deck's global rules.
+   * - F2
+     - Blocks drawn on Metal4 to TopMetal1, with cap_cmims of their own, cannot sit under the array.
+     - forces rework
+     - Every block is drawn on Metal1 to Metal3 only, and XCC, XCD, XC1 and XC2 sit in a strip left
+       of the array, with places kept there for XCp, XCg and XCla.
+     - tests/test_layout.py (no cell placed under the array draws on Via3 or above, and the check
+       finds a planted Metal4 shape); LVS of the core.
+   * - F4
+     - A VSS pin on Metal4, or on TopMetal1 parallel to the grid's TopMetal2 stripes, is never
+       reached by the kit's power grid.
+     - the SoC team cannot connect VSS
+     - VDD is the TopMetal1 sheet over the array and VSS two vertical TopMetal1 stripes beside it,
+       3.4 um wide and the core's full height, raised from the sheet through Via4 and TopVia1.
+     - The pins and the LEF come with the whole macro; the power-grid record is made then.

@@ -12,6 +12,55 @@ The technique is the active decap of J. Gu, R. Harjani and C. H. Kim, "Design an
 Active Decoupling Capacitor Circuits for Power Supply Regulation in Digital ICs", IEEE Transactions
 on VLSI Systems, 2009, section II.
 
+## Block diagram
+
+```
+ VDD ──┬────────────┬───────────────┬──────────────────────┬───────────────── VDD
+       │            │               │                      │               ┌─┴─┐
+   ┌───┴────┐  ┌────┴─────┐   ┌─────┴──────┐        ┌──────┴───────┐       │C_L│ 20 pF
+EN─┤control ├─►│  bias    ├inp►  amplifier ├─drive─►│   driver     ├─out───┴─┬─┘
+TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupling│         │
+   │        ├─►│ TGs, C_c,├──►│ loads,     │  pbias►│ flipped      │      ┌──┴───┐
+   └──┬─────┘  │ reference│nbias tail units│        │ follower,    │      │ load │
+      │enable  └────┬─────┘   └────────────┘        │ shunt sink   │      │switch│
+   ┌──┴───┐  wake_b │                                └──────────────┘      └──┬───┘
+   │ wake ├─────────┴──────────────────────────────────────────────► clamp ──┘
+   └──────┘
+ VSS ────────────────────────────────────────────────────────────────────────── VSS
+```
+
+| Block | File | Function |
+|---|---|---|
+| coupledecap_control | cells/coupledecap_control.spice | EN and trim buffering, `te0..te2` = EN and TRIMk, the clamp driver, the enable delay and the re-arm latch |
+| coupledecap_wake | cells/coupledecap_wake.spice | active-low pulse `wake_b` after each rising enable |
+| coupledecap_bias | cells/coupledecap_bias.spice | Vgs over R reference cell, tail line, tap divider, coupling capacitors, self-bias gates |
+| coupledecap_amplifier | cells/coupledecap_amplifier.spice | NMOS pair with rppd loads, trimmed tail |
+| coupledecap_driver | cells/coupledecap_driver.spice | AC-coupled flipped voltage follower, trimmed source, replica bias |
+| coupledecap_load | cells/coupledecap_load.spice | 20 pF cap_cmim array and its gating switches |
+| coupledecap_core | cells/coupledecap_core.spice | the drawn core: wake, amplifier, driver and load, laid out by the scripts in layout/ |
+| coupledecap | cells/coupledecap.spice | top level: control, bias and the core, with estimated wire loads on the nets between bias and core |
+
+## Results
+
+The datasheet (doc/datasheet.md) gives the figures, plots and records for the SoC team. The
+figures below come from `signoff run signoff/coupledecap.toml` on this design, on the extracted
+core with control and bias simulated as schematics beside it. That run ends SIGNOFF OPEN, because
+the disabled grid peaks at 183.8 ohm at slow against the 190 ohm that the design review asks
+(row peak_disabled, a listed miss in signoff/pending after three attempts).
+
+| Figure | typical | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| C_eff at 150 MHz (pF) | 85.8 | 87.6 | 97.2 | 81.7 | at least 40 |
+| Peak grid impedance reduction (dB) | 15.6 | 16.3 | 16.2 | 15.1 | at least 6 |
+| First droop reduction, 4 mA step (%) | 22.1 | | | | at least 8 (typical only) |
+| Damping ratio of the grid ring | 0.134 | 0.162 | 0.148 | 0.117 | at least 0.03 |
+| Wake, EN to out within 20 mV (ns) | 11.8 | 14.7 | 11.1 | 8.4 | at most 20 |
+| Model against the macro, C_eff at 150 MHz (%) | 2.8 | 1.8 | 3.0 | 3.3 | at most 15 |
+
+`make results` puts every bench at typical on the core's schematic beside the extracted core, and
+the records outside CI (doc/records/) hold the 30-sample corner report, the corner crossings, the
+first droop against step size, the currents by trim code and the model's sweeps and frames.
+
 ## How it works
 
 The pair's gates sit at a tap near 0.7 VDD, set by an rppd divider and held by weak transmission
@@ -56,34 +105,6 @@ typical part trims to code 3. The
 tester model measures the enabled minus the disabled supply current at 1.2 V and 27 C and searches
 the bits by successive approximation, then keeps the nearer of the two codes that bracket 2.4 mA.
 Every bench that runs the macro enabled first runs this search on its own draw.
-
-## Block diagram
-
-```
- VDD ──┬────────────┬───────────────┬──────────────────────┬───────────────── VDD
-       │            │               │                      │               ┌─┴─┐
-   ┌───┴────┐  ┌────┴─────┐   ┌─────┴──────┐        ┌──────┴───────┐       │C_L│ 20 pF
-EN─┤control ├─►│  bias    ├inp►  amplifier ├─drive─►│   driver     ├─out───┴─┬─┘
-TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupling│         │
-   │        ├─►│ TGs, C_c,├──►│ loads,     │  pbias►│ flipped      │      ┌──┴───┐
-   └──┬─────┘  │ reference│nbias tail units│        │ follower,    │      │ load │
-      │enable  └────┬─────┘   └────────────┘        │ shunt sink   │      │switch│
-   ┌──┴───┐  wake_b │                                └──────────────┘      └──┬───┘
-   │ wake ├─────────┴──────────────────────────────────────────────► clamp ──┘
-   └──────┘
- VSS ────────────────────────────────────────────────────────────────────────── VSS
-```
-
-| Block | File | Function |
-|---|---|---|
-| coupledecap_control | cells/coupledecap_control.spice | EN and trim buffering, `te0..te2` = EN and TRIMk, the clamp driver, the enable delay and the re-arm latch |
-| coupledecap_wake | cells/coupledecap_wake.spice | active-low pulse `wake_b` after each rising enable |
-| coupledecap_bias | cells/coupledecap_bias.spice | Vgs over R reference cell, tail line, tap divider, coupling capacitors, self-bias gates |
-| coupledecap_amplifier | cells/coupledecap_amplifier.spice | NMOS pair with rppd loads, trimmed tail |
-| coupledecap_driver | cells/coupledecap_driver.spice | AC-coupled flipped voltage follower, trimmed source, replica bias |
-| coupledecap_load | cells/coupledecap_load.spice | 20 pF cap_cmim array and its gating switches |
-| coupledecap_core | cells/coupledecap_core.spice | the drawn core: wake, amplifier, driver and load, laid out by layout/coupledecap_core.py |
-| coupledecap | cells/coupledecap.spice | top level: control, bias and the core, with estimated wire loads on the nets between bias and core |
 
 ## Pins
 
@@ -140,27 +161,6 @@ The picture is drawn by `klayout -zz -r layout/layout_png.py` (part of `make plo
 Metal4 sheet, the Metal5 plates and the TopMetal1 sheet left out so that the blocks under the array
 show.
 
-## Results
-
-The datasheet (doc/datasheet.md) gives the figures, plots and records for the SoC team. The
-figures below come from `signoff run signoff/coupledecap.toml` on this design, on the extracted
-core with control and bias simulated as schematics beside it. That run ends SIGNOFF OPEN, because
-the disabled grid peaks at 183.8 ohm at slow against the 190 ohm that the design review asks
-(row peak_disabled, a listed miss in signoff/pending after three attempts).
-
-| Figure | typical | slow | slow_cold | fast | Limit |
-|---|---|---|---|---|---|
-| C_eff at 150 MHz (pF) | 85.8 | 87.6 | 97.2 | 81.7 | at least 40 |
-| Peak grid impedance reduction (dB) | 15.6 | 16.3 | 16.2 | 15.1 | at least 6 |
-| First droop reduction, 4 mA step (%) | 22.1 | | | | at least 8 (typical only) |
-| Damping ratio of the grid ring | 0.134 | 0.162 | 0.148 | 0.117 | at least 0.03 |
-| Wake, EN to out within 20 mV (ns) | 11.8 | 14.7 | 11.1 | 8.4 | at most 20 |
-| Model against the macro, C_eff at 150 MHz (%) | 2.8 | 1.8 | 3.0 | 3.3 | at most 15 |
-
-`make results` puts every bench at typical on the core's schematic beside the extracted core, and
-the records outside CI (doc/records/) hold the 30-sample corner report, the corner crossings, the
-first droop against step size, the currents by trim code and the model's sweeps and frames.
-
 ## Model
 
 models/coupledecap.va is a Verilog-A model for OpenVAF (`make model`). It carries the gain a with
@@ -174,13 +174,14 @@ equation lacked are in doc/notes/model-missing-supply-paths.md.
 
 ## Using the project
 
-Two commands do all the set-up on a fresh machine; both first install numpy, scipy, matplotlib and
-pytest from PyPI:
+Two commands do all the set-up on a fresh machine; both first install numpy, scipy, matplotlib,
+pytest and klayout from PyPI:
 
 - `make` runs every bench at the typical corner, on the schematic and on the extracted core, prints
   the table of both and draws the plots and the layout picture.
-- `make crossings`, `make corners`, `make droopsteps` and `make currents` write the transistor
-  records under doc/records/, and `make sweeps` and `make frames` the model's (all outside CI).
+- `make crossings`, `make corners`, `make droopsteps`, `make currents` and `make wiring` write the
+  transistor records under doc/records/, and `make sweeps` and `make frames` the model's (all
+  outside CI).
 - `make test` runs the Python tests, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending.
 
 The project needs ngspice, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command installed on the machine. Its last line

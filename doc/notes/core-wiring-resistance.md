@@ -42,7 +42,25 @@ Metal4 strip to a single Metal5 tab under the lower right unit, and reaches the 
 through the channel's straps. The plates are well joined to each other (0.081 ohm from the switches'
 drains), so the loss is in the two long narrow runs and their cuts.
 
-Fix, in the redraw to the layer plan: the switches' sources go straight onto the slotted Metal4 VSS
-sheet under the array, which rises to the TopMetal1 VSS stripes, and `out` runs from the driver to
-the bottom plates on wide metal under the array. `make wiring` measures the four paths on whatever
-core is drawn, and until the redrawn core is placed it lists the VSS and `out` paths as missed.
+Fix, in the redraw to the layer plan: the switches' and the sink's sources go straight up onto a
+holed Metal4 VSS sheet under the array, which rises through Via4 and TopVia1 to the two TopMetal1
+VSS stripes, and `out` drops from the plates through Via4 and Via3 arrays straight onto the
+driver's output pad and the switches' drain straps. On the redrawn core `make wiring` gives:
+
+| Path | First core (ohm) | Redrawn core (ohm) |
+|---|---|---|
+| VDD port to the load units' top plates | 0.037 | 0.004 |
+| VSS port to the gating switches' sources | 3.957 | 0.553 |
+| driver's `out` diffusion to the bottom plates | 3.057 | 0.316 |
+| gating switches' drains to the bottom plates | 0.081 | 0.071 |
+
+and the disabled grid peak at slow is 167.3 ohm with resistance, against 183.8 ohm without.
+
+Two paths still miss the 0.3 ohm budget, and both stand in signoff/pending. Trial extractions of
+copies of the core with the VSS label moved (same extraction, path solver only) put the VSS figure
+at 0.118 ohm from the sheet right over the switches, 0.190 ohm from the sheet at the left stripe,
+0.246 ohm from that stripe's Metal5 riser, 0.410 ohm from the stripe's TopMetal1 at 30 um up and
+0.553 ohm from its foot, where the label stands. Most of the rest is therefore the spread from one
+point of the stripe through its TopVia1 and Via4 arrays, which a TopMetal2 grid stripe landing on
+it shares; moving the switches beside the right stripe changed it by under 0.03 ohm. In `out`, the
+follower and sink strips sit at a 0.51 um pitch and take one column of Via1 and Via2 each.
