@@ -31,8 +31,9 @@ blocks are schematics beside the core, with estimated wire loads, since only the
 | EN low between bursts | any length; every rising EN after a low of about 0.3 ns or more gets a full wake |
 | Trim | once per part at test, then static |
 
-The macro needs no external bias or reference. The core is 153.8 by 178.9 um (27,515 um2), and
-control and bias, not yet drawn, will add to it.
+The macro needs no external bias or reference. The core is 162.6 by 121.6 um (19,766 um2), with
+every block under the load array. Control and bias are not drawn yet; their places under the array
+and in the capacitor strip are kept free.
 
 ## Summary over corners
 
@@ -169,10 +170,20 @@ the trim note (doc/trim.md).
 ![Core layout](layout.png)
 
 The core (`make layout`) holds the pulse generator, the amplifier, the driver and the load with
-its gating switches, in 153.8 by 178.9 um of drawn layout. It is clean in the kit's KLayout DRC and
-matched by LVS in `signoff run signoff/core.toml`. VDD enters on the load's TopMetal1 sheet, which covers the 2 x 2 array of 57.9 um
-MIM units. The macro's pins for the SoC come with the control and bias blocks, once they are
-drawn.
+its gating switches, in 162.6 by 121.6 um (19,766 um2) of drawn layout, 4.1 fF/um2 at the fast
+corner's 81.5 pF. It is clean in the kit's KLayout DRC and matched by LVS in
+`signoff run signoff/core.toml`. VDD is the TopMetal1 sheet over the 2 x 2 array of 57.9 um MIM
+units, and VSS two 3.4 um TopMetal1 stripes, one on each side of the array and the core's full
+height, so the kit's horizontal TopMetal2 grid crosses both. A holed Metal4 VSS sheet under the
+array shields the blocks from `out` and returns the load's current; the blocks sit under it on
+Metal1 to Metal3. The picture leaves out the Metal4 sheet and the plates above it. The macro's pins
+and LEF come with the control and bias blocks, once they are drawn.
+
+With the drawn wiring's resistance extracted as well (`make wiring`, doc/records/wiring.md), the
+VDD path to the top plates is 0.004 ohm, the gating switches' drains 0.071 ohm from the plates,
+the driver's output 0.316 ohm and the VSS return from the foot of the left stripe to the switches'
+sources 0.553 ohm. C_eff at 150 MHz rises by 0.9 to 1.6 pF over the corners with it, and the port
+turns inductive 17 to 36 MHz lower.
 
 ## Open items
 
