@@ -1,18 +1,26 @@
 .subckt coupledecap_bias VDD VSS en en_b wake_b inp inn tap nbias pbias
 
 * WAKE TIMING
+* The wake divider's footer turns on first and pulls the inputs down from VDD, which draws nothing
+* from the supply. The header follows about 1 ns later, with the inputs well on their way down, so the
+* divider's supply current lands after the grid's first dip. The four timing nodes below carry MOS
+* capacitors of their own, so that their wiring moves the ramps little.
 XMwp wake wake_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; light load on the wake_b pin, fast edge into the switch gates
 XMwn wake wake_b VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMwp
-XMbp wake_b_local wake VDD VDD sg13_lv_pmos w=4u l=0.13u ; local wake_b, opens the PMOS switches one stage after wake
-XMbn wake_b_local wake VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMbp
-XMlp wake_late wake_b_local VDD VDD sg13_lv_pmos w=4u l=0.13u ; opens replica gates and wake footer after the output switches
-XMln wake_late wake_b_local VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMlp
+XMbp wake_b_local wake VDD VDD sg13_lv_pmos w=8u l=0.13u ; local wake_b, opens the PMOS switches one stage after wake; sized with XMcb for the edges it had without it
+XMbn wake_b_local wake VSS VSS sg13_lv_nmos w=4u l=0.13u ; pair of XMbp
+XMcb VSS wake_b_local VSS VSS sg13_lv_nmos w=3u l=2u ; about 60 fF of its own, so 10 fF of wiring moves its edges by about 4 %; on VSS, since the node falls at the wake and then draws nothing from the supply
+XMlp wake_late wake_b_local VDD VDD sg13_lv_pmos w=8u l=0.13u ; opens replica gates and wake footer after the output switches; sized with XMcl
+XMln wake_late wake_b_local VSS VSS sg13_lv_nmos w=4u l=0.13u ; pair of XMlp
+XMcl VDD wake_late VDD VDD sg13_lv_pmos w=3u l=2u ; about 60 fF of its own, so 10 fF of wiring moves its edges by about 6 %; on VDD, since the node rises at the wake
 XMhp wake_b_late wake_late VDD VDD sg13_lv_pmos w=1u l=0.13u ; switches the leg off one stage after wake_late
 XMhn wake_b_late wake_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMhp
-XMfp foot_gate wake_b_local VDD VDD sg13_lv_pmos w=0.4u l=1u ; weak, so the wake divider's current rises over 1 to 2 ns; 0.3u left the inputs 7 mV short of the tap at ff, 1.08 V, 85 C, and 0.45u lifted the enable step at fast past 17 mV
-XMfn foot_gate wake_b_local VSS VSS sg13_lv_nmos w=0.15u l=4u ; about 2 uA, so the footer's current falls over about 5 ns after the pulse
-XMgp head_gate foot_gate VDD VDD sg13_lv_pmos w=0.15u l=1u ; weak, so the header lets go only once the footer is nearly off
-XMgn head_gate foot_gate VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMgp, switching point near the footer's threshold
+XMfp foot_gate wake_b_local VDD VDD sg13_lv_pmos w=3.6u l=1u ; weak against XMcf, so the footer turns on over about 2 ns; scaled with XMcf to keep the ramp's midpoint at ff, 1.08 V, 85 C
+XMfn foot_gate wake_b_local VSS VSS sg13_lv_nmos w=0.75u l=4u ; about 10 uA, so the footer's current falls over about 5 ns after the pulse
+XMgp head_gate foot_gate VDD VDD sg13_lv_pmos w=0.25u l=1u ; weak, so the header lets go only once the footer is nearly off
+XMgn head_gate foot_gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; weak against XMch, so the header turns on about 1 ns after the footer
+XMcf VDD foot_gate VDD VDD sg13_lv_pmos w=4u l=3u ; about 120 fF of its own, so 10 fF of wiring moves the footer's ramp by about 7 %; on VDD, since the node rises at the wake
+XMch VSS head_gate VSS VSS sg13_lv_nmos w=3u l=2u ; about 60 fF of its own beside the header's gate, so 10 fF of wiring moves its fall by about 4 %; on VSS, since the node falls at the wake
 
 * KICK TIMING
 XMdp kick_delay wake VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; resets the delay node quickly when wake falls
@@ -44,7 +52,7 @@ XMn2 cell_p g x VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; follower that forces Vgs(XM
 XRs x VSS VSS rppd w=1u l=54u ; about 14.1 kohm, 22 uA in the reference branch, so typical trims to code 3
 XMp2 cell_p cell_p VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 ; two 4u/0.5u mirror units at 11 uA; wide enough to leave XMn2 its headroom at 1.08 V
 XMp1 g cell_p VDD VDD sg13_lv_pmos w=4u l=0.5u ; one unit, 11 uA into XMn1; its error reaches the current only through log(I) of XMn1
-XCg g VSS cap_cmim w=6u l=6u ; 54 fF, phase margin above 60 degrees at every corner
+XCg g VSS cap_cmim w=7u l=7u ; 74 fF, phase margin 56 degrees at fast and 62 at typical, with the follower's gate load kept at the break
 XMcg g en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds the follower off while en is low
 XMcp cell_p en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; holds the mirror off while en is low
 
@@ -87,10 +95,9 @@ XMrd replica_p_gate replica_p_gate VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16 ; 16 
 * Eight copies of the fast node's stage charge the tail line in the pulse. The NMOS units sense the line
 * itself, so the switch carries no current once the line has settled. A diode-connected replica behind a
 * mid-rail switch left the line 8 % short at slow_cold, where that switch barely conducts.
-XMrgn1 replica_p_gate wake_late cell_p VSS sg13_lv_nmos w=3u l=0.13u ; joins the leg's mirror node to cell_p, carries only the mismatch between the two; 3u so the replica starts early at slow_cold
+XMrgn1 replica_p_gate wake_late cell_p VSS sg13_lv_nmos w=3u l=0.13u ; joins the leg's mirror node to cell_p, carries only the mismatch between the two; 3u so the replica starts early at slow_cold; the replica gate gets no kick of its own, since one drew the replicas' current inside the grid's first dip at fast
 XMrgp1 replica_p_gate wake_b_local cell_p VDD sg13_lv_pmos w=3u l=0.13u ; pair of XMrgn1
 XMrgx1 replica_p_gate wake_late VDD VDD sg13_lv_pmos w=0.15u l=1u ; weak, so the replica's current follows the leg down after the pulse
-XMrgk1 replica_p_gate kick VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the replica gate down in the kick, so the line starts charging at once; 1u drew a larger supply spike at fast and settled the line no sooner at slow_cold
 XMrn nbias_replica replica_p_gate VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 ; eight copies of XMon, 350 uA for the pulse
 XMrnd nbias_replica nbias VSS VSS sg13_lv_nmos w=32u l=0.3u ng=32 ; eight copies of XMnd, gates on the line
 XMrc nbias wake_b_local nbias_replica VDD sg13_lv_pmos w=16u l=0.13u ; nbias_replica rises toward VDD while the line charges, so a PMOS conducts well
@@ -112,7 +119,8 @@ XMtx nbias en_b VSS VSS sg13_lv_nmos w=0.15u l=6u ; holds the tail line at VSS w
 XMop pbias cell_n VSS VSS sg13_lv_nmos w=8u l=2u ng=8 ; eight units of XMnn, 88 uA
 XMpd pbias pbias VDD VDD sg13_lv_pmos w=4u l=0.3u ng=4 ; four 1u/0.3u units, each at the pbias unit current
 XMpx pbias en VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; pulls pbias to VDD while en is low
-XMpk pbias kick VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; small kick charge, larger ones overshoot while cell_n is still low and load the supply at fast
+* No kick on pbias. The wake replica below takes it down, and a kick here started the driver's source
+* current inside the grid's first dip at fast.
 
 * PBIAS WAKE REPLICA
 * A copy of the NMOS reference and of the pbias stage runs from the leg's mirror node in the pulse and
@@ -151,7 +159,7 @@ XRw7 wake_b3 wake_b4 VSS rppd w=5u l=2.92u ; divider unit
 XRw8 wake_b4 wake_b5 VSS rppd w=5u l=2.92u ; divider unit
 XRw9 wake_b5 wake_b6 VSS rppd w=5u l=2.92u ; divider unit
 XRw10 wake_b6 wake_foot VSS rppd w=5u l=2.92u ; divider unit
-XMwf wake_foot foot_gate VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=2 ; about 62 ohm, sets the wake tap about 4 mV under the main tap at typical, against the charge the switches release
+XMwf wake_foot foot_gate VSS VSS sg13_lv_nmos w=9.5u l=0.13u ng=2 ; about 68 ohm, sets the wake tap a few mV under the main tap, against the charge the switches release; centres the inputs between slow_cold and ff, 1.08 V, 85 C
 XMwk tap_wake wake VDD VDD sg13_lv_pmos w=1u l=0.13u ; parks tap_wake at VDD outside the wake
 
 * INPUT INP
