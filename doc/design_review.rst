@@ -175,8 +175,10 @@ Review of the design as built
 
 After the first landing the netlists and benches were read again against the specification and the
 plan, and each finding was then simulated on the landed netlists. The design-as-built departures
-above were accepted. The figures after the fix come from `signoff sim` of the named bench on the
-extracted core (control and bias as schematics), at the corners given.
+above were accepted. Cases D10 and D12 come from a later reading of the drawn core and the model,
+and F3 from the review of the plan for the whole macro. The figures after the fix come from
+`signoff sim` of the named bench on the extracted core (control and bias as schematics), at the
+corners given.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +272,40 @@ extracted core (control and bias as schematics), at the corners given.
        (doc/records/crossings.md: 15.7 ns at ss, 1.08 V, 85 C, bcs); the typical table of `make`
        (16.0 ns on the core's schematic). These rose from 8.3 to 11.7, 14.6 and 15.4 ns with the
        kick reservoir's switch and the faster wake footer (doc/notes/inputs-short-of-tap-at-fast-hot-low.md).
+   * - D10
+     - The enable step was 18.90 mV at ff, 1.32 V, 85 C, over its 17 mV row, against 16.58 mV at
+       the fast corner. The wake divider's header stepped its current on about 2 ns after EN, and
+       the replica gate's and pbias' kicks started the wake replicas and the driver's source inside
+       the kick, all within the grid's first quarter period.
+     - breaks a project row inside the operating range
+     - The header turns on about 1 ns after the footer, which alone pulls the inputs down without
+       drawing on the supply. The replica gate and pbias have no kick. The footer's width is not
+       traded against the step again.
+     - rows enable_step and enable_step_hot (fast at 85 C), at most 17 mV: 15.65 and 16.19 mV
+       (droop bench at fast and fast at 85 C); inputs_common_mode_hot_low 3.77 mV; wake 8.6, 16.1
+       and 15.0 ns and rewake 6.3, 16.9 and 12.8 ns at fast, slow and slow_cold. The note "Enable
+       step at ff, 1.32 V, 85 C" lists the attempts.
+   * - D12
+     - The bias cell's reference is a feedback loop with no stability bench or row, and its
+       capacitor's comment claimed over 60 degrees. Broken at the follower's gate it gave 48.0
+       degrees at fast.
+     - missing stability evidence
+     - A loop bench breaks the loop at XMn2's gate and keeps that gate's load on `g` with a copy of
+       XMn2. XCg is 74 fF (was 54 fF), which raised typical from 56.5 to 62.2 degrees.
+     - reference_loop bench, rows reference_stability (every corner) and reference_stability_hot
+       (fast at 85 C), at least 45 degrees: 56.3 (fast) to 70.6 degrees (slow_cold), and 64.5 at
+       fast and 85 C (bias schematic); bias_settle rows 3.2 to 7.4 ns; startup_slow_ramp 980.7 us
+       at slow_cold and 987.6 us at fast.
+   * - F3
+     - `foot_gate` had no capacitance of its own, so 10 fF of wiring lifted the inputs' error at
+       ff, 1.08 V, 85 C from 4.80 to 7.58 mV, against 5 mV, and the drawn bias would have pushed
+       the row over.
+     - breaks a project row once bias is drawn
+     - MOS capacitors of 60 to 120 fF on `foot_gate`, `head_gate`, `wake_b_local` and `wake_late`,
+       each on the rail that its node leaves at the wake, with their drivers scaled. 10 fF now
+       moves each edge by 3 to 7 %. XMwf at 9.5u re-centres the inputs between slow_cold and the
+       hot, low-supply crossing.
+     - wake at ff, 1.08 V, 85 C and droop at fast and fast at 85 C, each with 0, 10 and 20 fF added
+       on `foot_gate` in scratch copies of the decks: inputs 3.77, 3.67 and 3.56 mV, enable steps
+       within 0.06 mV (the note "Capacitors of their own on the wake timing nodes").
+       inputs_common_mode -3.87 to 4.02 mV at the four corners.
