@@ -34,7 +34,7 @@ STRIP_CAPS = {
     "XC1": (12.0, 0.0, 17.0, 24.5, 28.0),
     "XCC": (25.8, 0.0, 66.0, 68.0, 90.0),
 }
-KEPT = {"XCg": (17.0, 2.0, 24.2, 9.2), "XCla": (17.0, 10.0, 25.2, 18.2), "XCp": (0.0, 33.0, 30.2, 63.2)}
+KEPT = {"XCp": (0.0, 33.0, 30.2, 63.2), "XCg": (0.0, 96.0, 8.2, 104.2), "XCla": (11.0, 96.0, 19.2, 104.2)}
 LANDING = 2.0                 # TopMetal1 landing beside a plate, over a Metal5 island
 
 
@@ -98,6 +98,12 @@ def strip_cap(cell, side, x, y, bottom_y, top_y):
 def draw_strip(cell):
     for name, (side, x, y, bottom_y, top_y) in STRIP_CAPS.items():
         strip_cap(cell, side, x, y, bottom_y, top_y)
+
+    # the places kept for the capacitors of control and bias stay empty
+    for name, (x1, y1, x2, y2) in KEPT.items():
+        for level in ("m3", "m4", "m5", "tm1", "mim"):
+            if not (db.Region(cell.begin_shapes_rec(layer(level))) & region(x1, y1, x2, y2)).is_empty():
+                raise ValueError(f"the strip draws on {level} in the place kept for {name}")
 
 
 def skeleton(cell, islands=db.Region()):

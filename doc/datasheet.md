@@ -9,7 +9,11 @@ low the macro is a plain 20 pF decap that draws under 5 uA, and it wakes within 
 
 Every figure below names the run that made it and whether it comes from the extracted layout of
 the core, the schematic or the Verilog-A model. In every transistor run the control and bias
-blocks are schematics beside the core, with estimated wire loads, since only the core is drawn.
+blocks are schematics beside the core, with estimated wire loads, since only the core is drawn. The corner report, the droop steps and the currents by code were
+made on the first drawn core, before it was redrawn under its array and before the bias cell's
+repairs for the enable step and the reference loop; they are remade with the whole macro and stand
+in signoff/pending until then. The model's sweeps and frames rest on the block schematics, which
+did not change.
 
 ## Pins
 
