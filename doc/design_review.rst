@@ -298,10 +298,10 @@ design as built, F1 to F4 on the layer plan. The figures after the fix come from
      - The header turns on about 1 ns after the footer, which alone pulls the inputs down without
        drawing on the supply. The replica gate and pbias have no kick. The footer's width is not
        traded against the step again.
-     - rows enable_step and enable_step_hot (fast at 85 C), at most 17 mV: 15.65 and 16.19 mV
-       (droop bench at fast and fast at 85 C); inputs_common_mode_hot_low 3.77 mV; wake 8.6, 16.1
-       and 15.0 ns and rewake 6.3, 16.9 and 12.8 ns at fast, slow and slow_cold. The note "Enable
-       step at ff, 1.32 V, 85 C" lists the attempts.
+     - rows enable_step and enable_step_hot (fast at 85 C), at most 17 mV: 15.72 and 16.32 mV on
+       the redrawn core (sign-off run; 15.65 and 16.19 mV on the first core); inputs_common_mode_hot_low
+       3.78 mV; wake 6.4, 11.4 and 11.6 ns and rewake 6.4, 13.0 and 12.7 ns at fast, slow and
+       slow_cold. The note "Enable step at ff, 1.32 V, 85 C" lists the attempts.
    * - D11
      - The extraction is capacitance only, and the drawn paths that carry the load's current had
        ohms in them: 3.96 ohm from the VSS pin to the gating switches' sources and 3.06 ohm from
@@ -352,8 +352,8 @@ design as built, F1 to F4 on the layer plan. The figures after the fix come from
        hot, low-supply crossing.
      - wake at ff, 1.08 V, 85 C and droop at fast and fast at 85 C, each with 0, 10 and 20 fF added
        on `foot_gate` in scratch copies of the decks: inputs 3.77, 3.67 and 3.56 mV, enable steps
-       within 0.06 mV (the note "Capacitors of their own on the wake timing nodes").
-       inputs_common_mode -3.87 to 4.02 mV at the four corners.
+       within 0.06 mV (the note "Capacitors of their own on the wake timing nodes"; first core).
+       inputs_common_mode 0.71 to 3.79 mV at the four corners on the redrawn core (sign-off run).
    * - F4
      - A VSS pin on Metal4, or on TopMetal1 parallel to the grid's TopMetal2 stripes, is never
        reached by the kit's power grid.

@@ -43,23 +43,27 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 ## Results
 
 The datasheet (doc/datasheet.md) gives the figures, plots and records for the SoC team. The
-figures below come from `signoff run signoff/coupledecap.toml` on this design, on the extracted
-core with control and bias simulated as schematics beside it. That run ends SIGNOFF OPEN, because
-the disabled grid peaks at 183.8 ohm at slow against the 190 ohm that the design review asks
-(row peak_disabled, a listed miss in signoff/pending after three attempts).
+figures below come from one `signoff run signoff/coupledecap.toml --only spec` on this design, on
+the core extracted from its layout under the load array, with control and bias simulated as
+schematics beside it. Every row is met but one: the disabled grid peaks at 182.0 ohm at slow against
+the 190 ohm that the design review asks (row peak_disabled, a listed miss in signoff/pending after
+three attempts), so the whole run ends SIGNOFF OPEN.
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| C_eff at 150 MHz (pF) | 85.8 | 87.6 | 97.2 | 81.7 | at least 40 |
-| Peak grid impedance reduction (dB) | 15.6 | 16.3 | 16.2 | 15.1 | at least 6 |
-| First droop reduction, 4 mA step (%) | 22.1 | | | | at least 8 (typical only) |
-| Damping ratio of the grid ring | 0.134 | 0.162 | 0.148 | 0.117 | at least 0.03 |
-| Wake, EN to out within 20 mV (ns) | 11.8 | 14.7 | 11.1 | 8.4 | at most 20 |
-| Model against the macro, C_eff at 150 MHz (%) | 2.8 | 1.8 | 3.0 | 3.3 | at most 15 |
+| C_eff at 150 MHz (pF) | 85.8 | 87.8 | 97.4 | 81.8 | at least 40 |
+| Peak grid impedance reduction (dB) | 15.6 | 16.2 | 16.0 | 15.1 | at least 6 |
+| First droop reduction, 4 mA step (%) | 21.3 | | | | at least 8 (typical only) |
+| Damping ratio of the grid ring | 0.137 | 0.167 | 0.156 | 0.120 | at least 0.03 |
+| Wake, EN to out within 20 mV (ns) | 8.5 | 11.4 | 11.6 | 6.4 | at most 20 |
+| Supply step when EN rises (mV) | 11.7 | 14.6 | 13.5 | 15.7 (16.3 at 85 C) | at most 17 |
+| Reference loop phase margin (deg) | 62.2 | 69.3 | 70.6 | 56.3 (64.5 at 85 C) | at least 45 |
+| Model against the macro, C_eff at 150 MHz (%) | 2.9 | 1.6 | 3.0 | 3.5 | at most 15 |
 
 `make results` puts every bench at typical on the core's schematic beside the extracted core, and
-the records outside CI (doc/records/) hold the 30-sample corner report, the corner crossings, the
-first droop against step size, the currents by trim code and the model's sweeps and frames.
+the records outside CI (doc/records/) hold the corner crossings, the wiring with resistance, the
+30-sample corner report, the first droop against step size, the currents by trim code and the
+model's sweeps and frames.
 
 ## How it works
 

@@ -9,8 +9,8 @@ low the macro is a plain 20 pF decap that draws under 5 uA, and it wakes within 
 
 Every figure below names the run that made it and whether it comes from the extracted layout of
 the core, the schematic or the Verilog-A model. In every transistor run the control and bias
-blocks are schematics beside the core, with estimated wire loads, since only the core is drawn. The corner report, the droop steps and the currents by code were
-made on the first drawn core, before it was redrawn under its array and before the bias cell's
+blocks are schematics beside the core, with estimated wire loads, since only the core is drawn. The typical tables and plots of `make results`, the corner report,
+the droop steps and the currents by code were made on the first drawn core, before it was redrawn under its array and before the bias cell's
 repairs for the enable step and the reference loop; they are remade with the whole macro and stand
 in signoff/pending until then. The model's sweeps and frames rest on the block schematics, which
 did not change.
@@ -41,28 +41,31 @@ and in the capacitor strip are kept free.
 
 ## Summary over corners
 
-From `signoff run signoff/coupledecap.toml` on this design, extracted core. The corners are
-typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff,
-1.32 V, -20 C), with the passives at their matching corner. Every part is trimmed first by the
-tester's search at 1.2 V and 27 C.
+From `signoff run signoff/coupledecap.toml --only spec` on this design, with the core extracted
+from its layout under the load array. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
+85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), with the passives at their
+matching corner. Every part is trimmed first by the tester's search at 1.2 V and 27 C.
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| C_eff at 150 MHz (pF) | 85.8 | 87.6 | 97.2 | 81.7 | at least 40 |
-| Peak grid impedance reduction (dB) | 15.6 | 16.3 | 16.2 | 15.1 | at least 6 |
-| Damping ratio of the grid ring | 0.134 | 0.162 | 0.148 | 0.117 | at least 0.03 |
-| First droop reduction, 4 mA step (%) | 22.1 | | | | at least 8 (typical only) |
-| Wake, EN to `out` within 20 mV (ns) | 11.8 | 14.7 | 11.1 | 8.4 | at most 20 |
-| Wake after an EN low of 1 to 400 ns, worst (ns) | 8.0 | 12.1 | 12.0 | 5.9 | at most 20 |
-| Supply step when EN rises (mV) | 12.1 | 12.6 | 13.1 | 16.6 | at most 17 |
-| Supply step when EN falls (mV) | 7.1 | 6.1 | 5.8 | 10.0 | at most 17 |
-| Model against the extracted macro at 150 MHz (%) | 2.8 | 1.8 | 3.0 | 3.3 | at most 15 |
+| C_eff at 150 MHz (pF) | 85.8 | 87.8 | 97.4 | 81.8 | at least 40 |
+| Peak grid impedance reduction (dB) | 15.6 | 16.2 | 16.0 | 15.1 | at least 6 |
+| Damping ratio of the grid ring | 0.137 | 0.167 | 0.156 | 0.120 | at least 0.03 |
+| First droop reduction, 4 mA step (%) | 21.3 | | | | at least 8 (typical only) |
+| Wake, EN to `out` within 20 mV (ns) | 8.5 | 11.4 | 11.6 | 6.4 | at most 20 |
+| Wake after an EN low of 1 to 400 ns, worst (ns) | 8.7 | 13.0 | 12.7 | 6.4 | at most 20 |
+| Supply step when EN rises (mV) | 11.7 | 14.6 | 13.5 | 15.7 | at most 17 |
+| Supply step when EN falls (mV) | 9.8 | 6.9 | 6.5 | 9.5 | at most 17 |
+| Model against the extracted macro at 150 MHz (%) | 2.9 | 1.6 | 3.0 | 3.5 | at most 15 |
+
+At ff, 1.32 V and 85 C the supply step when EN rises is 16.3 mV and the bias cell's reference loop
+keeps 64.5 degrees of phase margin (56.3 to 70.6 degrees at the four corners), from the same run.
 
 Over 30 fixed-seed mismatch samples at each process corner, C_eff at 150 MHz stays between 74.4
-and 90.7 pF, and `out` between 0.226 and 0.345 V (corner report, `make corners`, extracted core).
-That report was made before the kick reservoir's feed switch and keeper and the faster wake
-footer, and was not remade; at typical the ac bench gives 85.8 pF after them against 85.9 pF
-before, and the same 0.292 V at `out` (`make results`).
+and 90.7 pF, and `out` between 0.226 and 0.345 V (corner report, `make corners`, extracted first
+core). That report is older than the redrawn core and the bias cell's repairs and was not remade;
+over the sign-off run's 20 samples at typical C_eff at 150 MHz is 82.0 to 87.6 pF and `out` 0.281
+to 0.304 V.
 
 ## Boost over frequency
 
@@ -191,8 +194,12 @@ turns inductive 17 to 36 MHz lower.
 
 ## Open items
 
-- The disabled grid peaks at 183.8 ohm at slow against the 190 ohm that the design review asked of
-  a disabled macro (resonance bench, `signoff sim` at slow, extracted core; 189.4 ohm at typical
-  from `make results`). Most of the gap is the load's own series resistance, and about 2.5 times
-  the gating switch width would be needed (doc/notes/kick-supply-damps-disabled-grid.md).
-- C_eff at 500 MHz is a stretch figure and is not met, since the port turns inductive near 480 MHz.
+- The disabled grid peaks at 182.0 ohm at slow against the 190 ohm that the design review asked of
+  a disabled macro (resonance bench in the sign-off run, capacitance-only extraction), and at
+  167.3 ohm with the drawn wiring's resistance (doc/records/wiring.md). The load's own 0.79 ohm of
+  switch and plate resistance and the 0.553 ohm VSS return take it there
+  (doc/notes/kick-supply-damps-disabled-grid.md).
+- Two drawn paths of the load's current miss the 0.3 ohm budget: the VSS return (0.553 ohm) and
+  `out` from the driver (0.316 ohm), both in doc/records/wiring.md.
+- C_eff at 500 MHz is a stretch figure and is not met, since the port turns inductive near 470 MHz
+  at typical.

@@ -80,3 +80,7 @@ where the inputs and the lines end up moves the time at which `out` enters its 2
 ns. The worst rewake case is the EN low of 25 ns at slow, close to the enable delay there, which
 rose from 12.06 to 16.93 ns. It is still 3 ns inside its row, but it is now the figure with the
 least margin that this change touched.
+
+The runs above were made on the first drawn core. On the core redrawn under its array, the sign-off
+run (`signoff run signoff/coupledecap.toml --only spec`) gives 15.72 mV at fast and 16.32 mV at
+fast and 85 C, and 3.78 mV on the inputs at ff, 1.08 V, 85 C.
