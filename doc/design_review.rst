@@ -312,7 +312,7 @@ design as built, F1 to F4 on the layer plan. The figures after the fix come from
        Metal4 VSS sheet under the array, which rises to TopMetal1 stripes, and `out` drops from the
        plates straight onto the driver's output and the switches' drains. VSS now 0.553 ohm (from
        the pin at the foot of the left stripe), `out` 0.316 ohm, the switches' drains 0.071 ohm;
-       the disabled peak at slow is 167.3 ohm with resistance against 183.8 ohm without.
+       the disabled peak at slow is 166.0 ohm with resistance against 182.0 ohm without.
      - doc/records/wiring.md (`make wiring`, resonance at slow and ac at the four corners on the
        core extracted with and without resistance); the VSS and `out` figures over the 0.3 ohm
        budget stand in signoff/pending.

@@ -196,7 +196,7 @@ turns inductive 17 to 36 MHz lower.
 
 - The disabled grid peaks at 182.0 ohm at slow against the 190 ohm that the design review asked of
   a disabled macro (resonance bench in the sign-off run, capacitance-only extraction), and at
-  167.3 ohm with the drawn wiring's resistance (doc/records/wiring.md). The load's own 0.79 ohm of
+  166.0 ohm with the drawn wiring's resistance (doc/records/wiring.md). The load's own 0.79 ohm of
   switch and plate resistance and the 0.553 ohm VSS return take it there
   (doc/notes/kick-supply-damps-disabled-grid.md).
 - Two drawn paths of the load's current miss the 0.3 ohm budget: the VSS return (0.553 ohm) and

@@ -54,7 +54,7 @@ driver's output pad and the switches' drain straps. On the redrawn core `make wi
 | driver's `out` diffusion to the bottom plates | 3.057 | 0.316 |
 | gating switches' drains to the bottom plates | 0.081 | 0.071 |
 
-and the disabled grid peak at slow is 167.3 ohm with resistance, against 183.8 ohm without.
+and the disabled grid peak at slow is 166.0 ohm with resistance, against 182.0 ohm without.
 
 Two paths still miss the 0.3 ohm budget, and both stand in signoff/pending. Trial extractions of
 copies of the core with the VSS label moved (same extraction, path solver only) put the VSS figure

@@ -26,3 +26,18 @@ None remains. The mended wake crossing is not a row of the project, since a corn
 signoff/coupledecap.toml would run every row there, locked rows included, so it stays in the
 crossing record. The inputs' crossing shares its process and passives with the fast corner, so its
 row runs there with the supply and temperature set.
+
+## After the core was redrawn and the bias cell repaired
+
+The record was remade (`make crossings`, extracted redrawn core, bias and control schematic) with
+ff MOS, 1.32 V, 85 C and bcs passives added as the crossing fast_hot. Five misses came out, none
+mended yet, each listed in signoff/pending:
+
+- At fast_hot the wake takes 22.5 ns (20 allowed), the tail line 54.7 ns to settle within 2 % in
+  the bias block's bench (8 allowed), pbias 8.6 ns (8 allowed), and the inputs end the pulse
+  5.9 mV off the tap (5 allowed). The cause has not been looked into. The tail line's settle is far
+  out of line with the other crossings (3.6 to 8.9 ns), so it is the first thing to run again.
+- At fast_hot_low the tail line settles in 8.95 ns (8 allowed), against 3.72 ns in the record made
+  before the bias cell's repairs for the enable step. Those repairs took the kicks off the replica
+  gate and pbias, which had started the tail line's replica at once.
+

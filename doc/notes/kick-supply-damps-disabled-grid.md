@@ -66,8 +66,8 @@ core with resistance as well. On the first core the switches reached VSS through
 drawn metal and cuts, and the disabled peak at slow fell from 183.8 to 139.8 ohm with it, so the
 gap to 190 ohm was mostly wiring, not switch width. On the core redrawn under its array the same
 path is 0.553 ohm (from the VSS pin at the foot of the left stripe) and the switches' drains reach
-the plates through 0.071 ohm, and the disabled peak at slow is 167.3 ohm with resistance against
-183.8 ohm without. The row peak_disabled is judged on the capacitance-only extraction that signoff
+the plates through 0.071 ohm, and the disabled peak at slow is 166.0 ohm with resistance against
+182.0 ohm without. The row peak_disabled is judged on the capacitance-only extraction that signoff
 runs, and stays in signoff/pending as a listed miss with both figures; its cause is the load's own
 0.79 ohm of switch and plate resistance with the VSS return's 0.553 ohm beside it.
 

@@ -51,21 +51,21 @@ corner, which would go with the wcs passives of the slow corners, is not applied
 
 | Bench | Corner | Figure | Capacitance only | With resistance | Change |
 |---|---|---|---|---|---|
-| resonance | slow | disabled grid peak (ohm) | 183.8 | 167.3 | -16.4 |
-| resonance | slow | enabled grid peak (ohm) | 28.25 | 26.59 | -1.66 |
-| resonance | slow | peak reduction (dB) | 16.27 | 15.98 | -0.288 |
-| ac | typical | C_eff at 150 MHz (pF) | 85.75 | 87.22 | +1.47 |
+| resonance | slow | disabled grid peak (ohm) | 182 | 166 | -16.1 |
+| resonance | slow | enabled grid peak (ohm) | 28.27 | 26.61 | -1.65 |
+| resonance | slow | peak reduction (dB) | 16.18 | 15.9 | -0.279 |
+| ac | typical | C_eff at 150 MHz (pF) | 85.83 | 87.29 | +1.46 |
 | ac | typical | least port conductance (mS) | 1.529 | 1.504 | -0.0252 |
-| ac | typical | port turns inductive (MHz) | 471.3 | 445.8 | -25.4 |
-| ac | slow | C_eff at 150 MHz (pF) | 87.84 | 89.48 | +1.64 |
-| ac | slow | least port conductance (mS) | 2.857 | 2.828 | -0.0296 |
-| ac | slow | port turns inductive (MHz) | 385.6 | 368.5 | -17 |
-| ac | slow_cold | C_eff at 150 MHz (pF) | 97.29 | 98.15 | +0.858 |
+| ac | typical | port turns inductive (MHz) | 472.5 | 447.2 | -25.3 |
+| ac | slow | C_eff at 150 MHz (pF) | 87.82 | 89.44 | +1.62 |
+| ac | slow | least port conductance (mS) | 2.857 | 2.828 | -0.0297 |
+| ac | slow | port turns inductive (MHz) | 386.7 | 369.7 | -17 |
+| ac | slow_cold | C_eff at 150 MHz (pF) | 97.44 | 98.29 | +0.853 |
 | ac | slow_cold | least port conductance (mS) | 3.761 | 3.714 | -0.047 |
-| ac | slow_cold | port turns inductive (MHz) | 430.6 | 409.2 | -21.4 |
-| ac | fast | C_eff at 150 MHz (pF) | 81.54 | 82.64 | +1.1 |
-| ac | fast | least port conductance (mS) | 1.387 | 1.357 | -0.0299 |
-| ac | fast | port turns inductive (MHz) | 568.7 | 532.4 | -36.3 |
+| ac | slow_cold | port turns inductive (MHz) | 431.7 | 410.4 | -21.3 |
+| ac | fast | C_eff at 150 MHz (pF) | 81.78 | 82.88 | +1.1 |
+| ac | fast | least port conductance (mS) | 1.387 | 1.358 | -0.0299 |
+| ac | fast | port turns inductive (MHz) | 570.2 | 534.1 | -36.1 |
 
 ## Runs
 
@@ -81,14 +81,14 @@ corner, which would go with the wcs passives of the slow corners, is not applied
 The rows that signoff judged in these runs, as it printed them. It calls them schematic figures
 because control and bias are schematics, while the core is extracted in every run (see Netlists).
 
-- capacitance only: ceff_150, met on the schematic: 81.5385 pF (at least 40) at fast; 4 values from 81.538 to 97.293
-- capacitance only: ceff_500, missed on the schematic: -575.648 pF (at least 30) at typical; 4 values from -575.65 to 315.75, 3 outside
-- capacitance only: port_passive, met on the schematic: 1.38731 mS (at least 0) at fast; 4 values from 1.3873 to 3.7609
-- capacitance only: peak_impedance, met on the schematic: 16.2654 dB (at least 6) at slow
-- capacitance only: peak_disabled, missed on the schematic: 183.7618 ohm (at least 190) at slow
-- with resistance: ceff_150, met on the schematic: 82.6387 pF (at least 40) at fast; 4 values from 82.639 to 98.151
-- with resistance: ceff_500, missed on the schematic: -279.415 pF (at least 30) at typical; 4 values from -279.42 to 606.88, 3 outside
-- with resistance: peak_impedance, met on the schematic: 15.9773 dB (at least 6) at slow
+- capacitance only: ceff_150, met on the schematic: 81.7768 pF (at least 40) at fast; 4 values from 81.777 to 97.442
+- capacitance only: ceff_500, missed on the schematic: -604.532 pF (at least 30) at typical; 4 values from -604.53 to 310.38, 3 outside
+- capacitance only: port_passive, met on the schematic: 1.38745 mS (at least 0) at fast; 4 values from 1.3875 to 3.7609
+- capacitance only: peak_impedance, met on the schematic: 16.1779 dB (at least 6) at slow
+- capacitance only: peak_disabled, missed on the schematic: 182.0459 ohm (at least 190) at slow
+- with resistance: ceff_150, met on the schematic: 82.8803 pF (at least 40) at fast; 4 values from 82.88 to 98.295
+- with resistance: ceff_500, missed on the schematic: -287.982 pF (at least 30) at typical; 4 values from -287.98 to 579.16, 3 outside
+- with resistance: peak_impedance, met on the schematic: 15.8986 dB (at least 6) at slow
 
 ## Netlists
 
