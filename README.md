@@ -48,6 +48,9 @@ the core extracted from its layout under the load array, with control and bias s
 schematics beside it. Every row is met but one: the disabled grid peaks at 182.0 ohm at slow against
 the 190 ohm that the design review asks (row peak_disabled, a listed miss in signoff/pending after
 three attempts), so the whole run ends SIGNOFF OPEN.
+The crossing record (`make crossings`) misses the wake, the bias settling and the inputs' rows at
+ff MOS, 1.32 V and 85 C, and the tail line's settling at ff MOS, 1.08 V and 85 C; these are not
+mended yet and stand in signoff/pending (doc/notes/crossing-misses.md).
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
