@@ -7,7 +7,7 @@ import driver
 import wake
 from floorplan import (ARRAY_X, CORE_WIDTH, LEFT_STRIPE, STRIP, STRIP_CAPS, VDD_STRIP, draw_strip, region, sheet,
                        skeleton)
-from kit import RAIL, box, cuts_inside, hop, layer, layout, pin, ports, stack, wire, write
+from kit import RAIL, box, cuts_inside, extent, hop, layer, layout, pin, ports, wire, write
 from load import MIDDLE, OUT_STRAP, STRAP_SPAN, VSS_STRAP, draw_switch
 
 # PLACES
@@ -38,17 +38,10 @@ class Core:
         self.vdd = []                   # Metal3 boxes to join to the VDD strip
         self.placed = []
 
-    def place(self, block, x, y, mirror_x=False, mirror_y=False):
-        """A block with its lower left corner at x, y, mirrored about its own centre lines."""
-        width, height = extent(block)
-        if mirror_x and mirror_y:
-            trans = db.DCplxTrans(1, 180, False, x + width, y + height)
-        elif mirror_x:
-            trans = db.DCplxTrans(1, 180, True, x + width, y)
-        elif mirror_y:
-            trans = db.DCplxTrans(1, 0, True, x, y + height)
-        else:
-            trans = db.DCplxTrans(1, 0, False, x, y)
+    def place(self, block, x, y, mirror_y=False):
+        """A block with its lower left corner at x, y, mirrored about its own centre line if asked."""
+        height = extent(block)[1]
+        trans = db.DCplxTrans(1, 0, True, x, y + height) if mirror_y else db.DCplxTrans(1, 0, False, x, y)
         self.cell.insert(db.DCellInstArray(block.cell_index(), trans))
         placed = Placed(block, trans)
         self.placed.append(placed)
@@ -75,12 +68,6 @@ class Placed:
         return db.DBox(0, y, width, y + RAIL).transformed(self.trans)
 
 
-def extent(block):
-    """Width and height of a block from its rails, which span it."""
-    bbox = db.Region(block.begin_shapes_rec(layer("m2"))).bbox().to_dtype(layout.dbu)
-    return bbox.right, bbox.top
-
-
 def rail_patch(core, placed, net):
     """Metal3 over the free parts of a block's rail, with Via2 down to it; queued for Via3 up."""
     rail = placed.rail(net)
@@ -95,16 +82,15 @@ def rail_patch(core, placed, net):
     (core.vss if net == "VSS" else core.vdd).append(free)
 
 
-def track(core, net, x, y1, y2, width=0.4):
+def track(core, x, y1, y2, width=0.4):
     """A vertical Metal2 track."""
     box(core.cell, "m2", x - width / 2, y1 - width / 2, x + width / 2, y2 + width / 2)
 
 
-def jumper(core, x1, y, x2, height=0.4, via=True):
+def jumper(core, x1, y, x2, height=0.4):
     """A horizontal Metal3 line from x1 to a Metal2 track at x2, with a Via2 onto the track."""
     box(core.cell, "m3", min(x1, x2) - 0.2, y - height / 2, max(x1, x2) + 0.2, y + height / 2)
-    if via:
-        hop(core.cell, "via2", x2, y)
+    hop(core.cell, "via2", x2, y)
 
 
 def strip_line(core, y, x_track):
@@ -157,7 +143,7 @@ def assemble():
     found = pulse.ports["wake_b"]
     side = found.right + 0.8
     jumper(core, found.right - 0.4, found.center().y, side)
-    track(core, "wake_b", side, TURN, found.center().y)
+    track(core, side, TURN, found.center().y)
     jumper(core, side, TURN, short["wake_b"])
     hop(cell, "via2", side, TURN)
     reach["short", "wake_b"][1] = TURN
@@ -175,7 +161,7 @@ def assemble():
         x = found.right + 0.8 + index * TRACK_PITCH
         y = drv.box.top + 1.0 + index * TRACK_PITCH
         jumper(core, found.right - 0.4, found.center().y, x, height=found.height())
-        track(core, name, x, found.center().y, y)
+        track(core, x, found.center().y, y)
         join("long", name, x, y)
         hop(cell, "via2", x, y)
 
@@ -187,7 +173,7 @@ def assemble():
         reach["short", net][0] = min(reach["short", net][0], y)
 
     for (column, net), (low, high) in reach.items():
-        track(core, net, columns[column][net], low, high)
+        track(core, columns[column][net], low, high)
     for net in LONG_COLUMN:
         pin(cell, "m2", net, long[net] - 0.2, 1.0, long[net] + 0.2, 2.0)
 
@@ -295,11 +281,5 @@ def switches_metal(switches):
     return found
 
 
-def main(path, top_name="coupledecap_core"):
-    blocks = {"coupledecap_core": assemble, "coupledecap_wake": wake.draw,
-              "coupledecap_amplifier": amplifier.draw, "coupledecap_driver": lambda: driver.draw(layout)}
-    write(blocks[top_name](), path)
-
-
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    write(assemble(), sys.argv[1])
