@@ -148,6 +148,49 @@ def rewake(folder):
     _show("settle_ns", measure.worst(settles, "max"))
 
 
+# the EN low gaps of benches/grid_wake.sp, in its order
+GRID_GAPS_NS = (1, 14, 20, 26, 120)
+
+
+def grid_wake(folder):
+    data = read_wrdata(folder / "grid_wake.txt")
+    t, en, node, out = data["time"], data["v(en)"], data["v(vdd)"], data["v(xdut.xcore.out)"]
+    half = 0.5 * en.max()
+    bias = _logged(folder, "out_bias_v")
+
+    rises = measure.crossing_times(t, en, half, edge="rise")
+    falls = measure.crossing_times(t, en, half, edge="fall")
+    if len(rises) != len(GRID_GAPS_NS) + 1 or len(falls) != len(GRID_GAPS_NS):
+        raise ValueError(f"expected {len(GRID_GAPS_NS) + 1} rising and {len(GRID_GAPS_NS)} falling EN edges, "
+                         f"found {len(rises)} and {len(falls)}")
+    stops = list(falls) + [t[-1]]
+
+    # wake from the disabled state, with the grid node's step against its level just before EN rises
+    window = t <= stops[0]
+    _show("settle_ns", measure.settle_time(t[window], out[window], rises[0], bias, 0.02) * 1e9)
+    quiet = (t > rises[0] - 4e-9) & (t < rises[0])
+    woken = (t >= rises[0]) & window
+    if not quiet.any():
+        raise ValueError("no samples before EN rises")
+    _show("enable_step_mv", np.max(np.abs(node[woken] - np.mean(node[quiet]))) * 1e3)
+
+    # each re-wake until EN falls again or the run ends; its step is taken against the enabled level
+    # before the EN low, since a short low leaves the node still moving when EN rises
+    settles, steps = [], []
+    for gap_ns, t_fall, t_rise, t_stop in zip(GRID_GAPS_NS, falls, rises[1:], stops[1:]):
+        window = t <= t_stop
+        settle = measure.settle_time(t[window], out[window], t_rise, bias, 0.02) * 1e9
+        before = (t > t_fall - 20e-9) & (t < t_fall)
+        level = np.mean(node[before])
+        step = np.max(np.abs(node[(t >= t_rise) & window] - level)) * 1e3
+        settles.append(settle)
+        steps.append(step)
+        _show(f"settle_after_{gap_ns}_ns", settle)
+        _show(f"reenable_step_after_{gap_ns}_mv", step)
+    _show("rewake_settle_ns", measure.worst(settles, "max"))
+    _show("reenable_step_mv", measure.worst(steps, "max"))
+
+
 def startup(folder):
     data = read_wrdata(folder / "startup.txt")
     t, out = data["time"], data["v(xdut.xcore.out)"]
@@ -174,7 +217,7 @@ def driver(folder):
     _show("worst_code", code)
 
 
-BENCHES = {"ac": ac, "rewake": rewake, "droop": droop, "wake": wake, "startup": startup, "function": function, "driver": driver}
+BENCHES = {"ac": ac, "rewake": rewake, "grid_wake": grid_wake, "droop": droop, "wake": wake, "startup": startup, "function": function, "driver": driver}
 
 
 def main(argv=None):

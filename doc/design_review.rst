@@ -278,7 +278,8 @@ Review after the core was drawn, and of the layer plan for the whole macro
 
 A third reading covered the drawn core, the model and the plan for the whole macro, with single
 benches at one corner and a trial of the kit's DRC deck on a floorplan. Cases D10 to D12 are on the
-design as built, F1 to F4 on the layer plan. The figures after the fix come from the runs named.
+design as built, F1 to F4 on the layer plan, and D13 comes from a later run of the macro on the grid
+segment. The figures after the fix come from the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -361,3 +362,8 @@ design as built, F1 to F4 on the layer plan. The figures after the fix come from
      - VDD is the TopMetal1 sheet over the array and VSS two vertical TopMetal1 stripes beside it,
        3.4 um wide and the core's full height, raised from the sheet through Via4 and TopVia1.
      - The pins and the LEF come with the whole macro; the power-grid record is made then.
+   * - D13
+     - Grid segment: wake 29.0 ns at slow_cold, 43.9 ns after a 14 ns EN low.
+     - misses 20 ns
+     - Not mended. A trailed release of inputs and tail line lengthened the ff, 85 C wake.
+     - wake_grid, rewake_grid rows, pending.

@@ -119,6 +119,81 @@ def test_rewake_needs_every_gap(run_folder):
         post.main(["rewake"])
 
 
+# GRID WAKE
+
+GRID_SETTLES = (14e-9, 6e-9, 25e-9, 9e-9, 4e-9, 7e-9)
+GRID_STEPS = (0.012, 0.030, 0.008, 0.021, 0.016, 0.005)
+
+
+def grid_waveforms(settles=GRID_SETTLES, steps=GRID_STEPS, bias=0.27, node_level=1.199):
+    """EN high 110 ns between the bench's gaps. After each rise out recovers as a tenth of a volt decaying
+    to enter 20 mV of the bias the given time later, and the grid node dips by the given step 2 ns later."""
+    t = np.linspace(0, 880e-9, 88001)
+    edges, now = [], 20e-9
+    for gap in post.GRID_GAPS_NS:
+        edges += [now, now + 110e-9]
+        now += 110e-9 + gap * 1e-9
+    edges.append(now)
+    rises, falls = edges[0::2], edges[1::2]
+    en = np.zeros_like(t)
+    for rise, fall in zip(rises, falls + [t[-1] + 1]):
+        en[(t >= rise) & (t < fall)] = 1.2
+    out = np.zeros_like(t)
+    node = np.full_like(t, node_level)
+    for rise, fall, settle, step in zip(rises, falls + [t[-1] + 1], settles, steps):
+        tau = settle / math.log(0.1 / 0.02)
+        span = (t >= rise) & (t < fall)
+        out[span] = bias - 0.1 * np.exp(-(t[span] - rise) / tau)
+        node[(t >= rise + 2e-9) & (t < rise + 3e-9)] = node_level - step
+    return {"time": t, "v(en)": en, "v(vdd)": node, "v(xdut.xcore.out)": out}
+
+
+def test_grid_wake_figures(run_folder, capsys):
+    write_wrdata(run_folder / "grid_wake.txt", grid_waveforms())
+    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    post.main(["grid_wake"])
+    found = figures(capsys)
+    assert found["settle_ns"] == pytest.approx(14, abs=0.05)
+    assert found["enable_step_mv"] == pytest.approx(12, abs=0.01)
+    assert found["settle_after_1_ns"] == pytest.approx(6, abs=0.05)
+    assert found["settle_after_14_ns"] == pytest.approx(25, abs=0.05)
+    assert found["settle_after_120_ns"] == pytest.approx(7, abs=0.05)
+    assert found["reenable_step_after_1_mv"] == pytest.approx(30, abs=0.01)
+    assert found["reenable_step_after_26_mv"] == pytest.approx(16, abs=0.01)
+    assert found["rewake_settle_ns"] == pytest.approx(25, abs=0.05)
+    assert found["reenable_step_mv"] == pytest.approx(30, abs=0.01)
+
+
+def test_grid_wake_worst_in_other_order(run_folder, capsys):
+    settles = GRID_SETTLES[:1] + GRID_SETTLES[1:][::-1]
+    steps = GRID_STEPS[:1] + GRID_STEPS[1:][::-1]
+    write_wrdata(run_folder / "grid_wake.txt", grid_waveforms(settles, steps))
+    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    post.main(["grid_wake"])
+    found = figures(capsys)
+    assert found["rewake_settle_ns"] == pytest.approx(25, abs=0.05)
+    assert found["reenable_step_mv"] == pytest.approx(30, abs=0.01)
+    assert found["settle_after_1_ns"] == pytest.approx(7, abs=0.05)
+
+
+def test_grid_wake_needs_every_gap(run_folder):
+    columns = grid_waveforms()
+    keep = columns["time"] < 500e-9
+    write_wrdata(run_folder / "grid_wake.txt", {name: values[keep] for name, values in columns.items()})
+    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    with pytest.raises(ValueError):
+        post.main(["grid_wake"])
+
+
+def test_grid_wake_without_node(run_folder):
+    columns = grid_waveforms()
+    del columns["v(vdd)"]
+    write_wrdata(run_folder / "grid_wake.txt", columns)
+    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    with pytest.raises(KeyError):
+        post.main(["grid_wake"])
+
+
 # WAKE
 
 def wake_waveforms(t_en=20e-9, tau=3e-9, bias=0.26):

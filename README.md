@@ -45,9 +45,12 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 The datasheet (doc/datasheet.md) gives the figures, plots and records for the SoC team. The
 figures below come from one `signoff run signoff/coupledecap.toml --only spec` on this design, on
 the core extracted from its layout under the load array, with control and bias simulated as
-schematics beside it. Every row is met but one: the disabled grid peaks at 182.0 ohm at slow against
-the 190 ohm that the design review asks (row peak_disabled, a listed miss in signoff/pending after
-three attempts), so the whole run ends SIGNOFF OPEN.
+schematics beside it. Every row is met but three, all in signoff/pending, so the whole run ends
+SIGNOFF OPEN. The disabled grid peaks at 182.0 ohm at slow against the 190 ohm that the design
+review asks (row peak_disabled, a listed miss after three attempts). With the macro on the grid
+segment, the wake takes 16.6 to 29.0 ns and the re-wake after a short EN low up to 56.7 ns, against
+20 ns (rows wake_grid and rewake_grid, not yet mended; `signoff sim` of grid_wake at the four
+corners, doc/notes/wake-on-grid-segment.md).
 The crossing record (`make crossings`) misses the wake, the bias settling and the inputs' rows at
 ff MOS, 1.32 V and 85 C, and the tail line's settling at ff MOS, 1.08 V and 85 C; these are not
 mended yet and stand in signoff/pending (doc/notes/crossing-misses.md).

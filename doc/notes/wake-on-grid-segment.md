@@ -1,0 +1,87 @@
+# Wake on the grid segment
+
+The wake and re-wake benches feed the macro from a quiet supply (1.2 V through 0.1 ohm). On the
+specification's grid segment (100 pF fed through 0.4 ohm and 10 nH), with the EN buffer on the
+segment too, `out` takes longer than 20 ns to come within 20 mV of its bias. The grid_wake bench
+(benches/grid_wake.sp) runs that case at every corner, from the disabled state and after EN lows of
+1, 14, 20, 26 and 120 ns, and its rows wake_grid and rewake_grid stand in signoff/pending.
+
+`signoff sim` of grid_wake, extracted core, control and bias schematic, trimmed code 3 at every
+corner:
+
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| Wake from the disabled state (ns) | 16.6 | 28.8 | 29.0 | 22.1 |
+| Worst re-wake after EN lows of 1 to 120 ns (ns) | 43.9 | 45.2 | 56.7 | 29.5 |
+| Supply step on enable from the disabled state (mV) | 11.7 | 14.6 | 13.5 | 15.7 |
+| Worst supply step on re-enable (mV) | 37.5 | 35.9 | 39.5 | 36.5 |
+
+## Cause
+
+During the pulse the inputs sit on the wake tap and the follower's gate on its wake leg, so the
+amplifier does not act and the grid rings with little damping from the macro's own turn-on
+current. When the pulse ends the strong switches let go of whatever the supply is at that instant.
+At slow the node was 14 mV low 14 ns after EN, and `inn` kept 8 mV of it. The weak gates take such
+an error back over 100 ns and more, so the pair held `drive` 13 to 26 mV low for 40 ns, and the
+coupling capacitor passed it to the follower's gate. The tail line, coupled to VDD by its 2 pF
+capacitor and fed through 0.5 Mohm, stores the same instant: after a 14 ns EN low at typical the
+node was 35 mV low at the end of the pulse and `drive` was still 54 mV low 60 ns after EN.
+
+After an EN low shorter than the enable delay the control block's dip and the full pulse switch
+4 to 5 mA on within 4 ns. During the 2 ns dip the core pulls the follower's gate 234 mV towards VDD
+(typical, 14 ns EN low), and the pulse then drives `out` about 150 mV under its bias, so the node
+moves by 30 to 40 mV and still rings by 30 mV when the pulse ends.
+
+## Trial repair, not taken
+
+A bias cell with these changes was run at every corner:
+
+- a trail of 15 to 22 ns after the pulse, in which 4u PMOS switches keep both inputs on the wake tap
+  and a 2u NMOS keeps the tail line on the fast node while the amplifier already runs, with the wake
+  divider on until the trail ends;
+- the cell's holds acting only once the enable has been low for about 2 ns, so the dip does not
+  reset the reference, the lines and the tap;
+- the cell leg's pull-down at l=4u, so its current falls over about 10 ns after the pulse.
+
+On the grid segment it gave 14.8, 19.9, 20.2 and 13.2 ns from the disabled state and 33.9, 28.2,
+45.9 and 27.2 ns for the worst re-wake (`signoff sim` of grid_wake; codes 3, 4, 4 and 3). On the
+quiet supply the wake, re-wake, enable step, inputs' error, bias settling, disabled current and
+reference loop rows held at the corners run, and at ff, 1.08 V, 85 C the inputs' error fell from
+3.78 to 1.37 mV. But in the crossing record at ff, 1.32 V, 85 C the quiet-supply wake rose from
+22.5 to 30.2 ns. A listed miss would have grown, so the cell was not changed.
+
+Node voltages at that crossing show why. The reference cell overshoots at the start of the pulse,
+so pbias is 16 to 33 mV low 6 to 8 ns after EN and the follower's wake leg holds its gate about
+30 mV above its final level when the 8 ns pulse ends. The gate then relaxes through the weak gate
+over 30 ns. Before, the tail line came out of the pulse about 4 mV high (the crossing's 54.7 ns
+line settling), which held `drive` 8 mV low and hid part of that error. With the line trailed to
+its true level the whole error shows. The wake at that crossing needs pbias settled inside the
+pulse first.
+
+## Attempts
+
+Scratch decks outside signoff with the grid_wake circuit at fixed codes and only the bias cell
+varied, wake from the disabled state unless named:
+
+1. Trail on the inputs alone, with the divider's footer turned on from the trail: 8.5 ns at
+   typical and 19.8 ns at slow (code 3), but 50.1 ns after a 14 ns EN low at typical, since the
+   tail line kept the ring. The line got its own trail switch.
+2. Trail on inputs and line, footer turned on from the trail: 19.4, 20.1 and 20.6 ns at slow,
+   slow_cold and fast (code 3), but the divider's current then landed in the grid's first dip and
+   the enable step at slow_cold rose from 13.5 to 18.0 mV, over its 17 mV row.
+3. A handover leg that copies the driver's 0.5 mA wake leg and ramps off after the pulse: 29.4 ns
+   at fast, since it drew 2 mA at the pulse's end.
+4. The replicas' hold-offs at l=4u for a slower fall: the enable step at fast and 85 C rose from
+   16.3 to 17.7 mV.
+5. Trail switches of 5u, 6u and 8u: slow_cold 20.0 to 20.1 ns but slow 26.2 to 26.5 ns (code 4).
+6. For the crossing at ff, 1.32 V, 85 C on the quiet supply (30.2 ns with the trial cell): kick
+   devices on `cell_n` and the replica gate at 0.5u, 25.0 ns; with those kicks, the pbias replica at half size
+   22.9 ns but 28.2 ns on the grid at slow; and no pbias replica 7.9 ns but 21.8 ns on the quiet
+   supply at slow; the start-up PMOS XMs at 0.7u, 0.5u and 0.3u, 26.3, 20.0 and 7.1 ns, with the
+   quiet wake at slow at 25.7 ns for 0.5u and 63.6 ns for 0.3u; the trial without the line's
+   trail switch, 23.5 ns.
+
+Re-wake, typical, EN lows of 14 and 26 ns (code 3): 44.0 and 24.1 ns with the present cell; 34.2
+and 15.2 ns with the trail; 32.3 and 5.5 ns with the hold filter added; a dip shortened to 0.5 ns
+left `out` outside 20 mV for the whole 60 ns window after the 14 ns low; `en_b` falling over
+several ns changed nothing (34.2 and 14.6 ns).
