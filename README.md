@@ -6,7 +6,8 @@ grounded, by a self-biased amplifier that senses VDD - VSS through MOS coupling 
 drives the plate with the inverted, amplified supply noise. The voltage across the load is then B
 times the noise, and the grid sees the load multiplied by B. A designed phase lag turns part of the
 boost into loss, which damps the grid's resonance near 145 MHz. The macro is gated off between
-readout bursts, when it is a plain 20 pF decap, and wakes within 20 ns of EN.
+readout bursts, when it is a plain 20 pF decap. On a quiet supply it wakes within 20 ns of EN at
+the four sign-off corners; on the grid segment it does not yet (Results).
 
 The technique is the active decap of J. Gu, R. Harjani and C. H. Kim, "Design and Implementation of
 Active Decoupling Capacitor Circuits for Power Supply Regulation in Digital ICs", IEEE Transactions
@@ -43,14 +44,13 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 ## Results
 
 The datasheet (doc/datasheet.md) gives the figures, plots and records for the SoC team. The
-figures below come from one `signoff run signoff/coupledecap.toml --only spec` on this design, on
-the core extracted from its layout under the load array, with control and bias simulated as
+figures below come from one `signoff run signoff/coupledecap.toml --only spec` on this design (the
+grid-segment rows from `signoff sim` of the grid_wake bench at the four corners), on the core extracted from its layout under the load array, with control and bias simulated as
 schematics beside it. Every row is met but three, all in signoff/pending, so the whole run ends
 SIGNOFF OPEN. The disabled grid peaks at 182.0 ohm at slow against the 190 ohm that the design
 review asks (row peak_disabled, a listed miss after three attempts). With the macro on the grid
 segment, the wake takes 16.6 to 29.0 ns and the re-wake after a short EN low up to 56.7 ns, against
-20 ns (rows wake_grid and rewake_grid, not yet mended; `signoff sim` of grid_wake at the four
-corners, doc/notes/wake-on-grid-segment.md).
+20 ns (rows wake_grid and rewake_grid, not yet mended, doc/notes/wake-on-grid-segment.md).
 The crossing record (`make crossings`) misses the wake, the bias settling and the inputs' rows at
 ff MOS, 1.32 V and 85 C, and the tail line's settling at ff MOS, 1.08 V and 85 C; these are not
 mended yet and stand in signoff/pending (doc/notes/crossing-misses.md).
@@ -61,8 +61,11 @@ mended yet and stand in signoff/pending (doc/notes/crossing-misses.md).
 | Peak grid impedance reduction (dB) | 15.6 | 16.2 | 16.0 | 15.1 | at least 6 |
 | First droop reduction, 4 mA step (%) | 21.3 | | | | at least 8 (typical only) |
 | Damping ratio of the grid ring | 0.137 | 0.167 | 0.156 | 0.120 | at least 0.03 |
-| Wake, EN to out within 20 mV (ns) | 8.5 | 11.4 | 11.6 | 6.4 | at most 20 |
-| Supply step when EN rises (mV) | 11.7 | 14.6 | 13.5 | 15.7 (16.3 at 85 C) | at most 17 |
+| Wake, EN to out within 20 mV, quiet supply through 0.1 ohm (ns) | 8.5 | 11.4 | 11.6 | 6.4 | at most 20 |
+| Wake, EN to out within 20 mV, grid segment (ns) | 16.6 | 28.8 | 29.0 | 22.1 | at most 20 |
+| Re-wake after an EN low, worst, quiet supply through 0.1 ohm (ns) | 8.7 | 13.0 | 12.7 | 6.4 | at most 20 |
+| Re-wake after an EN low, worst, grid segment (ns) | 43.9 | 45.2 | 56.7 | 29.5 | at most 20 |
+| Supply step when EN rises from the disabled state (mV) | 11.7 | 14.6 | 13.5 | 15.7 (16.3 at 85 C) | at most 17 |
 | Reference loop phase margin (deg) | 62.2 | 69.3 | 70.6 | 56.3 (64.5 at 85 C) | at least 45 |
 | Model against the macro, C_eff at 150 MHz (%) | 2.9 | 1.6 | 3.0 | 3.5 | at most 15 |
 
@@ -97,8 +100,11 @@ rest at VDD too. On EN rising the clamp falls within 2 ns and a one-shot pulse o
 the bias cell at nine times its current, strengthens the tap with a 400 ohm divider leg that ramps
 on and off with its footer, switches the inputs and the follower's gate onto their bias, and
 charges the tail line's capacitor from eight copies of its bias stage. The wake legs ramp off over
-a few nanoseconds after the pulse, so the macro's own current steps the grid by less than half the
-first droop of a 4 mA readout step.
+a few nanoseconds after the pulse, so on an enable from the disabled state the macro's own current
+steps the grid by less than half the first droop of a 4 mA readout step. A re-enable after an EN
+low shorter than the enable delay brings the re-arm dip and a full pulse, and steps the grid by
+35.0, 37.5 and 31.0 mV after lows of 1, 14 and 20 ns at typical (grid_wake bench), about the 35.3 mV
+first droop of that step on the disabled macro.
 
 On EN falling the driver's source and the trim segments ramp down first, and the enable that
 reaches the tail, the pulse generator and the bias cell falls only after a delay of 14 to 31 ns

@@ -5,7 +5,9 @@ CoupleDecap is an active decoupling capacitor for the 1.2 V digital supply of IH
 amplified supply noise, so the supply grid sees 82 to 97 pF at 150 MHz over the corners (at least
 40 pF is asked; extracted core, sign-off run under Summary over corners).
 A designed phase lag turns part of the boost into loss, which damps the grid's resonance. With EN
-low the macro is a plain 20 pF decap that draws under 5 uA, and it wakes within 20 ns of EN.
+low the macro is a plain 20 pF decap that draws under 5 uA. On a quiet supply it wakes within
+20 ns of EN at the four sign-off corners, but not yet at ff MOS, 1.32 V and 85 C, nor on the
+specification's grid segment (Open items).
 
 Every figure below names the run that made it and whether it comes from the extracted layout of
 the core, the schematic or the Verilog-A model. In every transistor run the control and bias
@@ -52,13 +54,20 @@ matching corner. Every part is trimmed first by the tester's search at 1.2 V and
 | Peak grid impedance reduction (dB) | 15.6 | 16.2 | 16.0 | 15.1 | at least 6 |
 | Damping ratio of the grid ring | 0.137 | 0.167 | 0.156 | 0.120 | at least 0.03 |
 | First droop reduction, 4 mA step (%) | 21.3 | | | | at least 8 (typical only) |
-| Wake, EN to `out` within 20 mV (ns) | 8.5 | 11.4 | 11.6 | 6.4 | at most 20 |
-| Wake after an EN low of 1 to 400 ns, worst (ns) | 8.7 | 13.0 | 12.7 | 6.4 | at most 20 |
-| Supply step when EN rises (mV) | 11.7 | 14.6 | 13.5 | 15.7 | at most 17 |
+| Wake, EN to `out` within 20 mV, quiet supply through 0.1 ohm (ns) | 8.5 | 11.4 | 11.6 | 6.4 | at most 20 |
+| Wake, EN to `out` within 20 mV, grid segment (ns) | 16.6 | 28.8 | 29.0 | 22.1 | at most 20 |
+| Re-wake after an EN low of 1 to 400 ns, worst, quiet supply through 0.1 ohm (ns) | 8.7 | 13.0 | 12.7 | 6.4 | at most 20 |
+| Re-wake after an EN low of 1 to 120 ns, worst, grid segment (ns) | 43.9 | 45.2 | 56.7 | 29.5 | at most 20 |
+| Supply step when EN rises from the disabled state (mV) | 11.7 | 14.6 | 13.5 | 15.7 | at most 17 |
+| Supply step when EN rises after an EN low of 1 to 120 ns, worst (mV) | 37.5 | 35.9 | 39.5 | 36.5 | |
 | Supply step when EN falls (mV) | 9.8 | 6.9 | 6.5 | 9.5 | at most 17 |
 | Model against the extracted macro at 150 MHz (%) | 2.9 | 1.6 | 3.0 | 3.5 | at most 15 |
 
-At ff, 1.32 V and 85 C the supply step when EN rises is 16.3 mV and the bias cell's reference loop
+The grid-segment wake rows and the step after an EN low come from `signoff sim` of the grid_wake bench at each
+corner on this design (extracted core, code 3), with the macro and its EN buffer on the segment. There the wake from the
+disabled state fails 20 ns at slow, slow_cold and fast, and the re-wake fails it at every corner.
+
+At ff, 1.32 V and 85 C the supply step when EN rises from the disabled state is 16.3 mV and the bias cell's reference loop
 keeps 64.5 degrees of phase margin (56.3 to 70.6 degrees at the four corners), from the same run.
 
 Over 30 fixed-seed mismatch samples at each process corner, C_eff at 150 MHz stays between 74.4
@@ -118,16 +127,21 @@ segment with larger steps needs more than one macro.
 
 ## Wake and enable
 
-![Wake from the disabled state](wake.png)
+![Wake from the disabled state on a quiet supply through 0.1 ohm](wake.png)
 
 On EN rising the clamp releases `out` within 2 ns (0.9 ns at typical, control block bench,
-schematic) and a one-shot pulse of 5 to 14 ns starts the
-bias and charges the inputs and the tail line. `out` is within 20 mV of its bias 8.4 to 14.7 ns
-after EN. After an EN low of 1 to 400 ns the worst re-wake is 12.1 ns. The macro's own supply
-steps on the grid segment are at most 16.6 mV on enable and 10.0 mV on disable, half the disabled
-first droop of a 4 mA step or less, because the wake legs ramp off and the clamp rises over 120 to
-210 ns after a disable. These figures are from the sign-off run under Summary over corners (the
-clamp's rise from its control block bench, schematic; the rest on the extracted core).
+schematic) and a one-shot pulse of 5 to 14 ns starts the bias and charges the inputs and the tail
+line. The wake and re-wake times on a quiet supply and on the grid segment are given under Summary
+over corners.
+
+When EN rises from the disabled state, the macro's own current steps the grid segment by at most
+15.7 mV at the four corners and 16.3 mV at fast and 85 C, half the disabled first droop of a 4 mA
+step (35.3 mV at typical) or less. After an EN low shorter than the enable delay the re-arm dip and
+a full wake pulse follow, and the step is larger: 35.0, 37.5 and 31.0 mV after EN lows of 1, 14 and
+20 ns at typical (grid_wake bench), as large as that first droop. On EN falling the step is at most
+9.8 mV, because the wake legs ramp off and the clamp rises over 120 to 210 ns after a disable. The
+steps on enable from the disabled state and on disable are from the sign-off run under Summary over
+corners (the clamp's rise from its control block bench, schematic; the rest on the extracted core).
 
 ## Readout frames
 
@@ -201,5 +215,12 @@ turns inductive 17 to 36 MHz lower.
   (doc/notes/kick-supply-damps-disabled-grid.md).
 - Two drawn paths of the load's current miss the 0.3 ohm budget: the VSS return (0.553 ohm) and
   `out` from the driver (0.316 ohm), both in doc/records/wiring.md.
+- On the grid segment, with the macro and its EN buffer on it, the wake from the disabled state
+  takes 28.8, 29.0 and 22.1 ns at slow, slow_cold and fast, and the worst re-wake after an EN low
+  of 1 to 120 ns 29.5 to 56.7 ns over the four corners, against 20 ns (grid_wake bench; rows
+  wake_grid and rewake_grid, doc/notes/wake-on-grid-segment.md).
+- At ff MOS, 1.32 V and 85 C with bcs passives the crossing record gives a wake of 22.5 ns on the
+  quiet supply against 20 ns, beside misses of the bias settling and the inputs' rows there
+  (doc/records/crossings.md, doc/notes/crossing-misses.md).
 - C_eff at 500 MHz is a stretch figure and is not met, since the port turns inductive near 470 MHz
   at typical.
