@@ -123,6 +123,17 @@ def wake(folder):
     _show("input_diff_mv", abs(differential) * 1e3)
 
 
+def _enable_edges(t, en, gaps_ns):
+    """Rising and falling EN crossings of a bench that drops EN once for each of its gaps."""
+    half = 0.5 * en.max()
+    rises = measure.crossing_times(t, en, half, edge="rise")
+    falls = measure.crossing_times(t, en, half, edge="fall")
+    if len(rises) != len(gaps_ns) + 1 or len(falls) != len(gaps_ns):
+        raise ValueError(f"expected {len(gaps_ns) + 1} rising and {len(gaps_ns)} falling EN edges, "
+                         f"found {len(rises)} and {len(falls)}")
+    return rises, falls
+
+
 # the EN low gaps of benches/rewake.sp, in its order
 REWAKE_GAPS_NS = (1, 5, 15, 20, 25, 30, 35, 400)
 
@@ -130,15 +141,10 @@ REWAKE_GAPS_NS = (1, 5, 15, 20, 25, 30, 35, 400)
 def rewake(folder):
     data = read_wrdata(folder / "rewake.txt")
     t, en, out = data["time"], data["v(en)"], data["v(xdut.xcore.out)"]
-    half = 0.5 * en.max()
     bias = _logged(folder, "out_bias_v")
 
     # every rising EN after the first, each judged until EN falls again or the run ends
-    rises = measure.crossing_times(t, en, half, edge="rise")
-    falls = measure.crossing_times(t, en, half, edge="fall")
-    if len(rises) != len(REWAKE_GAPS_NS) + 1 or len(falls) != len(REWAKE_GAPS_NS):
-        raise ValueError(f"expected {len(REWAKE_GAPS_NS) + 1} rising and {len(REWAKE_GAPS_NS)} falling EN edges, "
-                         f"found {len(rises)} and {len(falls)}")
+    rises, falls = _enable_edges(t, en, REWAKE_GAPS_NS)
     settles = []
     for gap_ns, t_rise, t_stop in zip(REWAKE_GAPS_NS, rises[1:], list(falls[1:]) + [t[-1]]):
         window = t <= t_stop
@@ -155,14 +161,8 @@ GRID_GAPS_NS = (1, 14, 20, 26, 120)
 def grid_wake(folder):
     data = read_wrdata(folder / "grid_wake.txt")
     t, en, node, out = data["time"], data["v(en)"], data["v(vdd)"], data["v(xdut.xcore.out)"]
-    half = 0.5 * en.max()
     bias = _logged(folder, "out_bias_v")
-
-    rises = measure.crossing_times(t, en, half, edge="rise")
-    falls = measure.crossing_times(t, en, half, edge="fall")
-    if len(rises) != len(GRID_GAPS_NS) + 1 or len(falls) != len(GRID_GAPS_NS):
-        raise ValueError(f"expected {len(GRID_GAPS_NS) + 1} rising and {len(GRID_GAPS_NS)} falling EN edges, "
-                         f"found {len(rises)} and {len(falls)}")
+    rises, falls = _enable_edges(t, en, GRID_GAPS_NS)
     stops = list(falls) + [t[-1]]
 
     # wake from the disabled state, with the grid node's step against its level just before EN rises
