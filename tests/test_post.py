@@ -64,6 +64,20 @@ def test_unknown_bench(run_folder):
 
 # REWAKE
 
+def enable_schedule(t, gaps_ns, high):
+    """EN rising at 20 ns, then low for each gap with high seconds between, as the wake benches drive it."""
+    edges, now = [], 20e-9
+    for gap in gaps_ns:
+        edges += [now, now + high]
+        now += high + gap * 1e-9
+    edges.append(now)
+    rises, falls = edges[0::2], edges[1::2]
+    en = np.zeros_like(t)
+    for rise, fall in zip(rises, falls + [t[-1] + 1]):
+        en[(t >= rise) & (t < fall)] = 1.2
+    return rises, falls, en
+
+
 REWAKE_SETTLES = (12e-9, 3e-9, 6e-9, 9e-9, 4e-9, 5e-9, 7e-9, 8e-9)
 
 
@@ -71,16 +85,7 @@ def rewake_waveforms(settles=REWAKE_SETTLES, bias=0.27):
     """EN high 60 ns between the bench's gaps; after each rise out recovers as a tenth of a volt
     decaying with a time constant that makes it enter 20 mV of the bias the given time later."""
     t = np.linspace(0, 1055e-9, 105501)
-    edges, now = [], 20e-9
-    for gap in post.REWAKE_GAPS_NS:
-        gap = gap * 1e-9
-        edges += [now, now + 60e-9]
-        now += 60e-9 + gap
-    edges.append(now)
-    rises, falls = edges[0::2], edges[1::2]
-    en = np.zeros_like(t)
-    for rise, fall in zip(rises, falls + [t[-1] + 1]):
-        en[(t >= rise) & (t < fall)] = 1.2
+    rises, falls, en = enable_schedule(t, post.REWAKE_GAPS_NS, 60e-9)
     out = np.full_like(t, bias)
     for rise, fall, settle in zip(rises[1:], falls[1:] + [t[-1] + 1], settles):
         tau = settle / math.log(0.1 / 0.02)
@@ -129,15 +134,7 @@ def grid_waveforms(settles=GRID_SETTLES, steps=GRID_STEPS, bias=0.27, node_level
     """EN high 110 ns between the bench's gaps. After each rise out recovers as a tenth of a volt decaying
     to enter 20 mV of the bias the given time later, and the grid node dips by the given step 2 ns later."""
     t = np.linspace(0, 880e-9, 88001)
-    edges, now = [], 20e-9
-    for gap in post.GRID_GAPS_NS:
-        edges += [now, now + 110e-9]
-        now += 110e-9 + gap * 1e-9
-    edges.append(now)
-    rises, falls = edges[0::2], edges[1::2]
-    en = np.zeros_like(t)
-    for rise, fall in zip(rises, falls + [t[-1] + 1]):
-        en[(t >= rise) & (t < fall)] = 1.2
+    rises, falls, en = enable_schedule(t, post.GRID_GAPS_NS, 110e-9)
     out = np.zeros_like(t)
     node = np.full_like(t, node_level)
     for rise, fall, settle, step in zip(rises, falls + [t[-1] + 1], settles, steps):
