@@ -103,8 +103,9 @@ charges the tail line's capacitor from eight copies of its bias stage. The wake 
 a few nanoseconds after the pulse, so on an enable from the disabled state the macro's own current
 steps the grid by less than half the first droop of a 4 mA readout step. A re-enable after an EN
 low shorter than the enable delay brings the re-arm dip and a full pulse, and steps the grid by
-35.0, 37.5 and 31.0 mV after lows of 1, 14 and 20 ns at typical (grid_wake bench), about the 35.3 mV
-first droop of that step on the disabled macro.
+35.0, 37.5 and 31.0 mV after lows of 1, 14 and 20 ns at typical (`signoff sim` of grid_wake,
+extracted core), about the 35.3 mV first droop of that step on the disabled macro (droop bench,
+`make droopsteps`, extracted first core).
 
 On EN falling the driver's source and the trim segments ramp down first, and the enable that
 reaches the tail, the pulse generator and the bias cell falls only after a delay of 14 to 31 ns

@@ -136,9 +136,9 @@ over corners.
 
 When EN rises from the disabled state, the macro's own current steps the grid segment by at most
 15.7 mV at the four corners and 16.3 mV at fast and 85 C, half the disabled first droop of a 4 mA
-step (35.3 mV at typical) or less. After an EN low shorter than the enable delay the re-arm dip and
+step (35.3 mV at typical, under Grid impedance and droop) or less. After an EN low shorter than the enable delay the re-arm dip and
 a full wake pulse follow, and the step is larger: 35.0, 37.5 and 31.0 mV after EN lows of 1, 14 and
-20 ns at typical (grid_wake bench), as large as that first droop. On EN falling the step is at most
+20 ns at typical (`signoff sim` of grid_wake, extracted core), as large as that first droop. On EN falling the step is at most
 9.8 mV, because the wake legs ramp off and the clamp rises over 120 to 210 ns after a disable. The
 steps on enable from the disabled state and on disable are from the sign-off run under Summary over
 corners (the clamp's rise from its control block bench, schematic; the rest on the extracted core).
