@@ -32,6 +32,44 @@ After an EN low shorter than the enable delay the control block's dip and the fu
 (typical, 14 ns EN low), and the pulse then drives `out` about 150 mV under its bias, so the node
 moves by 30 to 40 mV and still rings by 30 mV when the pulse ends.
 
+## Where the time goes at slow
+
+We fed the simulated supply current of scratch runs of the grid_wake circuit outside signoff (design
+as landed, code 3, the same settling times as the sign-off runs) into a linear model of the segment
+with the load's 20 pF added (120 pF, 10 nH, 0.4 ohm), once with the whole current and once with each
+block's share. At slow and slow_cold it gives the first dip, about 8 ns after EN, within 0.7 mV of
+the simulation:
+
+| Corner | First dip, simulated (mV) | Model, whole current (mV) | Bias cell's share (mV) | Core and control's share (mV) |
+|---|---|---|---|---|
+| slow | -11.6 | -11.9 | 0.0 | -11.9 |
+| slow_cold | -12.7 | -12.0 | +0.2 | -12.2 |
+
+That dip comes from the core and the control block, whose current rises by about 0.9 mA between 4
+and 8 ns after EN as pbias comes down. The bias cell's helpers add under 1 mV to it. At typical
+and fast the larger current step is the helpers' switch-off at the end of the pulse, from 1.7 to
+0.5 mA in the bias cell at typical and from 3.7 to 0.4 mA at fast.
+
+With the loop held open by the pulse the segment keeps its Q of about 23, so the first dip has
+decayed by only about a tenth when the pulse ends 13.5 ns after EN at slow. After the pulse the
+macro damps the ring with a time constant of 5 to 8 ns, and `out` moves about three times as much as
+the node near 145 MHz. From these figures we estimate that the ring alone keeps `out` outside 20 mV
+until about 18 ns after EN at slow, which leaves about 2 ns for any level error.
+
+The level errors take more than that. On the quiet supply at slow (same design and code), `drive`
+starts to fall from VDD only about 6 ns after EN, once the tail line and the inputs have arrived,
+and then settles with a time constant near 2 ns, set by the pair's load with the 1 pF coupling
+capacitor (the pair's other output settles by 9 ns). At the end of the pulse it is still about 6 mV
+above the pair's other output, and the current through the coupling capacitor holds the wake leg and
+the follower's gate 9 mV low. The rest of `drive`'s fall reaches the gate after release, so the gate
+comes out 13 mV low and relaxes over 30 ns. On the quiet supply that is within the band. On the grid
+the inputs' sample of the ring and the ring itself come on top of it.
+
+So the bias cell alone can move the grid figures but not bring them in with margin. A repair needs
+the macro's turn-on current shaped over about two grid periods (12 ns), or the loop closed for the
+later part of the pulse with a graded release of the follower's gate, and for re-wakes the
+follower's gate left alone in the re-arm dip. Each of these changes the drawn core.
+
 ## Trial repair, not taken
 
 A bias cell with these changes was run at every corner:
@@ -61,7 +99,7 @@ pulse first.
 ## Attempts
 
 Scratch decks outside signoff with the grid_wake circuit at fixed codes and only the bias cell
-varied, wake from the disabled state unless named:
+varied unless named, wake from the disabled state unless named:
 
 1. Trail on the inputs alone, with the divider's footer turned on from the trail: 8.5 ns at
    typical and 19.8 ns at slow (code 3), but 50.1 ns after a 14 ns EN low at typical, since the
@@ -80,6 +118,20 @@ varied, wake from the disabled state unless named:
    supply at slow; the start-up PMOS XMs at 0.7u, 0.5u and 0.3u, 26.3, 20.0 and 7.1 ns, with the
    quiet wake at slow at 25.7 ns for 0.5u and 63.6 ns for 0.3u; the trial without the line's
    trail switch, 23.5 ns.
+7. Stronger start-up detector (XMsd 3u) on the trial cell: the crossing at ff, 1.32 V, 85 C fell
+   from 30.2 to 6.3 ns on the quiet supply, but on the grid slow rose from 19.9 to 27.6 ns and fast
+   from 13.2 to 21.6 ns (codes 4 and 3).
+8. The same with XMs at 2u for an earlier start at slow: 19.7, 21.2 and 15.6 ns on the grid at
+   slow, fast and typical, the crossing 22.5 ns, and an enable step of 17.0 mV at fast. With the
+   line kick XMrk at 8u as well: 26.8 and 23.5 ns at slow and typical, and an 18.0 mV enable step.
+9. A weaker kick on the start-up detector's node (XMsk 0.3u/0.5u): 29.5 ns at the crossing. No kick
+   there at all: 6.7 ns at the crossing but 32.7 ns for the quiet-supply wake at slow.
+10. `en_b` falling over several ns in the control block (XMenbn 0.5u/1u and 0.5u/2u), landed bias
+    cell: 28.7 and 36.1 ns at slow and 28.5 and 28.9 ns at slow_cold, since the driver's current
+    follows pbias and not its switches' gates.
+
+Changes that moved the quiet-supply wake by under 1 ns moved the grid figures by up to 8 ns in
+either direction, because they shift the phase of the ring at the end of the pulse.
 
 Re-wake, typical, EN lows of 14 and 26 ns (code 3): 44.0 and 24.1 ns with the present cell; 34.2
 and 15.2 ns with the trail; 32.3 and 5.5 ns with the hold filter added; a dip shortened to 0.5 ns
