@@ -129,6 +129,20 @@ varied unless named, wake from the disabled state unless named:
 10. `en_b` falling over several ns in the control block (XMenbn 0.5u/1u and 0.5u/2u), landed bias
     cell: 28.7 and 36.1 ns at slow and 28.5 and 28.9 ns at slow_cold, since the driver's current
     follows pbias and not its switches' gates.
+11. A trail in the driver as well, on the schematic core and not drawn: after the pulse (8 to 9 ns
+    at fast) a 1u PMOS holds the follower's gate to the wake leg, which stays on until the trail
+    switch has opened, with the trial cell and a 3u detector. On the grid (code 3) the wake from the
+    disabled state took 18.2, 18.1, 14.1 and 17.9 ns at slow, slow_cold, typical and fast, and 7.4
+    ns at ff, 1.32 V, 85 C on the quiet supply. The quiet-supply wake took 11.1 and 13.6 ns at slow
+    and slow_cold. With the re-arm dip's pull on the follower's gate left as it is, the re-wakes
+    after EN lows of 1, 14 and 20 ns at typical took 29.2, 24.6 and 29.6 ns. The same schematic core
+    with the landed cells gives 19.4, 26.2, 23.4 and 20.4 ns against 28.8, 29.0, 16.6 and 22.1 ns
+    extracted, so the margin has to be shown on the extracted core.
+12. The same, with the gate of the driver's pull-up on the follower's gate (XPU) filtered so that a
+    2 ns dip does not reach it: the re-wakes after EN lows of 1, 14, 20 and 26 ns took 24.6, 23.9,
+    21.6 and 6.5 ns at typical, 7.9 to 17.3 ns at slow and 19.8 to 27.7 ns at fast, with steps of up
+    to 34.6 mV on re-enable. The operating point at slow_cold did not converge in that deck, so
+    slow_cold was not run.
 
 Changes that moved the quiet-supply wake by under 1 ns moved the grid figures by up to 8 ns in
 either direction, because they shift the phase of the ring at the end of the pulse.
