@@ -32,7 +32,7 @@ After an EN low shorter than the enable delay the control block's dip and the fu
 (typical, 14 ns EN low), and the pulse then drives `out` about 150 mV under its bias, so the node
 moves by 30 to 40 mV and still rings by 30 mV when the pulse ends.
 
-## Where the time goes at slow
+## Where the time goes
 
 We fed the simulated supply current of scratch runs of the grid_wake circuit outside signoff (design
 as landed, code 3, the same settling times as the sign-off runs) into a linear model of the segment
@@ -65,10 +65,20 @@ the follower's gate 9 mV low. The rest of `drive`'s fall reaches the gate after 
 comes out 13 mV low and relaxes over 30 ns. On the quiet supply that is within the band. On the grid
 the inputs' sample of the ring and the ring itself come on top of it.
 
+At fast the budget is tighter still. With the design as landed the first dip comes about 1.5 ns
+after EN (-14.5 mV, the model puts -5.8 mV of it on the bias cell's kicks and edges, -1.9 mV on the
+control block's enable edge and -6.3 mV on the core), and the enabled macro damps the segment's ring
+there with a time constant near 20 ns (node peaks of +11.1 and +7.5 mV one period apart, 13 and 21
+ns after EN, in the run of attempt 14). For `out` to stay within 20 mV from 20 ns on, the node must
+ring by under about 5 mV by then, so the first ring may not exceed about 10 mV and no later edge may
+add more than a few mV. The gate charge that the bias cell's local wake_b driver draws at the end of
+the pulse is about 0.36 pC within 0.2 ns at fast in the run of attempt 13, about 3 mV on the
+segment's 120 pF by itself.
+
 So the bias cell alone can move the grid figures but not bring them in with margin. A repair needs
-the macro's turn-on current shaped over about two grid periods (12 ns), or the loop closed for the
-later part of the pulse with a graded release of the follower's gate, and for re-wakes the
-follower's gate left alone in the re-arm dip. Each of these changes the drawn core.
+the macro's turn-on current and the pulse's edges shaped over about two grid periods (12 ns), or the
+loop closed for the later part of the pulse with a graded release of the follower's gate, and for
+re-wakes the follower's gate left alone in the re-arm dip. Each of these changes the drawn core.
 
 ## Trial repair, not taken
 
@@ -143,6 +153,16 @@ varied unless named, wake from the disabled state unless named:
     21.6 and 6.5 ns at typical, 7.9 to 17.3 ns at slow and 19.8 to 27.7 ns at fast, with steps of up
     to 34.6 mV on re-enable. The operating point at slow_cold did not converge in that deck, so
     slow_cold was not run.
+13. To move the ring's phase we ran the grid segment at 9, 10 and 11 nH (code 3, extracted core).
+    The landed design took 35.2, 28.8 and 28.8 ns at slow and 21.6, 22.1 and 22.4 ns at fast, and
+    the trial cell 26.6, 27.2 and 20.2 ns at slow, so its 19.9 ns at slow (code 4) above was not a
+    margin. With the driver's trail of attempt 11 patched into the extracted netlist and the 3u
+    detector, the wake took 18.8 to 19.5 ns at slow and slow_cold, 15.3 to 20.5 ns at typical and
+    24.2 to 26.3 ns at fast.
+14. The same with the bias cell's local wake_b driver (XMbp) fed from the kick supply, so the
+    pulse's end draws its gate charge from the local capacitor. The spike's charge fell from 0.36 to
+    0.16 pC, and at 9, 10 and 11 nH the wake took 17.8, 25.1 and 19.4 ns at fast and 15.2, 15.0 and
+    20.6 ns at typical, with slow and slow_cold within 0.2 ns of attempt 13.
 
 Changes that moved the quiet-supply wake by under 1 ns moved the grid figures by up to 8 ns in
 either direction, because they shift the phase of the ring at the end of the pulse.
