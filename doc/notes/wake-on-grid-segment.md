@@ -163,6 +163,13 @@ varied unless named, wake from the disabled state unless named:
     pulse's end draws its gate charge from the local capacitor. The spike's charge fell from 0.36 to
     0.16 pC, and at 9, 10 and 11 nH the wake took 17.8, 25.1 and 19.4 ns at fast and 15.2, 15.0 and
     20.6 ns at typical, with slow and slow_cold within 0.2 ns of attempt 13.
+15. The same, with the bias cell's wake, wake_late and foot_gate drivers also fed from a local 12 pF
+    reservoir behind about 1 kohm, switched off while disabled, and the control block's enable
+    drivers from a 4 pF reservoir behind about 1 kohm. At fast and 10 nH the largest dip in the
+    pulse was -12.8 mV, 3.8 ns after EN, against -14.5 mV 1.5 ns after EN with the design as landed,
+    and the wake took 18.9 ns (25.1 ns in attempt 14). Only fast at 10 nH was run. The dip is then
+    the bias cell's helpers turning on, about 1.5 mA within 3 ns, so their current has to be smaller
+    or ramped over several grid periods.
 
 Changes that moved the quiet-supply wake by under 1 ns moved the grid figures by up to 8 ns in
 either direction, because they shift the phase of the ring at the end of the pulse.
