@@ -23,6 +23,12 @@ def write_wrdata(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def stage(run_folder, bench, columns, bias):
+    """A bench's waveform file, and a run log that holds the operating point of `out`."""
+    write_wrdata(run_folder / f"{bench}.txt", columns)
+    (run_folder / "run.log").write_text(f"out_bias_v = {bias}\n")
+
+
 @pytest.fixture
 def run_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -97,8 +103,7 @@ def rewake_waveforms(settles=REWAKE_SETTLES, bias=0.27):
 
 
 def test_rewake_takes_worst_gap(run_folder, capsys):
-    write_wrdata(run_folder / "rewake.txt", rewake_waveforms())
-    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    stage(run_folder, "rewake", rewake_waveforms(), bias=0.27)
     post.main(["rewake"])
     found = figures(capsys)
     assert found["settle_after_1_ns"] == pytest.approx(12, abs=0.05)
@@ -109,8 +114,7 @@ def test_rewake_takes_worst_gap(run_folder, capsys):
 
 
 def test_rewake_worst_in_other_order(run_folder, capsys):
-    write_wrdata(run_folder / "rewake.txt", rewake_waveforms(settles=REWAKE_SETTLES[::-1]))
-    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    stage(run_folder, "rewake", rewake_waveforms(settles=REWAKE_SETTLES[::-1]), bias=0.27)
     post.main(["rewake"])
     assert figures(capsys)["settle_ns"] == pytest.approx(12, abs=0.05)
 
@@ -118,8 +122,7 @@ def test_rewake_worst_in_other_order(run_folder, capsys):
 def test_rewake_needs_every_gap(run_folder):
     columns = rewake_waveforms()
     keep = columns["time"] < 300e-9
-    write_wrdata(run_folder / "rewake.txt", {name: values[keep] for name, values in columns.items()})
-    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    stage(run_folder, "rewake", {name: values[keep] for name, values in columns.items()}, bias=0.27)
     with pytest.raises(ValueError):
         post.main(["rewake"])
 
@@ -146,8 +149,7 @@ def grid_waveforms(settles=GRID_SETTLES, steps=GRID_STEPS, bias=0.27, node_level
 
 
 def test_grid_wake_figures(run_folder, capsys):
-    write_wrdata(run_folder / "grid_wake.txt", grid_waveforms())
-    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    stage(run_folder, "grid_wake", grid_waveforms(), bias=0.27)
     post.main(["grid_wake"])
     found = figures(capsys)
     assert found["settle_ns"] == pytest.approx(14, abs=0.05)
@@ -164,8 +166,7 @@ def test_grid_wake_figures(run_folder, capsys):
 def test_grid_wake_worst_in_other_order(run_folder, capsys):
     settles = GRID_SETTLES[:1] + GRID_SETTLES[1:][::-1]
     steps = GRID_STEPS[:1] + GRID_STEPS[1:][::-1]
-    write_wrdata(run_folder / "grid_wake.txt", grid_waveforms(settles, steps))
-    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    stage(run_folder, "grid_wake", grid_waveforms(settles, steps), bias=0.27)
     post.main(["grid_wake"])
     found = figures(capsys)
     assert found["rewake_settle_ns"] == pytest.approx(25, abs=0.05)
@@ -176,8 +177,7 @@ def test_grid_wake_worst_in_other_order(run_folder, capsys):
 def test_grid_wake_needs_every_gap(run_folder):
     columns = grid_waveforms()
     keep = columns["time"] < 500e-9
-    write_wrdata(run_folder / "grid_wake.txt", {name: values[keep] for name, values in columns.items()})
-    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    stage(run_folder, "grid_wake", {name: values[keep] for name, values in columns.items()}, bias=0.27)
     with pytest.raises(ValueError):
         post.main(["grid_wake"])
 
@@ -185,8 +185,7 @@ def test_grid_wake_needs_every_gap(run_folder):
 def test_grid_wake_without_node(run_folder):
     columns = grid_waveforms()
     del columns["v(vdd)"]
-    write_wrdata(run_folder / "grid_wake.txt", columns)
-    (run_folder / "run.log").write_text("out_bias_v = 0.27\n")
+    stage(run_folder, "grid_wake", columns, bias=0.27)
     with pytest.raises(KeyError):
         post.main(["grid_wake"])
 
@@ -214,8 +213,7 @@ def wake_waveforms(t_en=20e-9, tau=3e-9, bias=0.26):
 
 
 def test_wake_figures(run_folder, capsys):
-    write_wrdata(run_folder / "wake.txt", wake_waveforms())
-    (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
+    stage(run_folder, "wake", wake_waveforms(), bias=0.26)
     post.main(["wake"])
     found = figures(capsys)
 
@@ -234,8 +232,7 @@ def test_wake_figures(run_folder, capsys):
 def test_wake_input_errors_are_magnitudes(run_folder, capsys):
     columns = wake_waveforms()
     columns["v(xdut.inp)"], columns["v(xdut.inn)"] = columns["v(xdut.inn)"] - 0.006, columns["v(xdut.inp)"] - 0.006
-    write_wrdata(run_folder / "wake.txt", columns)
-    (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
+    stage(run_folder, "wake", columns, bias=0.26)
     post.main(["wake"])
     found = figures(capsys)
     assert found["input_cm_error_mv"] == pytest.approx(-4, abs=0.01)
@@ -247,8 +244,7 @@ def test_wake_input_errors_are_magnitudes(run_folder, capsys):
 def test_wake_pulse_that_never_ends_is_a_bound(run_folder, capsys):
     columns = wake_waveforms()
     columns["v(xdut.wake_b)"] = np.where(columns["time"] >= 21e-9, 0.0, 1.2)
-    write_wrdata(run_folder / "wake.txt", columns)
-    (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
+    stage(run_folder, "wake", columns, bias=0.26)
     post.main(["wake"])
     found = figures(capsys)
     # the run ends 100 ns after EN, and no input figure can be read
@@ -260,8 +256,7 @@ def test_wake_pulse_that_never_ends_is_a_bound(run_folder, capsys):
 def test_wake_never_settles(run_folder):
     columns = wake_waveforms()
     columns["v(xdut.xcore.out)"] = columns["v(xdut.xcore.out)"] * 0.8
-    write_wrdata(run_folder / "wake.txt", columns)
-    (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
+    stage(run_folder, "wake", columns, bias=0.26)
     with pytest.raises(NoEvent):
         post.main(["wake"])
 
@@ -269,8 +264,7 @@ def test_wake_never_settles(run_folder):
 def test_wake_without_rising_enable(run_folder):
     columns = wake_waveforms()
     columns["v(en)"] = 1.2 - columns["v(en)"]
-    write_wrdata(run_folder / "wake.txt", columns)
-    (run_folder / "run.log").write_text("out_bias_v = 0.26\n")
+    stage(run_folder, "wake", columns, bias=0.26)
     with pytest.raises(NoEvent):
         post.main(["wake"])
 
