@@ -166,10 +166,11 @@ varied unless named, wake from the disabled state unless named:
 15. The same, with the bias cell's wake, wake_late and foot_gate drivers also fed from a local 12 pF
     reservoir behind about 1 kohm, switched off while disabled, and the control block's enable
     drivers from a 4 pF reservoir behind about 1 kohm. At fast and 10 nH the largest dip in the
-    pulse was -12.8 mV, 3.8 ns after EN, against -14.5 mV 1.5 ns after EN with the design as landed,
-    and the wake took 18.9 ns (25.1 ns in attempt 14). Only fast at 10 nH was run. The dip is then
-    the bias cell's helpers turning on, about 1.5 mA within 3 ns, so their current has to be smaller
-    or ramped over several grid periods.
+    pulse was -12.8 mV, 3.8 ns after EN, against -14.5 mV 1.5 ns after EN with the design as landed.
+    At 9, 10 and 11 nH the wake took 18.8, 19.1 and 19.4 ns at slow, 18.6, 19.0 and 19.3 ns at
+    slow_cold, 15.5, 20.2 and 21.0 ns at typical and 18.1, 18.9 and 19.4 ns at fast. Re-wakes and
+    the quiet-supply rows were not run. The dip is then the bias cell's helpers turning on, about
+    1.5 mA within 3 ns, so their current has to be smaller or ramped over several grid periods.
 
 Changes that moved the quiet-supply wake by under 1 ns moved the grid figures by up to 8 ns in
 either direction, because they shift the phase of the ring at the end of the pulse.
