@@ -43,14 +43,15 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the figures, plots and records for the SoC team. The
-figures below come from one `signoff run signoff/coupledecap.toml --only spec` on this design (the
-grid-segment rows from `signoff sim` of the grid_wake bench at the four corners), on the core extracted from its layout under the load array, with control and bias simulated as
-schematics beside it. Every row is met but three, all in signoff/pending, so the whole run ends
-SIGNOFF OPEN. The disabled grid peaks at 182.0 ohm at slow against the 190 ohm that the design
-review asks (row peak_disabled, a listed miss after three attempts). With the macro on the grid
-segment, the wake takes 16.6 to 29.0 ns and the re-wake after a short EN low up to 56.7 ns, against
-20 ns (rows wake_grid and rewake_grid, not yet mended, doc/notes/wake-on-grid-segment.md).
+The datasheet (doc/datasheet.md) gives the figures, plots and records for the SoC team. The figures
+below come from one `signoff run signoff/coupledecap.toml --only spec` on this design (the
+grid-segment rows from `signoff sim` of the grid_wake bench at the four corners), on the core
+extracted from its layout under the load array, with control and bias simulated as schematics beside
+it. Every row is met but three, all in signoff/pending, so the whole run ends SIGNOFF OPEN. The
+disabled grid peaks at 182.0 ohm at slow against the 190 ohm that the design review asks (row
+peak_disabled, a listed miss after three attempts). With the macro on the grid segment, the wake and
+the re-wake miss 20 ns (rows wake_grid and rewake_grid in the table, not yet mended,
+doc/notes/wake-on-grid-segment.md).
 The crossing record (`make crossings`) misses the wake, the bias settling and the inputs' rows at
 ff MOS, 1.32 V and 85 C, and the tail line's settling at ff MOS, 1.08 V and 85 C; these are not
 mended yet and stand in signoff/pending (doc/notes/crossing-misses.md).

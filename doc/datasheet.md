@@ -63,9 +63,9 @@ matching corner. Every part is trimmed first by the tester's search at 1.2 V and
 | Supply step when EN falls (mV) | 9.8 | 6.9 | 6.5 | 9.5 | at most 17 |
 | Model against the extracted macro at 150 MHz (%) | 2.9 | 1.6 | 3.0 | 3.5 | at most 15 |
 
-The grid-segment wake rows and the step after an EN low come from `signoff sim` of the grid_wake bench at each
-corner on this design (extracted core, code 3), with the macro and its EN buffer on the segment. There the wake from the
-disabled state fails 20 ns at slow, slow_cold and fast, and the re-wake fails it at every corner.
+The grid-segment wake rows and the step after an EN low come from `signoff sim` of the grid_wake
+bench at each corner on this design (extracted core, code 3), with the macro and its EN buffer on
+the segment.
 
 At ff, 1.32 V and 85 C the supply step when EN rises from the disabled state is 16.3 mV and the bias cell's reference loop
 keeps 64.5 degrees of phase margin (56.3 to 70.6 degrees at the four corners), from the same run.
@@ -216,9 +216,9 @@ turns inductive 17 to 36 MHz lower.
 - Two drawn paths of the load's current miss the 0.3 ohm budget: the VSS return (0.553 ohm) and
   `out` from the driver (0.316 ohm), both in doc/records/wiring.md.
 - On the grid segment, with the macro and its EN buffer on it, the wake from the disabled state
-  takes 28.8, 29.0 and 22.1 ns at slow, slow_cold and fast, and the worst re-wake after an EN low
-  of 1 to 120 ns 29.5 to 56.7 ns over the four corners, against 20 ns (grid_wake bench; rows
-  wake_grid and rewake_grid, doc/notes/wake-on-grid-segment.md).
+  misses 20 ns at slow, slow_cold and fast, and the re-wake after an EN low misses it at every
+  corner (Summary over corners; rows wake_grid and rewake_grid,
+  doc/notes/wake-on-grid-segment.md).
 - At ff MOS, 1.32 V and 85 C with bcs passives the crossing record gives a wake of 22.5 ns on the
   quiet supply against 20 ns, beside misses of the bias settling and the inputs' rows there
   (doc/records/crossings.md, doc/notes/crossing-misses.md).
