@@ -365,6 +365,5 @@ segment. The figures after the fix come from the runs named.
    * - D13
      - Grid segment: wake 29.0 ns at slow_cold, 43.9 ns after a 14 ns EN low.
      - misses 20 ns
-     - Not mended. The core's turn-on rings the segment while the pulse holds the loop open; the
-       repair changes the drawn core.
+     - Not mended; a ramped release of the follower's gate, tried on a patched netlist, is undrawn.
      - wake_grid, rewake_grid rows, pending.

@@ -172,6 +172,118 @@ varied unless named, wake from the disabled state unless named:
     the quiet-supply rows were not run. The dip is then the bias cell's helpers turning on, about
     1.5 mA within 3 ns, so their current has to be smaller or ramped over several grid periods.
 
+Attempts 16 to 24 ran in new scratch decks of the grid_wake circuit outside signoff: the extracted
+core of the landed layout, control and bias as schematics, code 3, one thread. With the landed
+design they give the sign-off run's figures from the disabled state to 0.1 ns (16.6, 28.8, 29.0 and
+22.1 ns) and its re-wakes at typical within 0.5 ns. The bias cell's supply was split from the core's
+there: at slow the cell draws 1.5 mA in the pulse and 0.2 mA once it has settled, and at fast 2.0 mA
+in the pulse, 3.4 mA in the switching at its end and 0.4 mA 4 ns later.
+
+16. A fade: the leg's split-off pull-down XMwgx at l=6u and the wake divider's footer pull-down XMfn
+    at l=12u, so that the cell's current falls from 1.5 to 0.5 mA over about 15 ns after the pulse
+    at slow, not within 5 ns. 8.5, 34.9, 28.9 and 14.6 ns at typical, slow, slow_cold and fast at
+    10 nH, and 15.7, 35.6, 34.1 and 20.5 ns at 9 nH. Re-wakes at typical after EN lows of 1, 14, 20,
+    26 and 120 ns: 43.8, 43.6, 25.9, 16.3 and 16.8 ns. At slow the node was still 16 mV low at the
+    end of the pulse, 14 ns after EN, and `drive` 22 mV above its final level, since the tail line
+    follows the node; the follower's gate, 14 to 23 mV low, then held `out` 12 to 20 mV low from 30
+    to 45 ns.
+17. The fade with trails, the driver's part patched into the extracted netlist: a delay of about
+    14 ns after the pulse at slow (rppd and cap_cmim, 20 kohm and 0.5 pF), through which 4u PMOS
+    switches keep the inputs on the wake tap, a 2u NMOS keeps the tail line on the fast node, the
+    wake divider stays on, and a 1u PMOS keeps the follower's gate on the wake leg, whose switches
+    are driven from the delay. 8.5, 19.3, 19.7 and 17.0 ns at 10 nH; 23.4, 19.0, 19.3 and 16.6 ns at
+    9 nH; 8.5, 19.5, 20.0 and 17.8 ns at 11 nH. The enable step on the segment rose to 17.8 and
+    19.5 mV at slow and slow_cold (from 14.6 and 13.5), over the enable step's 17 mV row; the
+    divider then turned on from the delay, later than from the pulse, and attempt 19 brings those
+    two under 17 mV again. Re-wakes after EN lows of 1, 14, 20, 26 and 120 ns took 35.3, 34.0, 32.9,
+    7.5 and 23.7 ns at typical and 30.9, 26.4, 26.8, 20.4 and 19.3 ns at slow. On the quiet supply
+    the wake took 11.2 and 10.9 ns at slow and slow_cold (11.3 and 11.0 ns as landed), and 17.1 ns
+    at ff, 1.32 V, 85 C with bcs passives (22.5 ns as landed).
+18. Attempt 17 with 1.0 pF and 1.9 pF from pbias to VDD, to spread the core's turn-on: 19.4, 27.8,
+    22.1 and 15.2 ns, and 84.3 ns, never within 20 mV, 88.6 and 61.0 ns, since pbias settled late.
+19. Attempt 17 with the divider turned on at the pulse and held on through the delay, and the park
+    switch of the wake tap off while either is active: at 9, 10 and 11 nH 18.7, 19.0 and 19.2 ns at
+    slow, 18.9, 19.2 and 19.5 ns at slow_cold and 16.8, 17.8 and 27.4 ns at fast, with enable steps
+    of 14.8 and 12.4 mV at slow and slow_cold but 17.2 to 18.2 mV at fast. The operating point at
+    typical did not converge in that deck, so typical was not run.
+20. A graded release: rppd and cap_cmim ramps of about 20 ns, made from the pulse in the scratch
+    deck (not in a cell), take the gates of the strong switches on the inputs and on the follower's
+    gate from on to off, the PMOS gates rising and the NMOS gates falling, and a delay of about
+    twice that keeps the follower's wake leg on, with attempt 19's cell otherwise. 8.5, 11.0, 10.9
+    and 25.7 ns at 10 nH, and 8.5 ns at typical and 10.9 to 11.1 ns at slow and slow_cold at 9 and
+    11 nH; but 25.7 to 28.9 ns at fast with an enable step of 21.0 mV there. A faster ramp (20 kohm
+    against 40 kohm) gave 23.0 ns at slow and 34.5 ns at fast, a slower one (80 kohm) 60.8 ns at
+    fast.
+21. Which release matters: the follower's gate graded alone with attempt 19's cell gave 11.0 ns at
+    slow, the inputs graded with attempt 17's trail on the follower's gate 18.6 ns. The follower's
+    gate graded, the inputs released as landed and only attempt 16's fade in the cell: 8.5, 11.1,
+    11.1 and 17.1 ns at 10 nH, 8.5, 11.1, 11.0 and 16.2 ns at 9 nH and 8.5, 11.1, 11.3 and 17.9 ns
+    at 11 nH, with enable steps of 11.0, 16.7, 13.0 and 15.9 mV at 10 nH. On the quiet supply 8.6,
+    11.2, 10.9 and 6.4 ns, and 8.6 ns at ff, 1.32 V, 85 C with bcs passives (22.5 ns as landed).
+    With the leg's delay shorter than the ramp, 32.0 ns at slow, since the gate's switch still
+    conducted when the leg let go of wref. Re-wakes after EN lows of 1, 14, 20, 26 and 120 ns still
+    missed: 34.3, 33.0, 25.0, 7.5 and 8.5 ns at typical, 11.6, 10.5, 17.3, 12.4 and 26.2 ns at slow,
+    30.9, 30.1, 28.4, 27.0 and 26.1 ns at slow_cold and 29.3, 26.4, 4.9, 25.3 and 25.7 ns at fast.
+    After the 120 ns low at slow the tail line was 78 mV under its enabled level and the inputs 120
+    to 145 mV over it when EN rose, against about 505 mV and 325 mV from the disabled steady state,
+    so that wake starts from a different state.
+22. Attempt 21 with its ramp made inside the driver, patched into the extracted netlist: the
+    driver's own wake node pulls a 40 kohm, 0.5 pF node low at the start of the pulse and lets it
+    rise after, that node drives the PMOS switch on the follower's gate, an inverter of it holds the
+    leg on, and the NMOS switch and both dummies stay on the pulse. 8.5, 11.0, 10.8 and 17.0 ns at
+    10 nH, but an enable step of 17.3 mV at slow. With the cell's local wake_b driver fed from the
+    kick supply as in attempt 14: 8.5, 11.0, 10.8 and 16.9 ns at 10 nH, steps of 10.4, 15.2, 11.9
+    and 14.6 mV, and 8.4, 11.0, 10.8 and 15.9 ns at 9 nH; at 11 nH 8.5, 11.0 and 10.8 ns but 27.9 ns
+    at fast, and a step of 17.2 mV at ff, 1.32 V, 85 C (16.3 mV as landed). The inverter let the leg
+    go about 13 ns after the pulse at fast, and the leg's switching kicked pbias by 18 mV and the
+    follower's gate by 25 mV. The dummies tied off or put on the ramp changed nothing. The fade with
+    XMwgx alone, or with XMfn at l=8u, gave 23.5 to 27.5 ns at typical, slow_cold or fast.
+23. Attempt 21's form with attempt 22's cell (the fade, and the local wake_b driver on the kick
+    supply), the ramps and the leg's delay still made in the scratch deck: at 9, 10 and 11 nH 8.5 ns
+    at typical, 11.1 ns at slow, 11.0 to 11.3 ns at slow_cold and 16.0, 17.0 and 17.8 ns at fast,
+    with enable steps of 10.6 to 16.1 mV at the four corners but 17.3 mV at ff, 1.32 V, 85 C, where
+    the follower's gate, still held by its switch, falls by 47 mV in the 4 ns after the pulse and
+    `out` with it. On the quiet supply 8.6, 11.2, 10.9 and 6.4 ns, and 8.6 ns at ff, 1.32 V, 85 C.
+    Re-wakes after EN lows of 1, 14, 20, 26 and 120 ns: 34.3, 32.9, 25.0, 7.5 and 8.5 ns at typical,
+    17.6, 10.5, 11.2, 12.4 and 11.0 ns at slow, 31.2, 30.1, 28.3, 26.9 and 25.9 ns at slow_cold and
+    29.4, 26.7, 4.8, 25.3 and 25.7 ns at fast.
+24. Attempt 23 in a form the drawn core can take: the two ramps come in as two new core pins, made
+    in the scratch deck from wake_b as a bias cell would make them; in the driver the PMOS switch
+    and the NMOS dummy on the follower's gate take the rising ramp, the NMOS switch and the PMOS
+    dummy the falling one, and the inverter that made the driver's wake from wake_b takes the rising
+    ramp instead, with its NMOS at w=0.15u l=1u so that it lets the leg go only near the ramp's top.
+    In the cell the header's gate pull-down XMgn is at l=0.6u. At 9, 10 and 11 nH: 8.5 ns at
+    typical, 11.1 ns at slow, 11.1, 11.3 and 11.4 ns at slow_cold and 15.7, 16.8 and 17.7 ns at
+    fast, with enable steps of 11.3 to 16.5 mV, and at ff, 1.32 V, 85 C 18.0 ns and a step of
+    16.7 mV (16.3 mV as landed; 17.2 mV with the driver's inverter as it is, 27.5 ns at fast at
+    11 nH). On the quiet supply 8.6, 11.2, 10.9 and 6.4 ns, and 8.6 ns at ff, 1.32 V, 85 C. Re-wakes
+    after EN lows of 1, 14, 20, 26 and 120 ns: 34.0, 32.6, 24.9, 7.6 and 8.5 ns at typical, 17.8,
+    16.1, 16.7, 13.0 and 11.0 ns at slow, 31.0, 29.8, 28.0, 26.9 and 26.0 ns at slow_cold and 36.1,
+    19.9, 4.9, 33.3 and 33.6 ns at fast. At slow_cold after the 120 ns low the tail line stood at
+    0.44 V and the inputs at 0.91 V when EN rose, the pulse ended with the node 16.5 mV low, and
+    while the ramp was still releasing the node rang on with alternating peaks of 10.5, 10.4, 7.1
+    and 5.8 mV, so `out` stayed outside 20 mV until 26 ns.
+
+In attempts 16 to 19 the core's current at slow rises by about 0.8 mA between 5 and 8 ns after EN,
+and the cell's by 0.4 to 0.9 mA more, which rings the segment by 13 to 17 mV while the pulse holds
+the loop open, and the fade and trails leave 0 to 1.3 ns of margin at slow and slow_cold, and miss
+at 9 nH at typical (attempt 17) and at 11 nH at fast (attempt 19). Attempts 20 to 24 show that the
+larger part of the miss is the abrupt release of the follower's gate: released over a ramp, with its
+wake leg held until the switch is off, the wake from the disabled state at slow and slow_cold is
+about 11 ns at every inductance tried, the ring notwithstanding. At fast the switch stays partly on
+longest, so both polarities need their ramp and the leg must be held for about twice the ramp
+(attempts 21 and 23); a shorter hold let the leg go with a kick on pbias (attempt 22). Attempt 24 is
+the nearest candidate: it meets 20 ns from the disabled state at every corner and inductance run,
+with 2.3 ns to spare at fast, keeps the quiet-supply wake and this circuit's enable steps under
+their rows in the runs made, and needs in the drawn core only two pins, the lanes of the driver's
+two gate nets renamed and extended to them, and one inverter resized; the ramps themselves (two rppd
+and cap_cmim delays) go in the bias cell. It leaves the re-wakes, which start from another state:
+the re-arm dip after short lows, and after a long low a tail line and inputs that the weak holds
+have taken only part of the way (attempts 21 and 24), from which the turn-on rings the segment with
+a phase the ramp's slow release does not damp in time. So the repair still to be designed is a
+defined state at every rising EN, such as a short park of the tail line and the inputs once EN has
+been low for the enable delay, with the dip left to the pulse generator alone.
+
 Changes that moved the quiet-supply wake by under 1 ns moved the grid figures by up to 8 ns in
 either direction, because they shift the phase of the ring at the end of the pulse.
 
