@@ -172,12 +172,14 @@ varied unless named, wake from the disabled state unless named:
     the quiet-supply rows were not run. The dip is then the bias cell's helpers turning on, about
     1.5 mA within 3 ns, so their current has to be smaller or ramped over several grid periods.
 
-Attempts 16 to 24 ran in new scratch decks of the grid_wake circuit outside signoff: the extracted
+Attempts 16 to 27 ran in new scratch decks of the grid_wake circuit outside signoff: the extracted
 core of the landed layout, control and bias as schematics, code 3, one thread. With the landed
 design they give the sign-off run's figures from the disabled state to 0.1 ns (16.6, 28.8, 29.0 and
 22.1 ns) and its re-wakes at typical within 0.5 ns. The bias cell's supply was split from the core's
 there: at slow the cell draws 1.5 mA in the pulse and 0.2 mA once it has settled, and at fast 2.0 mA
-in the pulse, 3.4 mA in the switching at its end and 0.4 mA 4 ns later.
+in the pulse, 3.4 mA in the switching at its end and 0.4 mA 4 ns later. Of the quiet-supply rows
+only the wake was run, in attempts 17, 21, 23 and 24; the inputs' error, bias settling, quiet
+re-wake and disable-step rows were not run for any of attempts 16 to 27.
 
 16. A fade: the leg's split-off pull-down XMwgx at l=6u and the wake divider's footer pull-down XMfn
     at l=12u, so that the cell's current falls from 1.5 to 0.5 mA over about 15 ns after the pulse
@@ -263,6 +265,28 @@ in the pulse, 3.4 mA in the switching at its end and 0.4 mA 4 ns later.
     0.44 V and the inputs at 0.91 V when EN rose, the pulse ended with the node 16.5 mV low, and
     while the ramp was still releasing the node rang on with alternating peaks of 10.5, 10.4, 7.1
     and 5.8 mV, so `out` stayed outside 20 mV until 26 ns.
+25. Attempt 24 with the control block's dip given to the pulse generator alone: the control block
+    drives the core's enable from its enable delay only, without the dip, and a new core pin carries
+    the dipped enable to the pulse generator's inputs, patched into the extracted netlist. Re-wakes
+    after EN lows of 1, 14, 20, 26 and 120 ns: 8.4, 24.4, 24.6, 7.5 and 8.4 ns at typical, 7.8,
+    12.0, 12.2, 10.3 and 10.9 ns at slow, 12.8, 28.8, 11.2, 10.7 and 25.7 ns at slow_cold and 5.5,
+    19.9, 20.2, 33.7 and 33.6 ns at fast; the wake from the disabled state 8.4, 11.0, 11.2 and
+    16.8 ns. With the dip, after a 1 ns low at typical the macro's current fell from 2.4 to 0.5 mA
+    for 2 ns and then rose to 5 mA, moving the node by +18 and -31 mV. After the 120 ns low at fast
+    the inputs stood at 1.19 and 1.17 V and the tail line at 0.30 V when EN rose, the pulse ended
+    with the node 21 mV low, and the node then rang with peaks of 14.2, 11.3, 7.6 and 6.9 mV while
+    the ramp, slowest to release at fast, was still letting the follower's gate go.
+26. Attempt 25 with ramps that end sooner, 30 and 25 kohm against 40 kohm: the re-wakes still missed
+    at typical, slow_cold and fast, by 21.5 to 33.0 ns, and with 25 kohm also at slow after the
+    120 ns low (22.5 ns); with 30 kohm the wake from the disabled state took 23.3 ns at fast.
+27. Attempt 25 with the bias cell's holds on the cell, the mirror, the fast node and the tail line
+    (XMcg, XMcn, XMnx, XMtx) taken from an inverse of en instead of en_b, so that they act only once
+    the enable delay has passed: re-wakes after EN lows of 1, 14, 20, 26 and 120 ns took 8.4, 6.1,
+    7.3, 7.6 and 8.4 ns at typical and 7.8, 12.0, 12.1, 12.2 and 10.9 ns at slow, but 12.8, 28.8,
+    28.4, 10.5 and 25.8 ns at slow_cold and 5.5, 18.4, 24.2, 33.8 and 33.6 ns at fast. At slow_cold
+    after the 14 ns low `out` stood 103 mV above its bias when EN rose, since en_b had ramped the
+    driver's source down, and en_b's fall then switched the source back on within 1 ns beside the
+    pulse's helpers, so the node rang by 22 to 24 mV and still by 9 mV 27 ns after EN.
 
 In attempts 16 to 19 the core's current at slow rises by about 0.8 mA between 5 and 8 ns after EN,
 and the cell's by 0.4 to 0.9 mA more, which rings the segment by 13 to 17 mV while the pulse holds
@@ -277,12 +301,15 @@ the nearest candidate: it meets 20 ns from the disabled state at every corner an
 with 2.3 ns to spare at fast, keeps the quiet-supply wake and this circuit's enable steps under
 their rows in the runs made, and needs in the drawn core only two pins, the lanes of the driver's
 two gate nets renamed and extended to them, and one inverter resized; the ramps themselves (two rppd
-and cap_cmim delays) go in the bias cell. It leaves the re-wakes, which start from another state:
-the re-arm dip after short lows, and after a long low a tail line and inputs that the weak holds
-have taken only part of the way (attempts 21 and 24), from which the turn-on rings the segment with
-a phase the ramp's slow release does not damp in time. So the repair still to be designed is a
-defined state at every rising EN, such as a short park of the tail line and the inputs once EN has
-been low for the enable delay, with the dip left to the pulse generator alone.
+and cap_cmim delays) go in the bias cell. It leaves the re-wakes, which start from another state.
+Giving the dip to the pulse generator alone (attempt 25) brings the re-wakes after a 1 ns low to 5.5
+to 12.8 ns, and the bias cell's holds acting only after the enable delay (attempt 27) bring every
+re-wake at typical and slow under 20 ns; at slow_cold and fast the re-wakes after lows of 14 to
+120 ns still take up to 28.8 and 33.8 ns, in the runs looked into from a state part of the way to
+the disabled one and with en_b switching the driver's source back on in one step. A ramp that ends
+sooner moves these misses about rather than removing them (attempt 26). So the repair still to be
+designed is a defined state at every rising EN and a source that comes back on over a grid period or
+more, with the release of attempt 24 after it.
 
 Changes that moved the quiet-supply wake by under 1 ns moved the grid figures by up to 8 ns in
 either direction, because they shift the phase of the ring at the end of the pulse.
