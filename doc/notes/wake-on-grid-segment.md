@@ -298,18 +298,17 @@ about 11 ns at every inductance tried, the ring notwithstanding. At fast the swi
 longest, so both polarities need their ramp and the leg must be held for about twice the ramp
 (attempts 21 and 23); a shorter hold let the leg go with a kick on pbias (attempt 22). Attempt 24 is
 the nearest candidate: it meets 20 ns from the disabled state at every corner and inductance run,
-with 2.3 ns to spare at fast, keeps the quiet-supply wake and this circuit's enable steps under
-their rows in the runs made, and needs in the drawn core only two pins, the lanes of the driver's
-two gate nets renamed and extended to them, and one inverter resized; the ramps themselves (two rppd
-and cap_cmim delays) go in the bias cell. It leaves the re-wakes, which start from another state.
-Giving the dip to the pulse generator alone (attempt 25) brings the re-wakes after a 1 ns low to 5.5
-to 12.8 ns, and the bias cell's holds acting only after the enable delay (attempt 27) bring every
-re-wake at typical and slow under 20 ns; at slow_cold and fast the re-wakes after lows of 14 to
-120 ns still take up to 28.8 and 33.8 ns, in the runs looked into from a state part of the way to
-the disabled one and with en_b switching the driver's source back on in one step. A ramp that ends
-sooner moves these misses about rather than removing them (attempt 26). So the repair still to be
-designed is a defined state at every rising EN and a source that comes back on over a grid period or
-more, with the release of attempt 24 after it.
+keeps the quiet-supply wake and this circuit's enable steps under their rows in the runs made, and
+needs in the drawn core only two pins, the lanes of the driver's two gate nets renamed and extended
+to them, and one inverter resized; the ramps themselves (two rppd and cap_cmim delays) go in the
+bias cell. It leaves the re-wakes, which start from another state. Giving the dip to the pulse
+generator alone (attempt 25) mends the re-wakes after a 1 ns low, and the bias cell's holds acting
+only after the enable delay (attempt 27) bring typical and slow in; at slow_cold and fast the
+re-wakes after lows of 14 to 120 ns still miss, in the runs looked into from a state part of the way
+to the disabled one and with en_b switching the driver's source back on in one step. A ramp that
+ends sooner moves these misses about rather than removing them (attempt 26). So the repair still to
+be designed is a defined state at every rising EN and a source that comes back on over a grid period
+or more, with the release of attempt 24 after it.
 
 Changes that moved the quiet-supply wake by under 1 ns moved the grid figures by up to 8 ns in
 either direction, because they shift the phase of the ring at the end of the pulse.
