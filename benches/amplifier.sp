@@ -10,12 +10,12 @@ Vsup vdd 0 dc {vdd} ac 1
 .include $ROOT/benches/trim_pins.inc
 Ven en_src 0 dc {vdd}
 Xbuf en en_src vdd 0 sg13g2_buf_1
-Xcontrol vdd 0 en trim0 trim1 trim2 enable enable_b te0 te1 te2 clamp coupledecap_control
-Xbias vdd 0 enable enable_b vdd inp inn tap nbias pbias coupledecap_bias
+Xcontrol vdd 0 en trim0 trim1 trim2 enable enable_b te0 te1 te2 clamp en_arm coupledecap_control
+Xbias vdd 0 enable enable_b vdd inp inn tap nbias pbias rel_b rel coupledecap_bias
 Vprobe_in inp inp_amp dc 0 ac 0
 Vprobe_tail nbias nbias_amp dc 0 ac 0
 Xamplifier vdd 0 inp_amp inn drive nbias_amp enable te0 te1 te2 coupledecap_amplifier
-Xdriver vdd 0 drive out pbias enable enable_b vdd te0 te1 te2 fold fold coupledecap_driver
+Xdriver vdd 0 drive out pbias enable enable_b rel_b rel te0 te1 te2 fold fold coupledecap_driver
 Xload vdd 0 out clamp coupledecap_load
 Cw_out out 0 120f
 Cw_drive drive 0 15f

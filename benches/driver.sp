@@ -12,11 +12,11 @@ Vsup vdd 0 dc {vdd}
 .include $ROOT/benches/trim_pins.inc
 Ven en_src 0 dc {vdd}
 Xbuf en en_src vdd 0 sg13g2_buf_1
-Xcontrol vdd 0 en trim0 trim1 trim2 enable enable_b te0 te1 te2 clamp coupledecap_control
-Xwake vdd 0 enable wake_b coupledecap_wake
-Xbias vdd 0 enable enable_b wake_b inp inn tap nbias pbias coupledecap_bias
+Xcontrol vdd 0 en trim0 trim1 trim2 enable enable_b te0 te1 te2 clamp en_arm coupledecap_control
+Xwake vdd 0 en_arm wake_b coupledecap_wake
+Xbias vdd 0 enable enable_b wake_b inp inn tap nbias pbias rel_b rel coupledecap_bias
 Xamplifier vdd 0 inp inn drive nbias enable te0 te1 te2 coupledecap_amplifier
-Xdriver vdd 0 drive out pbias enable enable_b wake_b te0 te1 te2 fold sink coupledecap_driver
+Xdriver vdd 0 drive out pbias enable enable_b rel_b rel te0 te1 te2 fold sink coupledecap_driver
 Xload vdd 0 out clamp coupledecap_load
 Cw_out out 0 120f
 Cw_drive drive 0 15f

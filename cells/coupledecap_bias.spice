@@ -1,4 +1,4 @@
-.subckt coupledecap_bias VDD VSS en en_b wake_b inp inn tap nbias pbias
+.subckt coupledecap_bias VDD VSS en en_b wake_b inp inn tap nbias pbias rel_b rel
 
 * WAKE TIMING
 * The wake divider's footer turns on first and pulls the inputs down from VDD, which draws nothing
@@ -7,7 +7,7 @@
 * capacitors of their own, so that their wiring moves the ramps little.
 XMwp wake wake_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; light load on the wake_b pin, fast edge into the switch gates
 XMwn wake wake_b VSS VSS sg13_lv_nmos w=2u l=0.13u ; pair of XMwp
-XMbp wake_b_local wake VDD VDD sg13_lv_pmos w=8u l=0.13u ; local wake_b, opens the PMOS switches one stage after wake; sized with XMcb for the edges it had without it
+XMbp wake_b_local wake kick_supply VDD sg13_lv_pmos w=8u l=0.13u ; local wake_b, opens the PMOS switches one stage after wake; sized with XMcb for the edges it had without it; fed from the kick supply, so the gate charge that it moves at the end of the pulse does not come from the grid in one spike
 XMbn wake_b_local wake VSS VSS sg13_lv_nmos w=4u l=0.13u ; pair of XMbp
 XMcb VSS wake_b_local VSS VSS sg13_lv_nmos w=3u l=2u ; about 60 fF of its own, so 10 fF of wiring moves its edges by about 4 %; on VSS, since the node falls at the wake and then draws nothing from the supply
 XMlp wake_late wake_b_local VDD VDD sg13_lv_pmos w=8u l=0.13u ; opens replica gates and wake footer after the output switches; sized with XMcl
@@ -16,11 +16,32 @@ XMcl VDD wake_late VDD VDD sg13_lv_pmos w=3u l=2u ; about 60 fF of its own, so 1
 XMhp wake_b_late wake_late VDD VDD sg13_lv_pmos w=1u l=0.13u ; switches the leg off one stage after wake_late
 XMhn wake_b_late wake_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMhp
 XMfp foot_gate wake_b_local VDD VDD sg13_lv_pmos w=3.6u l=1u ; weak against XMcf, so the footer turns on over about 2 ns; scaled with XMcf to keep the ramp's midpoint at ff, 1.08 V, 85 C
-XMfn foot_gate wake_b_local VSS VSS sg13_lv_nmos w=0.75u l=4u ; about 10 uA, so the footer's current falls over about 5 ns after the pulse
+XMfn foot_gate wake_b_local VSS VSS sg13_lv_nmos w=0.75u l=12u ; about 3 uA, so the footer's current fades over about 15 ns after the pulse, not as one step on the supply grid
 XMgp head_gate foot_gate VDD VDD sg13_lv_pmos w=0.25u l=1u ; weak, so the header lets go only once the footer is nearly off
-XMgn head_gate foot_gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; weak against XMch, so the header turns on about 1 ns after the footer
+XMgn head_gate foot_gate VSS VSS sg13_lv_nmos w=0.5u l=0.6u ; weak against XMch, so the header turns on after the footer, and its supply current rises over about 2 ns
 XMcf VDD foot_gate VDD VDD sg13_lv_pmos w=4u l=3u ; about 120 fF of its own, so 10 fF of wiring moves the footer's ramp by about 7 %; on VDD, since the node rises at the wake
 XMch VSS head_gate VSS VSS sg13_lv_nmos w=3u l=2u ; about 60 fF of its own beside the header's gate, so 10 fF of wiring moves its fall by about 4 %; on VSS, since the node falls at the wake
+
+* HOLD ENABLE
+* The holds on the cell, the mirror, the fast node and the tail line act once en has fallen, after the
+* enable delay, not on en_b at once: an EN low shorter than the delay keeps the tail running, and from
+* en_b the holds left the reference and the lines part of the way down when EN rose again.
+XMop2 en_hold en VDD VDD sg13_lv_pmos w=0.6u l=0.13u ; four small hold gates, edges not timed
+XMon2 en_hold en VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; pair of XMop2
+
+* FOLLOWER GATE RELEASE RAMPS
+* The driver's switches on the follower's gate close at the pulse's start and open over about 20 ns after
+* its end, so the gate is handed from the wake leg to the weak gate while the amplifier already runs. An
+* abrupt release kept on the gate the level of the supply grid's ring at that instant, and out then sat
+* 10 to 26 mV off its bias for tens of ns on the grid segment. rel_b rises under the PMOS switch, rel falls
+* under the NMOS switch; each capacitor sits on the rail that its node rests on, so the fast edge at the
+* pulse's start moves charge only around the cell.
+XMqb rel_b wake VSS VSS sg13_lv_nmos w=2u l=0.13u ; takes rel_b low at the pulse's start
+XRqb wake_b rel_b VSS rppd w=0.5u l=152u ; about 80 kohm, with XCqb a 20 ns time constant after the pulse
+XCqb rel_b VSS cap_cmim w=12.9u l=12.9u ; 0.25 pF, small enough that both ramps' capacitors fit the strip beside the array
+XMqa rel wake_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; takes rel high at the pulse's start
+XRqa wake rel VSS rppd w=0.5u l=152u ; as XRqb
+XCqa VDD rel cap_cmim w=12.9u l=12.9u ; as XCqb, on VDD
 
 * KICK TIMING
 XMdp kick_delay wake VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; resets the delay node quickly when wake falls
@@ -53,13 +74,13 @@ XRs x VSS VSS rppd w=1u l=54u ; about 14.1 kohm, 22 uA in the reference branch, 
 XMp2 cell_p cell_p VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 ; two 4u/0.5u mirror units at 11 uA; wide enough to leave XMn2 its headroom at 1.08 V
 XMp1 g cell_p VDD VDD sg13_lv_pmos w=4u l=0.5u ; one unit, 11 uA into XMn1; its error reaches the current only through log(I) of XMn1
 XCg g VSS cap_cmim w=7u l=7u ; 74 fF, phase margin 56 degrees at fast and 62 at typical, with the follower's gate load kept at the break
-XMcg g en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds the follower off while en is low
+XMcg g en_hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds the follower off while en is low
 XMcp cell_p en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; holds the mirror off while en is low
 
 * NMOS REFERENCE
 XMpc cell_n cell_p VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; four units, 44 uA, so the pbias mirror below is only 1:2
 XMnn cell_n cell_n VSS VSS sg13_lv_nmos w=4u l=2u ng=4 ; four 1u/2u units; W/L of 0.5 gives 0.3 V overdrive, low gm/Id for matching
-XMcn cell_n en_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds cell_n low while en is low
+XMcn cell_n en_hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; holds cell_n low while en is low
 XMkn cell_n kick_b kick_supply VDD sg13_lv_pmos w=1u l=0.13u ; kick charge, cell_n is slew-limited by the 44 uA otherwise
 
 * START-UP
@@ -75,7 +96,7 @@ XMsk start_b kick VSS VSS sg13_lv_nmos w=1u l=0.13u ; starts the cell at once on
 * FAST NBIAS NODE
 XMon nfast cell_p VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ; four units of XMp2, 44 uA
 XMnd nfast nfast VSS VSS sg13_lv_nmos w=4u l=0.3u ng=4 ; four 1u/0.3u units, each at the nbias unit current
-XMnx nfast en_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the fast node to VSS while en is low
+XMnx nfast en_hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pulls the fast node to VSS while en is low
 XMnk nfast kick_b kick_supply VDD sg13_lv_pmos w=2u l=0.13u ; kick charge, takes the fast node most of the way in the kick
 
 * CELL WAKE LEG
@@ -88,7 +109,7 @@ XMwxn wake_x wake_late x VSS sg13_lv_nmos w=4u l=0.13u ; joins x to the leg, car
 XMwxd x wake_b_local x VSS sg13_lv_nmos w=2u l=0.13u ; half-size dummy of XMwxn, takes back its charge on x when it opens
 XMwgn wake_g wake_late g VSS sg13_lv_nmos w=2u l=0.13u ; joins the gate of XMw2 to g
 XMwgp wake_g wake_b_local g VDD sg13_lv_pmos w=2u l=0.13u ; pair of XMwgn, opening charges nearly cancel
-XMwgx wake_g wake_b_late VSS VSS sg13_lv_nmos w=0.15u l=1u ; weak, the leg's current falls over about 3 ns once it is split from the cell
+XMwgx wake_g wake_b_late VSS VSS sg13_lv_nmos w=0.15u l=6u ; weak, the leg's current fades over about 15 ns once it is split from the cell, so its 1 mA leaves the supply grid over two grid periods
 XMrd replica_p_gate replica_p_gate VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16 ; 16 units of XMp2 take the leg's current at the unit density
 
 * TAIL LINE WAKE REPLICA
@@ -113,7 +134,7 @@ XMrk nbias_replica line_kick_b VDD VDD sg13_lv_pmos w=4u l=0.13u ; kick charge f
 * switch joins the line to the fast node, because its opening charge moved the fast node by 13 %.
 XCt VDD nbias VDD VDD sg13_lv_pmos w=24u l=8u ng=3 ; about 2 pF in inversion, against 0.23 pF of tail gates
 XMtw nbias en nfast VSS sg13_lv_nmos w=0.15u l=7u ; about 0.5 Mohm, far under 30 MHz with XCt
-XMtx nbias en_b VSS VSS sg13_lv_nmos w=0.15u l=6u ; holds the tail line at VSS while en is low; weak, so the tail capacitor does not damp the disabled grid
+XMtx nbias en_hold VSS VSS sg13_lv_nmos w=0.15u l=6u ; holds the tail line at VSS while en is low; weak, so the tail capacitor does not damp the disabled grid
 
 * PBIAS OUTPUT
 XMop pbias cell_n VSS VSS sg13_lv_nmos w=8u l=2u ng=8 ; eight units of XMnn, 88 uA

@@ -1,4 +1,4 @@
-.subckt coupledecap_control VDD VSS EN TRIM0 TRIM1 TRIM2 en_buf en_b te0 te1 te2 clamp
+.subckt coupledecap_control VDD VSS EN TRIM0 TRIM1 TRIM2 en_buf en_b te0 te1 te2 clamp en_arm
 
 * INPUT STAGE
 XMinn enable_n EN VSS VSS sg13_lv_nmos w=1u l=0.13u     ; about 5 fF on the stdcell buffer
@@ -17,45 +17,52 @@ XMenan enable enable_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u    ; fanout about 7: 
 XMenap enable enable_n VDD VDD sg13_lv_pmos w=3u l=0.15u      ; l=0.15u for leakage while disabled
 
 * EN_B DRIVER
-XMenbn en_b enable VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; 0.3 pF with edges near 0.2 ns
+* en_b ramps both ways, so the driver's source current leaves and comes back over several ns. After an
+* EN low shorter than the enable delay it comes back while pbias is still at its level, and a fast edge
+* there switched the source's 1.2 mA on within 1 ns, which rang the supply grid by 25 mV.
+XMenbn en_b enable VSS VSS sg13_lv_nmos w=0.3u l=1u     ; weak, the source switches come back on over several ns as en_b falls
 XMenbp en_b enable VDD VDD sg13_lv_pmos w=0.5u l=2u     ; weak, the driver's source current ramps down over about 8 ns as en_b rises
 
 * EN DRIVER
 * en falls about 20 ns after EN at typical (14 to 31 ns over the corners), once en_b has taken the
 * driver's source down, and then falls fast. A shorter EN low leaves en high and the tail running,
-* and a longer one drops en fully and re-arms the wake pulse.
+* and a longer one drops en fully and re-arms the wake pulse. The pulse generator alone takes en_arm,
+* which carries the re-arm dip below as well; the dip on en itself switched the whole macro off and on
+* within 4 ns and pulled the follower's gate 0.23 V towards VDD, which rang the supply grid.
 XMdlp en_delay enable_n VDD VDD sg13_lv_pmos w=2u l=0.13u    ; clears the delay at once when EN rises
 XMdln en_delay enable_n VSS VSS sg13_lv_nmos w=0.15u l=10u    ; under 1 uA out of the delay capacitor
 XCdl VSS en_delay VSS VSS sg13_lv_nmos w=2u l=2u    ; about 40 fF in inversion
 XMsqn en_pre en_delay sq_mid VSS sg13_lv_nmos w=1.5u l=0.13u    ; NAND with dip_b, squares the slow delay edge, fanout 6 into the output stage
 XMsqs sq_mid dip_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u          ; stacked pair, 1.5u so the threshold and the delay stay near those of the single 1u device
 XMsqp en_pre en_delay VDD VDD sg13_lv_pmos w=2u l=0.13u       ; 2:1 for equal edges
-XMsqd en_pre dip_b VDD VDD sg13_lv_pmos w=2u l=0.13u          ; holds en low in the dip
+XMsqd en_pre dip_b VDD VDD sg13_lv_pmos w=2u l=0.13u          ; holds en_arm low in the dip
+XMcqn en_core_b en_delay VSS VSS sg13_lv_nmos w=1u l=0.13u    ; squares the delay edge for en, threshold near the NAND's
+XMcqp en_core_b en_delay VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 2:1 for equal edges
 
 * RE-ARM DIP
-* A rising EN that finds en still high drops en for about 2 ns before it rises, so the pulse
+* A rising EN that finds en still high drops en_arm for about 2 ns before it rises, so the pulse
 * generator in the core re-arms and the rising EN gives a full wake pulse. Without it an EN low a
 * little shorter than the enable delay left en high and no pulse, while the driver's source had
 * ramped down, and out took 20 to 22 ns; an EN low within 1 ns of the delay re-armed the generator
-* only in part. The latch armed is set by EN low while en is high, and reset once en has been low
-* for the RC delay on late_rc; while it is set, a high EN holds en low. So any rising EN that is
+* only in part. The latch armed is set by EN low while en_arm is high, and reset once en_arm has
+* been low for the RC delay on late_rc; while it is set, a high EN holds en_arm low. So any rising EN that is
 * passed on finds the generator re-armed, and the dip has its full length however short the EN low
 * was that set it: a latch has no partial state. An RC node in its place let a short EN low set it
 * in part and gave a short dip, a 2.6 ns pulse and 39 ns to settle. An EN low that outlasts the
 * delay by the dip costs no wake time, since the latch is reset before EN rises.
 
-* set when EN is low and en high
-XMsta set_b enable_n set_mid VSS sg13_lv_nmos w=1u l=0.13u    ; NAND of enable_n and en_buf
-XMstb set_mid en_buf VSS VSS sg13_lv_nmos w=1u l=0.13u        ; stacked pair
+* set when EN is low and en_arm high
+XMsta set_b enable_n set_mid VSS sg13_lv_nmos w=1u l=0.13u    ; NAND of enable_n and en_arm
+XMstb set_mid en_arm VSS VSS sg13_lv_nmos w=1u l=0.13u        ; stacked pair
 XMstc set_b enable_n VDD VDD sg13_lv_pmos w=1u l=0.13u        ; pull-up pair
-XMstd set_b en_buf VDD VDD sg13_lv_pmos w=1u l=0.13u          ; pull-up pair
+XMstd set_b en_arm VDD VDD sg13_lv_pmos w=1u l=0.13u          ; pull-up pair
 
-* reset once en has been low for about 1.5 ns
-XMlan late_a en_buf VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; inverter into the delay resistor
-XMlap late_a en_buf VDD VDD sg13_lv_pmos w=1u l=0.13u          ; inverter into the delay resistor
+* reset once en_arm has been low for about 1.5 ns
+XMlan late_a en_arm VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; inverter into the delay resistor
+XMlap late_a en_arm VDD VDD sg13_lv_pmos w=1u l=0.13u          ; inverter into the delay resistor
 XRla late_a late_rc VSS rppd w=0.5u l=40u                       ; about 20 kohm
 XCla late_rc VSS cap_cmim w=7u l=7u                             ; 75 fF, 1.5 ns with the resistor; rppd and cap_cmim hold it over the corners
-XMlax late_rc en_buf VSS VSS sg13_lv_nmos w=1u l=0.13u          ; clears the delay at once when en rises
+XMlax late_rc en_arm VSS VSS sg13_lv_nmos w=1u l=0.13u          ; clears the delay at once when en_arm rises
 XMlin reset_b late_rc VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; squares the slow edge
 XMlip reset_b late_rc VDD VDD sg13_lv_pmos w=1u l=0.13u         ; 2:1 for a mid-rail threshold
 
@@ -75,9 +82,11 @@ XMdps dip_mid armed VSS VSS sg13_lv_nmos w=1u l=0.13u     ; stacked pair
 XMdpe dip_b enable VDD VDD sg13_lv_pmos w=1u l=0.13u      ; pull-up pair
 XMdpa dip_b armed VDD VDD sg13_lv_pmos w=1u l=0.13u       ; pull-up pair
 
-* EN OUTPUT STAGE
-XMenn en_buf en_pre VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; 0.3 pF with edges near 0.3 ns
-XMenp en_buf en_pre VDD VDD sg13_lv_pmos w=8u l=0.15u ng=2    ; l=0.15u halves its leakage while disabled
+* EN OUTPUT STAGES
+XMenn en_buf en_core_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; 0.3 pF with edges near 0.3 ns
+XMenp en_buf en_core_b VDD VDD sg13_lv_pmos w=8u l=0.15u ng=2    ; l=0.15u halves its leakage while disabled
+XMarn en_arm en_pre VSS VSS sg13_lv_nmos w=1u l=0.13u     ; pulse generator's inputs and the latch, about 40 fF with the core's track
+XMarp en_arm en_pre VDD VDD sg13_lv_pmos w=2u l=0.15u     ; l=0.15u for leakage while disabled
 
 * TRIM ENABLES
 XMna0a trim_n0 enable VDD VDD sg13_lv_pmos w=1u l=0.13u    ; te timing is relaxed

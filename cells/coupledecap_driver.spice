@@ -1,4 +1,4 @@
-.subckt coupledecap_driver VDD VSS drive out pbias en en_b wake_b te0 te1 te2 fold sink
+.subckt coupledecap_driver VDD VSS drive out pbias en en_b rel_b rel te0 te1 te2 fold sink
 
 * LOCAL INVERTERS
 XI0P te0_b te0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -7,8 +7,10 @@ XI1P te1_b te1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XI1N te1_b te1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XI2P te2_b te2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XI2N te2_b te2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XIWP wake wake_b VDD VDD sg13_lv_pmos w=2u l=0.13u
-XIWN wake wake_b VSS VSS sg13_lv_nmos w=1u l=0.13u
+* the wake leg follows the release ramp rel_b, and its weak NMOS lets the leg go only near the ramp's
+* top, once the switches on fgate are off; a leg let go earlier kicked wref and pbias through them
+XIWP wake rel_b VDD VDD sg13_lv_pmos w=2u l=0.13u
+XIWN wake rel_b VSS VSS sg13_lv_nmos w=0.15u l=1u
 * the replica's wake leg lets go two stages after the follower's gate, so its switching edge
 * cannot reach the gate through a switch that is still closing
 XILP wake_b_late wake VDD VDD sg13_lv_pmos w=4u l=0.13u
@@ -102,12 +104,13 @@ XRW24 vrepw VSS VSS rppd w=0.5u l=24u
 * 4 degrees of lead at 150 MHz; a level error left by the pulse decays over about 30 ns. At l=0.6u (corner
 * near 2 MHz) out sat 20 mV under its bias for tens of ns after the pulse, and the wake took 20.4 ns at ss, 1.08 V, 85 C
 XMWK fgate VSS fref VDD sg13_lv_pmos w=0.3u l=0.13u
-* strong switch for the pulse; the PMOS carries it at 1.08 V, where the NMOS barely conducts
-XSWP fgate wake_b wref VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XSWN fgate wake wref VSS sg13_lv_nmos w=4u l=0.13u
+* strong switch for the pulse; the PMOS carries it at 1.08 V, where the NMOS barely conducts. Its gates
+* take the bias cell's release ramps, so it closes at the pulse's start and opens over about 20 ns after it
+XSWP fgate rel_b wref VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XSWN fgate rel wref VSS sg13_lv_nmos w=4u l=0.13u
 * half-size dummies take back the channel charge that the switch releases
-XDMP fgate wake fgate VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XDMN fgate wake_b fgate VSS sg13_lv_nmos w=2u l=0.13u
+XDMP fgate rel fgate VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XDMN fgate rel_b fgate VSS sg13_lv_nmos w=2u l=0.13u
 
 * DISABLED STATE
 * fgate rests at VDD with drive, so the coupling capacitor has almost nothing to recharge on wake

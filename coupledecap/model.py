@@ -60,11 +60,11 @@ Vidd vsup vdd 0
 .include {root}/benches/trim_pins.inc
 Ven en_src 0 dc {{vdd}}
 Xbuf en en_src vdd 0 sg13g2_buf_1
-Xcontrol vdd 0 en trim0 trim1 trim2 enable enable_b te0 te1 te2 clamp coupledecap_control
-Xbias vdd 0 enable enable_b vdd inp inn tap nbias pbias coupledecap_bias
+Xcontrol vdd 0 en trim0 trim1 trim2 enable enable_b te0 te1 te2 clamp en_arm coupledecap_control
+Xbias vdd 0 enable enable_b vdd inp inn tap nbias pbias rel_b rel coupledecap_bias
 Xamplifier vdd 0 inp inn drive_amp nbias enable te0 te1 te2 coupledecap_amplifier
 Vprobe drive drive_amp dc 0 ac 0
-Xdriver vdd 0 drive out pbias enable enable_b vdd te0 te1 te2 fold fold coupledecap_driver
+Xdriver vdd 0 drive out pbias enable enable_b rel_b rel te0 te1 te2 fold fold coupledecap_driver
 Vload vdd load_top 0
 Xload load_top 0 out clamp coupledecap_load
 Iinject 0 out dc 0 ac 0

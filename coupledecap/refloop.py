@@ -29,7 +29,7 @@ DECK = """CoupleDecap reference loop of the bias cell
 {broken}
 * SUPPLIES AND STATIC ENABLE
 Vsup vdd 0 dc {{vdd}}
-Xbias vdd 0 vdd 0 vdd inp inn tap nbias pbias gate break {broken_name}
+Xbias vdd 0 vdd 0 vdd inp inn tap nbias pbias rel_b rel gate break {broken_name}
 
 * LOADS AS IN THE MACRO
 Vtail tail 0 0.35

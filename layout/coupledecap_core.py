@@ -17,8 +17,9 @@ TRACK_PITCH = 0.8
 # Vertical Metal2 tracks: a long column at the array's left edge, which the amplifier's and the
 # driver's ports face, with the core's ports at its foot; and a short one between the amplifier and
 # the pulse generator, which reaches the long one under the amplifier.
-LONG_COLUMN = ["inp", "inn", "nbias", "te2", "te1", "te0", "enable", "enable_b", "pbias", "wake_b"]
-SHORT_COLUMN = ["enable", "wake_b", "delay1", "delay2"]
+LONG_COLUMN = ["inp", "inn", "nbias", "te2", "te1", "te0", "enable", "enable_b", "pbias", "wake_b", "en_arm",
+               "rel_b", "rel"]
+SHORT_COLUMN = ["en_arm", "wake_b", "delay1", "delay2"]
 LONG_X = ARRAY_X + 1.0
 BLOCK_X = LONG_X + len(LONG_COLUMN) * TRACK_PITCH + 0.6
 UNDER = 20.0                  # y of the lines under the amplifier, from the short column to the long
@@ -121,7 +122,7 @@ def assemble():
 
     # BLOCK PORTS TO THE COLUMNS
     reach = {("long", net): [1.0, 1.0] for net in LONG_COLUMN}
-    reach.update({("short", net): [UNDER, UNDER] for net in ("enable", "wake_b")})
+    reach.update({("short", net): [UNDER, UNDER] for net in ("en_arm", "wake_b")})
     reach.update({("short", net): [MIDDLE, 0.0] for net in ("delay1", "delay2")})
 
     def join(column, net, x, y, height=0.4):
@@ -132,12 +133,12 @@ def assemble():
     for name in ("inp", "inn", "nbias", "te0", "te1", "te2", "en"):
         found = amp.ports[name]
         join("long", BLOCK_NETS.get(name, name), found.left, found.center().y)
-    for name in ("en", "en_b", "pbias", "wake_b"):
+    for name in ("en", "en_b", "pbias", "rel_b", "rel"):
         found = drv.ports[name]
         join("long", BLOCK_NETS.get(name, name), found.left, found.center().y)
     for name in ("en", "delay1", "delay2"):
         found = pulse.ports[name]
-        join("short", BLOCK_NETS.get(name, name), found.left, found.center().y)
+        join("short", {"en": "en_arm"}.get(name, name), found.left, found.center().y)
 
     # the pulse generator's output leaves on its right and turns back under it to the short column
     found = pulse.ports["wake_b"]
@@ -148,12 +149,13 @@ def assemble():
     hop(cell, "via2", side, TURN)
     reach["short", "wake_b"][1] = TURN
 
-    # enable and wake_b from the short column to the long one, under the amplifier
-    for index, net in enumerate(("enable", "wake_b")):
+    # en_arm and wake_b from the short column to the long one, under the amplifier
+    for index, net in enumerate(("en_arm", "wake_b")):
         y = UNDER - index * TRACK_PITCH
         jumper(core, short[net], y, long[net])
         hop(cell, "via2", short[net], y)
         reach["short", net][0] = min(reach["short", net][0], y)
+        reach["long", net][1] = max(reach["long", net][1], y)
 
     # the driver's trim enables leave on its right, over its top to the long column
     for index, name in enumerate(("te0", "te1", "te2")):

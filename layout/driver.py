@@ -7,7 +7,10 @@ TOP = HEIGHT - RAIL
 
 # Metal2 lanes across the middle of the source units, 0.25 um wide
 LANES = {name: 15.075 + 0.5 * k for k, name in enumerate(
-    ["wake", "wake_b", "wref", "fref", "en", "en_b", "te0_b", "te1_b", "te2_b"])}
+    ["rel_b", "wref", "fref", "en", "en_b", "te0_b", "te1_b", "te2_b"], start=1)}
+# rel runs only left of the wref and fref lanes, between their rows, so that its edge port has room
+# between those of rel_b and en
+LANES["rel"] = 16.325
 
 
 def draw(layout):
@@ -117,13 +120,13 @@ def draw(layout):
     strong.bar([0, 1, 3, 5, 6], 8.3, 9.2, x1=14.4, x2=24.8)       # fgate
     box(cell, "m2", 14.4, 8.3, 14.8, 11.5)
     strong.bar([2, 4], 9.86, 10.76, x2=21.2)                        # wref
-    y = strong.heads([0, 5], "top", x1=xp - 0.6)                    # wake
+    y = strong.heads([0, 5], "top", x1=xp - 0.6)                    # rel
     pad(cell, xp - 0.6, y, "m1", "m3")
-    y = strong.heads([1, 2, 3, 4], "bottom", x2=xp + 3.96)          # wake_b
+    y = strong.heads([1, 2, 3, 4], "bottom", x2=xp + 3.96)          # rel_b
     pad(cell, xp + 3.56, y, "m1", "m3")
     box(cell, "nwell", 15.9, 7.87, 29.0, 12.9)
 
-    # XDMN takes its gate from the shared contact of the wake_b fingers above it
+    # XDMN takes its gate from the shared contact of the rel_b fingers above it
     dummy_n = Mos(cell, "nmos", xp + 0.51, 5.54, 2, 0.13)
     strong_n = Mos(cell, "nmos", xp + 2.44, 3.54, 4, 0.13)          # XSWN
     dummy_n.heads([0], "top")
@@ -131,16 +134,16 @@ def draw(layout):
     strong_n.bar([0], 6.56, 7.46, x1=dummy_n.strips[1])
     strong_n.bar([1], 3.66, 4.56, x2=21.2)
     box(cell, "m2", dummy_n.left, 6.56, dummy_n.right, 9.2)
-    y = strong_n.heads([0], "bottom", x1=strong_n.left - 0.6)       # wake
+    y = strong_n.heads([0], "bottom", x1=strong_n.left - 0.6)       # rel
     pad(cell, strong_n.left - 0.6, y, "m1", "m3")
     box(cell, "m3", xp - 0.6, y - 0.2, strong_n.left - 0.2, y + 0.2)
-    box(cell, "m3", xp - 0.6, y - 0.2, xp - 0.2, LANES["wake"] + 0.15)
+    box(cell, "m3", xp - 0.6, y - 0.2, xp - 0.2, LANES["rel"] + 0.15)
 
     # wref from its lane to both switches
     box(cell, "m3", 20.8, 3.66, 21.2, LANES["wref"] + 0.15)
     for y1, y2 in ((3.66, 4.56), (9.86, 10.76)):
         stack(cell, "m2", "m3", 20.8, y1, 21.2, y2)
-    box(cell, "m3", xp + 3.56, 7.6, xp + 3.96, LANES["wake_b"] + 0.15)
+    box(cell, "m3", xp + 3.56, 7.6, xp + 3.96, LANES["rel_b"] + 0.15)
 
     # weak gate, gate tied to VSS in Metal1
     weak = Mos(cell, "pmos", 22.0, 10.6, 0.3, 0.13)                   # XMWK
@@ -182,10 +185,18 @@ def draw(layout):
     # NMOS under PMOS on one poly line, inputs on the left, outputs on the right
     pads = []
     for k, (wp, wn) in enumerate([(2, 1), (4, 2), (2, 1), (0.6, 0.3), (0.6, 0.3), (0.6, 0.3)]):
-        n = Mos(cell, "nmos", 31.6 + 2 * k, 5.2 - wn, wn, 0.13)
-        p = Mos(cell, "pmos", 31.6 + 2 * k, 6.4, wp, 0.13)
-        g, d = n.gates[0], n.strips[1]
-        tie(cell, n.strips[0], RAIL - 0.1, n.bottom)
+        x = 31.6 + 2 * k
+        p = Mos(cell, "pmos", x, 6.4, wp, 0.13)
+        g, d = p.gates[0], p.strips[1]
+        if k == 2:
+            # XIWN, 0.15u/1u: the PCell widens its contact ends to 0.3 um, so it is placed by its
+            # own geometry, gate under the PMOS's gate and its drain joined by a Metal1 step
+            place(cell, "nmos", g - 0.87, 4.9, w="0.15u", l="1u", ng="1")
+            tie(cell, g - 0.87 + 0.15, RAIL - 0.1, 5.0)
+            box(cell, "m1", d - 0.08, 4.92, g - 0.87 + 1.67, 5.25)
+        else:
+            n = Mos(cell, "nmos", x, 5.2 - wn, wn, 0.13)
+            tie(cell, n.strips[0], RAIL - 0.1, n.bottom)
         tie(cell, p.strips[0], p.top, 10.9)
         box(cell, "poly", g - 0.065, 5.2, g + 0.065, 6.4)
         box(cell, "poly", g - 0.62, 5.6, g + 0.065, 6.0)
@@ -216,8 +227,7 @@ def draw(layout):
     box(cell, "m3", late_b, 5.8, late_b + 0.4, 14.2)
     box(cell, "m3", 30.0, 13.8, late_b + 0.4, 14.2)
     box(cell, "m3", 30.0, 13.8, 30.4, 25.94)
-    box(cell, "m3", wake_in, LANES["wake_b"] - 0.15, wake_in + 0.4, 6.0)
-    box(cell, "m3", wake, 5.8, wake + 0.4, LANES["wake"] + 0.15)
+    box(cell, "m3", wake_in, LANES["rel_b"] - 0.15, wake_in + 0.4, 6.0)
     for (x_in, x_out), name, y in zip((te0, te1, te2), ("te0", "te1", "te2"), (4.0, 3.4, 2.8)):
         box(cell, "m3", x_out, 5.8, x_out + 0.4, LANES[name + "_b"] + 0.15)
         box(cell, "m3", x_in, y - 0.15, x_in + 0.4, 6.0)
@@ -335,7 +345,7 @@ def draw(layout):
 
     # LANES
     # each lane joins the Metal3 risers that land on it
-    risers = {"wake": [16.0, wake], "wake_b": [0.3, xp + 3.56, wake_in], "wref": [20.8, 30.8],
+    risers = {"rel": [0.3, 16.0], "rel_b": [0.3, xp + 3.56, wake_in], "wref": [20.8, 30.8],
               "fref": [weak.strips[1] - 0.2, x_fref], "en": [0.3, 25.5, x_en],
               "en_b": [drops["en_b"], 27.4, x_enb], "te0_b": [drops["te0_b"], te0[1]],
               "te1_b": [drops["te1_b"], te1[1]], "te2_b": [drops["te2_b"], te2[1]]}
@@ -344,7 +354,7 @@ def draw(layout):
         box(cell, "m2", min(xs), y - 0.125, max(xs) + 0.4, y + 0.125)
         for x in xs:
             hop(cell, "via2", x + 0.2, y)
-    for name in ("wake_b", "en"):
+    for name in ("rel", "rel_b", "en"):
         port(cell, name, 0, LANES[name] - 0.2, 0.7, LANES[name] + 0.2)
     return cell
 

@@ -26,15 +26,16 @@ VDD_STRIP = (ARRAY_X + ISLANDS[0][0] - 0.1, PLATE + WIDE_SPACE - 0.1,
 
 # STRIP
 # Every cap_cmim of the macro but the load, by schematic name: MIM side, plate corner, and the y of
-# the Metal3 lines that leave its bottom and top plates for the array. XCp, XCg and XCla belong to
-# blocks beside the core; their places are kept free.
+# the Metal3 lines that leave its bottom and top plates for the array. XCp, XCg, XCla and the release
+# ramps' XCqa and XCqb belong to blocks beside the core; their places are kept free.
 STRIP_CAPS = {
     "XC2": (12.0, 0.0, 2.0, 4.0, 12.0),
     "XCD": (8.0, 17.0, 17.0, 18.5, 22.0),
     "XC1": (12.0, 0.0, 17.0, 24.5, 28.0),
     "XCC": (25.8, 0.0, 66.0, 68.0, 90.0),
 }
-KEPT = {"XCp": (0.0, 33.0, 30.2, 63.2), "XCg": (0.0, 96.0, 8.2, 104.2), "XCla": (11.0, 96.0, 19.2, 104.2)}
+KEPT = {"XCp": (0.0, 33.0, 30.2, 63.2), "XCg": (0.0, 96.0, 8.2, 104.2), "XCla": (11.0, 96.0, 19.2, 104.2),
+        "XCqb": (0.0, 106.0, 14.1, 120.1), "XCqa": (15.6, 106.0, 29.7, 120.1)}
 LANDING = 2.0                 # TopMetal1 landing beside a plate, over a Metal5 island
 
 

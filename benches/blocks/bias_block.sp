@@ -18,7 +18,7 @@ Xenb en_b en_pin vdd vss sg13g2_inv_1
 Xwake vdd vss en wake_b coupledecap_wake
 
 * BLOCK UNDER TEST
-Xbias vddb vss en en_b wake_b inp inn tap nbias pbias coupledecap_bias
+Xbias vddb vss en en_b wake_b inp inn tap nbias pbias rel_b rel coupledecap_bias
 
 * LOADS
 * 15 tail units on nbias; on pbias 15 driver source units and the driver's 26 replica units
@@ -56,7 +56,7 @@ Xw2a w2a w2_src vdd vss sg13g2_buf_1
 Xw2b wake_b2 w2a vdd vss sg13g2_buf_1
 Xen2 en2 en_pin vdd vss sg13g2_buf_1
 Xenb2 en_b2 en_pin vdd vss sg13g2_inv_1
-Xshort vdd vss en2 en_b2 wake_b2 inp2 inn2 tap2 nbias2 pbias2 coupledecap_bias
+Xshort vdd vss en2 en_b2 wake_b2 inp2 inn2 tap2 nbias2 pbias2 rel_b2 rel2 coupledecap_bias
 XLn2 tail nbias2 vss vss sg13_lv_nmos w=82.5u l=0.3u ng=15
 XLp2 drv pbias2 vdd vdd sg13_lv_pmos w=109.5u l=0.3u ng=15
 XLr2 drv pbias2 vdd vdd sg13_lv_pmos w=26u l=0.3u ng=26

@@ -11,7 +11,7 @@ Xen en en_pin vdd 0 sg13g2_buf_1
 Xenb en_b en_pin vdd 0 sg13g2_inv_1
 
 * BLOCK UNDER TEST, NO WAKE PULSE
-Xbias vdd 0 en en_b vdd inp inn tap nbias pbias coupledecap_bias
+Xbias vdd 0 en en_b vdd inp inn tap nbias pbias rel_b rel coupledecap_bias
 
 * LOADS
 Etail tail 0 vdd 0 0.29

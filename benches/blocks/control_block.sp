@@ -16,7 +16,7 @@ Vtrim2 trim2 0 {vdd}
 Xb EN en_src vdd 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
-Xdut vdd_block 0 EN trim0 trim1 trim2 en_buf en_b te0 te1 te2 clamp coupledecap_control
+Xdut vdd_block 0 EN trim0 trim1 trim2 en_buf en_b te0 te1 te2 clamp en_arm coupledecap_control
 
 * LOADS
 XLen_n 0 en_buf 0 0 sg13_lv_nmos w=90u l=0.13u ng=9

@@ -7,8 +7,8 @@ CoupleDecap wake block, pulse after enable
 Vdd vdd 0 {vdd}
 Ven en_src 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
 Xb EN en_src vdd 0 sg13g2_buf_1
-Xctl vdd 0 EN vdd vdd vdd en_buf en_b te0 te1 te2 clamp coupledecap_control
-Xdut vdd 0 en_buf wake_b coupledecap_wake
+Xctl vdd 0 EN vdd vdd vdd en_buf en_b te0 te1 te2 clamp en_arm coupledecap_control
+Xdut vdd 0 en_arm wake_b coupledecap_wake
 XLen_n 0 en_buf 0 0 sg13_lv_nmos w=90u l=0.13u ng=9
 XLen_p vdd en_buf vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10
 XLwake_n 0 wake_b 0 0 sg13_lv_nmos w=90u l=0.13u ng=9
@@ -20,8 +20,8 @@ XLwake_p vdd wake_b vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10
 Vramp vramp 0 pwl(0 0 1n 0 {1n+ramp} {vdd})
 Vrampen ramp_src 0 pwl(0 0 1n 0 {1n+ramp} {vdd} {ramp+150n} {vdd} {ramp+150.1n} 0 {ramp+200n} 0 {ramp+200.1n} {vdd})
 Xrb ramp_pin ramp_src vramp 0 sg13g2_buf_1
-Xrctl vramp 0 ramp_pin vramp vramp vramp ramp_en ramp_en_b ramp_te0 ramp_te1 ramp_te2 ramp_clamp coupledecap_control
-Xrdut vramp 0 ramp_en ramp_wake_b coupledecap_wake
+Xrctl vramp 0 ramp_pin vramp vramp vramp ramp_en ramp_en_b ramp_te0 ramp_te1 ramp_te2 ramp_clamp ramp_en_arm coupledecap_control
+Xrdut vramp 0 ramp_en_arm ramp_wake_b coupledecap_wake
 XLren_n 0 ramp_en 0 0 sg13_lv_nmos w=90u l=0.13u ng=9
 XLren_p vramp ramp_en vramp vramp sg13_lv_pmos w=100u l=0.13u ng=10
 XLrwake_n 0 ramp_wake_b 0 0 sg13_lv_nmos w=90u l=0.13u ng=9
@@ -29,7 +29,7 @@ XLrwake_p vramp ramp_wake_b vramp vramp sg13_lv_pmos w=100u l=0.13u ng=10
 
 .control
 set num_threads=1
-save vdd en_buf wake_b vramp ramp_en ramp_wake_b
+save vdd en_buf en_arm wake_b vramp ramp_en ramp_wake_b
 tran 20p 400n 0 50p
 
 * THRESHOLDS
@@ -53,7 +53,7 @@ let next_pulse = -999e-9
 
 * PULSE
 meas tran pulse trig v(wake_b) val=$&mid fall=1 targ v(wake_b) val=$&mid rise=1
-meas tran pulse_delay trig v(en_buf) val=$&mid rise=1 targ v(wake_b) val=$&mid fall=1
+meas tran pulse_delay trig v(en_arm) val=$&mid rise=1 targ v(wake_b) val=$&mid fall=1
 meas tran pulse_low min v(wake_b) from=10n to=30n
 meas tran fall_edge trig v(wake_b) val=$&high fall=1 targ v(wake_b) val=$&low fall=1
 meas tran rise_edge trig v(wake_b) val=$&low rise=1 targ v(wake_b) val=$&high rise=1
