@@ -18,7 +18,7 @@ XMhn wake_b_late wake_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; pair of XMhp
 XMfp foot_gate wake_b_local VDD VDD sg13_lv_pmos w=3.6u l=1u ; weak against XMcf, so the footer turns on over about 2 ns; scaled with XMcf to keep the ramp's midpoint at ff, 1.08 V, 85 C
 XMfn foot_gate wake_b_local VSS VSS sg13_lv_nmos w=0.75u l=12u ; about 3 uA, so the footer's current fades over about 15 ns after the pulse, not as one step on the supply grid
 XMgp head_gate foot_gate VDD VDD sg13_lv_pmos w=0.25u l=1u ; weak, so the header lets go only once the footer is nearly off
-XMgn head_gate foot_gate VSS VSS sg13_lv_nmos w=0.5u l=0.6u ; weak against XMch, so the header turns on after the footer, and its supply current rises over about 2 ns
+XMgn head_gate foot_gate VSS VSS sg13_lv_nmos w=0.5u l=0.35u ; weak against XMch, so the header turns on after the footer; longer held the enable step at ff, 1.32 V, 85 C lower but left the inputs short of the tap at ss MOS with bcs passives
 XMcf VDD foot_gate VDD VDD sg13_lv_pmos w=4u l=3u ; about 120 fF of its own, so 10 fF of wiring moves the footer's ramp by about 7 %; on VDD, since the node rises at the wake
 XMch VSS head_gate VSS VSS sg13_lv_nmos w=3u l=2u ; about 60 fF of its own beside the header's gate, so 10 fF of wiring moves its fall by about 4 %; on VSS, since the node falls at the wake
 

@@ -153,8 +153,11 @@ The design departs from the plan in these places, each for the reason given. The
 through the review of the design as built (cases D1 to D9 below).
 
 - The follower's gate is AC-coupled from drive and biased from a VSS-referred replica (case R1).
-  The driver therefore takes `wake_b`, and brings out the follower's drain (`fold`) and the sink's
-  gate (`sink`) as two ports that the top level joins, so that a bench can break the loop there.
+  The driver therefore takes the wake timing (now the bias cell's release ramps `rel_b` and `rel`,
+  case D13), and brings out the follower's drain (`fold`) and the sink's gate (`sink`) as two ports
+  that the top level joins, so that a bench can break the loop there.
+- The pulse generator takes its own enable, `en_arm`, which alone carries the re-arm dip (cases D1
+  and D13).
 - The amplifier has no PMOS header and no clamp on drive. With the tail off no current flows in the
   loads, and drive resting at VDD keeps the coupling capacitor near its enabled charge.
 - The VDD-side coupling capacitor is a cap_cmim. A MOS capacitor with 0.33 to 0.36 V across it is
@@ -199,21 +202,21 @@ corners given.
        pulls down a line that a short gap left charged. En falls only after a delay of 14 to
        31 ns over the corners. An EN low shorter than that delay still ramped the driver's source
        down and made no pulse, so `out` took 20 to 22 ns after lows of 16 to 19 ns at typical; a
-       rising EN that finds en still high now drops en for about 2 ns first, through a latch in the
-       control block, so every rising EN after a low of about 0.3 ns or more makes a full pulse
-       and a shorter low changes nothing.
+       rising EN that finds en still high now drops the pulse generator's enable `en_arm` for about
+       2 ns first, through a latch in the control block, so every rising EN after a low long enough
+       to set the latch makes a full pulse.
      - rewake bench and row (EN low for 1, 5, 15, 20, 25, 30, 35 and 400 ns, straddling the
-       enable delay at every corner; at most 20 ns): 5.9 to 12.0 ns at the four corners.
+       enable delay at every corner; at most 20 ns): 6.4 to 11.3 ns at the four corners (sign-off run).
    * - D2
      - Enabling the macro stepped the grid by 25 mV at typical and 36 mV at fast, and disabling it
        by 15 to 19.5 mV, against the 35 mV first droop of the 4 mA step.
      - costs margin
      - The wake divider draws half its current and ramps on and off with its footer, the wake legs
-       ramp off over about 3 ns, the kicks draw from a local RC supply, and on disable the
+       and the footer fade over about 15 ns, the kicks draw from a local RC supply, and on disable the
        driver's source, the trim segments and then the base tail units ramp down before the clamp
        rises over 120 to 210 ns.
      - droop bench prints enable_step_mv and disable_step_mv; rows enable_step and disable_step
-       (at most 17 mV) at every corner: 12.1 to 16.6 mV and 5.8 to 10.0 mV (sign-off run). The
+       (at most 17 mV) at every corner: 11.7 to 16.1 mV and 6.1 to 9.3 mV (sign-off run). The
        wake footer's ramp sets the fast figure; a faster one took it to 17.1 mV and was narrowed.
    * - D3
      - The trim range sat off centre: code 3 gave 2.15 mA at typical, which trimmed to code 4 or
@@ -312,8 +315,8 @@ segment. The figures after the fix come from the runs named.
      - The core redrawn under its array: the switches' and the sink's sources rise straight into a
        Metal4 VSS sheet under the array, which rises to TopMetal1 stripes, and `out` drops from the
        plates straight onto the driver's output and the switches' drains. VSS now 0.553 ohm (from
-       the pin at the foot of the left stripe), `out` 0.316 ohm, the switches' drains 0.071 ohm;
-       the disabled peak at slow is 166.0 ohm with resistance against 182.0 ohm without.
+       the pin at the foot of the left stripe), `out` 0.312 ohm, the switches' drains 0.074 ohm;
+       the disabled peak at slow is 166.2 ohm with resistance against 182.4 ohm without.
      - doc/records/wiring.md (`make wiring`, resonance at slow and ac at the four corners on the
        core extracted with and without resistance); the VSS and `out` figures over the 0.3 ohm
        budget stand in signoff/pending.
@@ -365,5 +368,5 @@ segment. The figures after the fix come from the runs named.
    * - D13
      - Grid segment: wake 29.0 ns at slow_cold, 43.9 ns after a 14 ns EN low.
      - misses 20 ns
-     - Not mended; a ramped release of the follower's gate, tried on a patched netlist, is undrawn.
-     - wake_grid, rewake_grid rows, pending.
+     - Gate switches open over ramps; dip to the pulse generator only; en_b falls slowly.
+     - wake_grid, rewake_grid; fast re-wake pending.

@@ -6,8 +6,9 @@ grounded, by a self-biased amplifier that senses VDD - VSS through MOS coupling 
 drives the plate with the inverted, amplified supply noise. The voltage across the load is then B
 times the noise, and the grid sees the load multiplied by B. A designed phase lag turns part of the
 boost into loss, which damps the grid's resonance near 145 MHz. The macro is gated off between
-readout bursts, when it is a plain 20 pF decap. On a quiet supply it wakes within 20 ns of EN at
-the four sign-off corners; on the grid segment it does not yet (Results).
+readout bursts, when it is a plain 20 pF decap. It wakes from the disabled state within 20 ns of EN
+at the four sign-off corners, on a quiet supply and on the specification's grid segment; on the grid
+segment some re-wakes after a short EN low still take up to 24.0 ns (Results).
 
 The technique is the active decap of J. Gu, R. Harjani and C. H. Kim, "Design and Implementation of
 Active Decoupling Capacitor Circuits for Power Supply Regulation in Digital ICs", IEEE Transactions
@@ -23,7 +24,7 @@ EN─┤control ├─►│  bias    ├inp►  amplifier ├─drive─►│ 
 TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupling│         │
    │        ├─►│ TGs, C_c,├──►│ loads,     │  pbias►│ flipped      │      ┌──┴───┐
    └──┬─────┘  │ reference│nbias tail units│        │ follower,    │      │ load │
-      │enable  └────┬─────┘   └────────────┘        │ shunt sink   │      │switch│
+      │en_arm  └────┬─────┘   └────────────┘        │ shunt sink   │      │switch│
    ┌──┴───┐  wake_b │                                └──────────────┘      └──┬───┘
    │ wake ├─────────┴──────────────────────────────────────────────► clamp ──┘
    └──────┘
@@ -32,9 +33,9 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 
 | Block | File | Function |
 |---|---|---|
-| coupledecap_control | cells/coupledecap_control.spice | EN and trim buffering, `te0..te2` = EN and TRIMk, the clamp driver, the enable delay and the re-arm latch |
-| coupledecap_wake | cells/coupledecap_wake.spice | active-low pulse `wake_b` after each rising enable |
-| coupledecap_bias | cells/coupledecap_bias.spice | Vgs over R reference cell, tail line, tap divider, coupling capacitors, self-bias gates |
+| coupledecap_control | cells/coupledecap_control.spice | EN and trim buffering, `te0..te2` = EN and TRIMk, the clamp driver, the enable delay, and the re-arm latch that dips the pulse generator's enable `en_arm` |
+| coupledecap_wake | cells/coupledecap_wake.spice | active-low pulse `wake_b` after each rising `en_arm` |
+| coupledecap_bias | cells/coupledecap_bias.spice | Vgs over R reference cell, tail line, tap divider, coupling capacitors, self-bias gates, and the ramps `rel_b` and `rel` that release the follower's gate after the pulse |
 | coupledecap_amplifier | cells/coupledecap_amplifier.spice | NMOS pair with rppd loads, trimmed tail |
 | coupledecap_driver | cells/coupledecap_driver.spice | AC-coupled flipped voltage follower, trimmed source, replica bias |
 | coupledecap_load | cells/coupledecap_load.spice | 20 pF cap_cmim array and its gating switches |
@@ -44,31 +45,31 @@ TRIM0..2──►    │ divider, ├inn►  pair, rppd│        │ 1 pF coupl
 ## Results
 
 The datasheet (doc/datasheet.md) gives the figures, plots and records for the SoC team. The figures
-below come from one `signoff run signoff/coupledecap.toml --only spec` on this design (the
-grid-segment rows from `signoff sim` of the grid_wake bench at the four corners), on the core
-extracted from its layout under the load array, with control and bias simulated as schematics beside
-it. Every row is met but three, all in signoff/pending, so the whole run ends SIGNOFF OPEN. The
-disabled grid peaks at 182.0 ohm at slow against the 190 ohm that the design review asks (row
-peak_disabled, a listed miss after three attempts). With the macro on the grid segment, the wake and
-the re-wake miss 20 ns (rows wake_grid and rewake_grid in the table, not yet mended,
-doc/notes/wake-on-grid-segment.md).
-The crossing record (`make crossings`) misses the wake, the bias settling and the inputs' rows at
-ff MOS, 1.32 V and 85 C, and the tail line's settling at ff MOS, 1.08 V and 85 C; these are not
-mended yet and stand in signoff/pending (doc/notes/crossing-misses.md).
+below come from one `signoff run signoff/coupledecap.toml` on this design, on the core extracted
+from its layout under the load array, with control and bias simulated as schematics beside it.
+Every row is met but two, both in signoff/pending, so the whole run ends SIGNOFF OPEN. The disabled
+grid peaks at 182.4 ohm at slow against the 190 ohm that the design review asks (row peak_disabled,
+a listed miss after three attempts). With the macro and its EN buffer on the grid segment, the wake
+from the disabled state meets 20 ns at every corner, but the re-wake after the 20 ns EN low takes
+24.0 ns at typical, and those after lows of 20 to 120 ns take up to 21.7 ns at fast (row
+rewake_grid, doc/notes/wake-on-grid-segment.md).
+The crossing record (`make crossings`) misses the bias settling and the inputs' rows at ff MOS,
+1.32 V and 85 C, and the tail line's settling at ff MOS, 1.08 V and 85 C; these are not mended yet
+and stand in signoff/pending (doc/notes/crossing-misses.md).
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| C_eff at 150 MHz (pF) | 85.8 | 87.8 | 97.4 | 81.8 | at least 40 |
-| Peak grid impedance reduction (dB) | 15.6 | 16.2 | 16.0 | 15.1 | at least 6 |
-| First droop reduction, 4 mA step (%) | 21.3 | | | | at least 8 (typical only) |
-| Damping ratio of the grid ring | 0.137 | 0.167 | 0.156 | 0.120 | at least 0.03 |
-| Wake, EN to out within 20 mV, quiet supply through 0.1 ohm (ns) | 8.5 | 11.4 | 11.6 | 6.4 | at most 20 |
-| Wake, EN to out within 20 mV, grid segment (ns) | 16.6 | 28.8 | 29.0 | 22.1 | at most 20 |
-| Re-wake after an EN low, worst, quiet supply through 0.1 ohm (ns) | 8.7 | 13.0 | 12.7 | 6.4 | at most 20 |
-| Re-wake after an EN low, worst, grid segment (ns) | 43.9 | 45.2 | 56.7 | 29.5 | at most 20 |
-| Supply step when EN rises from the disabled state (mV) | 11.7 | 14.6 | 13.5 | 15.7 (16.3 at 85 C) | at most 17 |
+| C_eff at 150 MHz (pF) | 85.6 | 87.4 | 97.1 | 81.7 | at least 40 |
+| Peak grid impedance reduction (dB) | 15.6 | 16.2 | 16.1 | 15.2 | at least 6 |
+| First droop reduction, 4 mA step (%) | 21.2 | | | | at least 8 (typical only) |
+| Damping ratio of the grid ring | 0.138 | 0.167 | 0.157 | 0.121 | at least 0.03 |
+| Wake, EN to out within 20 mV, quiet supply through 0.1 ohm (ns) | 8.6 | 11.0 | 11.5 | 6.4 | at most 20 |
+| Wake, EN to out within 20 mV, grid segment (ns) | 8.5 | 11.1 | 11.2 | 6.3 | at most 20 |
+| Re-wake after an EN low, worst, quiet supply through 0.1 ohm (ns) | 8.6 | 10.8 | 11.3 | 6.4 | at most 20 |
+| Re-wake after an EN low, worst, grid segment (ns) | 24.0 | 11.8 | 12.1 | 21.7 | at most 20 |
+| Supply step when EN rises from the disabled state (mV) | 11.7 | 15.0 | 13.7 | 16.1 (16.99 at 85 C) | at most 17 |
 | Reference loop phase margin (deg) | 62.2 | 69.3 | 70.6 | 56.3 (64.5 at 85 C) | at least 45 |
-| Model against the macro, C_eff at 150 MHz (%) | 2.9 | 1.6 | 3.0 | 3.5 | at most 15 |
+| Model against the macro, C_eff at 150 MHz (%) | 2.8 | 1.6 | 3.0 | 3.5 | at most 15 |
 
 `make results` puts every bench at typical on the core's schematic beside the extracted core, and
 the records outside CI (doc/records/) hold the corner crossings, the wiring with resistance, the
@@ -99,23 +100,26 @@ EN low leaves the load as a plain decap. The gating switches ground `out`, the b
 divider carry no current, the inputs and the tap rest at VDD, and `drive` and the follower's gate
 rest at VDD too. On EN rising the clamp falls within 2 ns and a one-shot pulse of 5 to 14 ns starts
 the bias cell at nine times its current, strengthens the tap with a 400 ohm divider leg that ramps
-on and off with its footer, switches the inputs and the follower's gate onto their bias, and
-charges the tail line's capacitor from eight copies of its bias stage. The wake legs ramp off over
-a few nanoseconds after the pulse, so on an enable from the disabled state the macro's own current
-steps the grid by less than half the first droop of a 4 mA readout step. A re-enable after an EN
-low shorter than the enable delay brings the re-arm dip and a full pulse, and steps the grid by
-35.0, 37.5 and 31.0 mV after lows of 1, 14 and 20 ns at typical (`signoff sim` of grid_wake,
-extracted core), about the 35.3 mV first droop of that step on the disabled macro (droop bench,
-`make droopsteps`, extracted first core).
+on and off with its footer, switches the inputs onto their bias and the follower's gate onto its
+wake leg, and charges the tail line's capacitor from eight copies of its bias stage. After the pulse
+the wake legs and the divider's footer fade over about 15 ns, and the switches on the follower's
+gate open over about 20 ns on two rppd and cap_cmim ramps from the bias cell (`rel_b` and `rel`),
+with the wake leg held until they are off. So the gate is handed to its weak gate while the
+amplifier already runs, and does not keep the level that a ringing supply grid had when the pulse
+ended. On an enable from the disabled state the macro's own current steps the grid by less than
+half the first droop of a 4 mA readout step.
 
 On EN falling the driver's source and the trim segments ramp down first, and the enable that
-reaches the tail, the pulse generator and the bias cell falls only after a delay of 14 to 31 ns
-(20 ns at typical; control block bench, `signoff sim` at the four corners, schematic). A longer EN low disables the macro fully and re-arms the pulse generator. A
-shorter one has already begun to ramp the source down, so a latch in the control block, set by EN
-low while the enable is still high, drops the enable for about 2 ns when EN rises: the pulse
-generator re-arms and every rising EN after a low of about 0.3 ns or more gets a full wake pulse.
-A shorter EN low changes nothing that the core can see (runs of the extracted netlist with EN
-lows of 0.1 to 20 ns, doc/notes/rewake-near-enable-delay.md). The clamp rises over 120 to 210 ns
+reaches the tail, the driver and the bias cell falls only after a delay of 14.7 to 32.3 ns (20.8 ns
+at typical; control block bench, sign-off run under Results, schematic);
+the bias cell's holds act only then. A longer EN low disables the macro fully and re-arms the pulse
+generator. A shorter one has already begun to ramp the source down, so a latch in the control block,
+set by EN low while the pulse generator's enable `en_arm` is still high, drops `en_arm` alone for
+about 2 ns when EN rises: the pulse generator re-arms and the rising EN gets a full wake pulse,
+while the rest of the macro stays enabled and the driver's source comes back on over several ns as
+`en_b` falls on a weak pull-down. The grid steps by 12.3, 22.1 and 16.2 mV after lows of
+1, 14 and 20 ns at typical (grid_wake, sign-off run under Results), against the 35.3 mV first droop
+of a 4 mA step on the disabled macro (droop bench, `make droopsteps`, extracted first core). The clamp rises over 120 to 210 ns
 after a full disable (clamp_rise row of the run under Results), so grounding the load pulls only a small step from the grid.
 
 The three trim bits scale the tail and the driver's source together, I = I_unit (8 + code), and a

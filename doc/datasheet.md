@@ -5,9 +5,10 @@ CoupleDecap is an active decoupling capacitor for the 1.2 V digital supply of IH
 amplified supply noise, so the supply grid sees 82 to 97 pF at 150 MHz over the corners (at least
 40 pF is asked; extracted core, sign-off run under Summary over corners).
 A designed phase lag turns part of the boost into loss, which damps the grid's resonance. With EN
-low the macro is a plain 20 pF decap that draws under 5 uA. On a quiet supply it wakes within
-20 ns of EN at the four sign-off corners, but not yet at ff MOS, 1.32 V and 85 C, nor on the
-specification's grid segment (Open items).
+low the macro is a plain 20 pF decap that draws under 5 uA. From the disabled state it wakes within
+20 ns of EN at the four sign-off corners, on a quiet supply and on the specification's grid segment,
+and on a quiet supply at every crossing of the crossing record; on the grid segment some re-wakes
+after a short EN low still take up to 24.0 ns (Open items).
 
 Every figure below names the run that made it and whether it comes from the extracted layout of
 the core, the schematic or the Verilog-A model. In every transistor run the control and bias
@@ -43,38 +44,45 @@ and in the capacitor strip are kept free.
 
 ## Summary over corners
 
-From `signoff run signoff/coupledecap.toml --only spec` on this design, with the core extracted
+From one `signoff run signoff/coupledecap.toml` on this design, with the core extracted
 from its layout under the load array. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), with the passives at their
 matching corner. Every part is trimmed first by the tester's search at 1.2 V and 27 C.
 
 | Figure | typical | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| C_eff at 150 MHz (pF) | 85.8 | 87.8 | 97.4 | 81.8 | at least 40 |
-| Peak grid impedance reduction (dB) | 15.6 | 16.2 | 16.0 | 15.1 | at least 6 |
-| Damping ratio of the grid ring | 0.137 | 0.167 | 0.156 | 0.120 | at least 0.03 |
-| First droop reduction, 4 mA step (%) | 21.3 | | | | at least 8 (typical only) |
-| Wake, EN to `out` within 20 mV, quiet supply through 0.1 ohm (ns) | 8.5 | 11.4 | 11.6 | 6.4 | at most 20 |
-| Wake, EN to `out` within 20 mV, grid segment (ns) | 16.6 | 28.8 | 29.0 | 22.1 | at most 20 |
-| Re-wake after an EN low of 1 to 400 ns, worst, quiet supply through 0.1 ohm (ns) | 8.7 | 13.0 | 12.7 | 6.4 | at most 20 |
-| Re-wake after an EN low of 1 to 120 ns, worst, grid segment (ns) | 43.9 | 45.2 | 56.7 | 29.5 | at most 20 |
-| Supply step when EN rises from the disabled state (mV) | 11.7 | 14.6 | 13.5 | 15.7 | at most 17 |
-| Supply step when EN rises after an EN low of 1 to 120 ns, worst (mV) | 37.5 | 35.9 | 39.5 | 36.5 | |
-| Supply step when EN falls (mV) | 9.8 | 6.9 | 6.5 | 9.5 | at most 17 |
-| Model against the extracted macro at 150 MHz (%) | 2.9 | 1.6 | 3.0 | 3.5 | at most 15 |
+| C_eff at 150 MHz (pF) | 85.6 | 87.4 | 97.1 | 81.7 | at least 40 |
+| Peak grid impedance reduction (dB) | 15.6 | 16.2 | 16.1 | 15.2 | at least 6 |
+| Damping ratio of the grid ring | 0.138 | 0.167 | 0.157 | 0.121 | at least 0.03 |
+| First droop reduction, 4 mA step (%) | 21.2 | | | | at least 8 (typical only) |
+| Wake, EN to `out` within 20 mV, quiet supply through 0.1 ohm (ns) | 8.6 | 11.0 | 11.5 | 6.4 | at most 20 |
+| Wake, EN to `out` within 20 mV, grid segment (ns) | 8.5 | 11.1 | 11.2 | 6.3 | at most 20 |
+| Re-wake after an EN low of 1 to 400 ns, worst, quiet supply through 0.1 ohm (ns) | 8.6 | 10.8 | 11.3 | 6.4 | at most 20 |
+| Re-wake after an EN low of 1 to 120 ns, worst, grid segment (ns) | 24.0 | 11.8 | 12.1 | 21.7 | at most 20 |
+| Supply step when EN rises from the disabled state (mV) | 11.7 | 15.0 | 13.7 | 16.1 | at most 17 |
+| Supply step when EN rises after an EN low of 1 to 120 ns, worst (mV) | 22.1 | 17.0 | 23.9 | 24.9 | |
+| Supply step when EN falls (mV) | 9.3 | 6.1 | 8.2 | 9.2 | at most 17 |
+| Model against the extracted macro at 150 MHz (%) | 2.8 | 1.6 | 3.0 | 3.5 | at most 15 |
 
-The grid-segment wake rows and the step after an EN low come from `signoff sim` of the grid_wake
-bench at each corner on this design (extracted core, code 3), with the macro and its EN buffer on
-the segment.
+The grid-segment rows and the step after an EN low come from the grid_wake bench of the same run
+(extracted core, code 3 at every corner), with the macro and its EN buffer on the segment. Its
+re-wakes after EN lows of 1, 14, 20, 26 and 120 ns take:
 
-At ff, 1.32 V and 85 C the supply step when EN rises from the disabled state is 16.3 mV and the bias cell's reference loop
+| EN low (ns) | 1 | 14 | 20 | 26 | 120 |
+|---|---|---|---|---|---|
+| typical (ns) | 7.4 | 7.2 | 24.0 | 7.7 | 8.5 |
+| slow (ns) | 10.6 | 11.8 | 11.7 | 10.8 | 11.1 |
+| slow_cold (ns) | 11.7 | 12.1 | 12.0 | 10.0 | 10.6 |
+| fast (ns) | 7.9 | 8.2 | 20.7 | 21.6 | 21.7 |
+
+At ff, 1.32 V and 85 C the supply step when EN rises from the disabled state is 16.99 mV and the bias cell's reference loop
 keeps 64.5 degrees of phase margin (56.3 to 70.6 degrees at the four corners), from the same run.
 
 Over 30 fixed-seed mismatch samples at each process corner, C_eff at 150 MHz stays between 74.4
 and 90.7 pF, and `out` between 0.226 and 0.345 V (corner report, `make corners`, extracted first
 core). That report is older than the redrawn core and the bias cell's repairs and was not remade;
-over the sign-off run's 20 samples at typical C_eff at 150 MHz is 82.0 to 87.6 pF and `out` 0.281
-to 0.304 V.
+over the sign-off run's 20 samples at typical C_eff at 150 MHz is 83.0 to 89.1 pF and `out` 0.276
+to 0.302 V.
 
 ## Boost over frequency
 
@@ -131,17 +139,21 @@ segment with larger steps needs more than one macro.
 
 On EN rising the clamp releases `out` within 2 ns (0.9 ns at typical, control block bench,
 schematic) and a one-shot pulse of 5 to 14 ns starts the bias and charges the inputs and the tail
-line. The wake and re-wake times on a quiet supply and on the grid segment are given under Summary
-over corners.
+line. After the pulse the bias cell's helpers fade over about 15 ns, and the switches on the
+follower's gate open over about 20 ns on the bias cell's ramps `rel_b` and `rel`, so the gate does
+not keep the level of a ringing supply grid. The wake and re-wake times on a quiet supply and on
+the grid segment are given under Summary over corners.
 
 When EN rises from the disabled state, the macro's own current steps the grid segment by at most
-15.7 mV at the four corners and 16.3 mV at fast and 85 C, half the disabled first droop of a 4 mA
-step (35.3 mV at typical, under Grid impedance and droop) or less. After an EN low shorter than the enable delay the re-arm dip and
-a full wake pulse follow, and the step is larger: 35.0, 37.5 and 31.0 mV after EN lows of 1, 14 and
-20 ns at typical (`signoff sim` of grid_wake, extracted core), as large as that first droop. On EN falling the step is at most
-9.8 mV, because the wake legs ramp off and the clamp rises over 120 to 210 ns after a disable. The
-steps on enable from the disabled state and on disable are from the sign-off run under Summary over
-corners (the clamp's rise from its control block bench, schematic; the rest on the extracted core).
+16.1 mV at the four corners and 16.99 mV at fast and 85 C, half the disabled first droop of a 4 mA
+step (35.3 mV at typical, under Grid impedance and droop) or less. After an EN low shorter than the
+enable delay the re-arm dip reaches the pulse generator alone, a full wake pulse follows on the
+still-enabled macro, and the step is larger: 12.3, 22.1 and 16.2 mV after EN lows of 1, 14 and
+20 ns at typical, and up to 24.9 mV over the corners (grid_wake in the sign-off run). On EN falling
+the step is at most 9.3 mV, because the driver's source ramps down and the clamp rises over 120 to
+210 ns after a disable. The steps on enable from the disabled state and on disable are from the
+sign-off run under Summary over corners (the clamp's rise from its control block bench, schematic;
+the rest on the extracted core).
 
 ## Readout frames
 
@@ -201,26 +213,27 @@ Metal1 to Metal3. The picture leaves out the Metal4 sheet and the plates above i
 and LEF come with the control and bias blocks, once they are drawn.
 
 With the drawn wiring's resistance extracted as well (`make wiring`, doc/records/wiring.md), the
-VDD path to the top plates is 0.004 ohm, the gating switches' drains 0.071 ohm from the plates,
-the driver's output 0.316 ohm and the VSS return from the foot of the left stripe to the switches'
-sources 0.553 ohm. C_eff at 150 MHz rises by 0.9 to 1.6 pF over the corners with it, and the port
-turns inductive 17 to 36 MHz lower.
+VDD path to the top plates is 0.004 ohm, the gating switches' drains 0.074 ohm from the plates,
+the driver's output 0.312 ohm and the VSS return from the foot of the left stripe to the switches'
+sources 0.553 ohm. C_eff at 150 MHz rises by 0.9 to 1.7 pF over the corners with it, and the port
+turns inductive 17 to 37 MHz lower.
 
 ## Open items
 
-- The disabled grid peaks at 182.0 ohm at slow against the 190 ohm that the design review asked of
+- The disabled grid peaks at 182.4 ohm at slow against the 190 ohm that the design review asked of
   a disabled macro (resonance bench in the sign-off run, capacitance-only extraction), and at
-  166.0 ohm with the drawn wiring's resistance (doc/records/wiring.md). The load's own 0.79 ohm of
+  166.2 ohm with the drawn wiring's resistance (doc/records/wiring.md). The load's own 0.79 ohm of
   switch and plate resistance and the 0.553 ohm VSS return take it there
   (doc/notes/kick-supply-damps-disabled-grid.md).
 - Two drawn paths of the load's current miss the 0.3 ohm budget: the VSS return (0.553 ohm) and
-  `out` from the driver (0.316 ohm), both in doc/records/wiring.md.
-- On the grid segment, with the macro and its EN buffer on it, the wake from the disabled state
-  misses 20 ns at slow, slow_cold and fast, and the re-wake after an EN low misses it at every
-  corner (Summary over corners; rows wake_grid and rewake_grid,
-  doc/notes/wake-on-grid-segment.md).
-- At ff MOS, 1.32 V and 85 C with bcs passives the crossing record gives a wake of 22.5 ns on the
-  quiet supply against 20 ns, beside misses of the bias settling and the inputs' rows there
-  (doc/records/crossings.md, doc/notes/crossing-misses.md).
+  `out` from the driver (0.312 ohm), both in doc/records/wiring.md.
+- On the grid segment, with the macro and its EN buffer on it, the re-wake after the 20 ns EN low
+  takes 24.0 ns at typical, where that low ends just before the enable delay, and the re-wakes
+  after lows of 20 to 120 ns take up to 21.7 ns at fast, where those lows outlast the delay and the
+  tail line is still charged when EN rises (Summary over corners; row rewake_grid,
+  doc/notes/wake-on-grid-segment.md). The wake from the disabled state meets 20 ns at every corner.
+- At ff MOS, 1.32 V and 85 C with bcs passives the crossing record misses the bias settling and the
+  inputs' rows on the quiet supply, and at ff MOS, 1.08 V and 85 C the tail line's settling
+  (doc/records/crossings.md, doc/notes/crossing-misses.md); the wake there takes 8.4 ns.
 - C_eff at 500 MHz is a stretch figure and is not met, since the port turns inductive near 470 MHz
   at typical.

@@ -41,3 +41,10 @@ mended yet, each listed in signoff/pending:
   before the bias cell's repairs for the enable step. Those repairs took the kicks off the replica
   gate and pbias, which had started the tail line's replica at once.
 
+
+The repair of the wake on the grid segment (doc/notes/wake-on-grid-segment.md) changed these
+figures in the record remade after it: at fast_hot the wake takes 8.4 ns, the tail line 57.0 ns,
+pbias 9.0 ns and the inputs 5.8 mV; at fast_hot_low the tail line takes 12.0 ns. The fade of the
+bias cell's wake leg lengthens the tail line's settling: with the leg's pull-down back at l=1u the
+bias block's bench gave 8.8 and 50.2 ns at fast_hot_low and fast_hot, but the wake on the grid
+segment then took 20.8 ns at fast.

@@ -2,12 +2,16 @@
 
 The wake and re-wake benches feed the macro from a quiet supply (1.2 V through 0.1 ohm). On the
 specification's grid segment (100 pF fed through 0.4 ohm and 10 nH), with the EN buffer on the
-segment too, `out` takes longer than 20 ns to come within 20 mV of its bias. The grid_wake bench
+segment too, `out` took longer than 20 ns to come within 20 mV of its bias. The grid_wake bench
 (benches/grid_wake.sp) runs that case at every corner, from the disabled state and after EN lows of
-1, 14, 20, 26 and 120 ns, and its rows wake_grid and rewake_grid stand in signoff/pending.
+1, 14, 20, 26 and 120 ns, in the rows wake_grid and rewake_grid. The repair under Repair below
+brings the wake from the disabled state within 20 ns at every corner, and every re-wake at slow and
+slow_cold. At typical the re-wake after the 20 ns low, which ends just before the enable delay, and
+at fast the re-wakes after lows of 20 to 120 ns still take over 20 ns, and rewake_grid stays in
+signoff/pending (Still open).
 
-`signoff sim` of grid_wake, extracted core, control and bias schematic, trimmed code 3 at every
-corner:
+`signoff sim` of grid_wake with the design before the repair, extracted core, control and bias
+schematic, trimmed code 3 at every corner:
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
@@ -288,6 +292,68 @@ re-wake and disable-step rows were not run for any of attempts 16 to 27.
     driver's source down, and en_b's fall then switched the source back on within 1 ns beside the
     pulse's helpers, so the node rang by 22 to 24 mV and still by 9 mV 27 ns after EN.
 
+Attempts 28 to 37 ran on the drawn core. Attempt 28 is `signoff sim` of grid_wake at the four
+corners; the others ran in scratch copies of those decks (the sign-off run's extracted core, with
+the control and bias cells swapped for the variant, code 3, one thread). Re-wakes are listed after
+EN lows of 1, 14, 20, 26 and 120 ns.
+
+28. Attempts 24, 25 and 27 drawn: the driver's gate lanes renamed to rel_b and rel, a port for rel,
+    the wake leg's inverter NMOS drawn at 0.15u/1u, the core's pins en_arm, rel_b and rel, and the
+    ramps (40 kohm, 0.5 pF), fade, kick-fed wake_b driver and delayed holds in the bias cell. From
+    the disabled state 8.4, 11.0, 11.2 and 16.5 ns at typical, slow, slow_cold and fast. Re-wakes:
+    7.4, 6.2, 7.4, 7.7 and 8.4 ns at typical; 6.9, 12.0, 12.1, 12.2 and 11.0 ns at slow; 11.8, 29.0,
+    28.7, 10.1 and 25.9 ns at slow_cold; 4.5, 18.2, 20.1, 25.0 and 25.4 ns at fast. At slow_cold
+    at the end of the 14 ns low en_b had risen to 0.73 V of 1.08 V and te0 had fallen to 0.13 V;
+    EN's rise switched both back within 1 ns, the supply current rose from 0.9 to 3.4 mA and
+    the node rang by up to 27 mV through the pulse.
+29. The re-enable of the source ramped or avoided, with attempt 28's ramps: en_b's pull-down at
+    0.3u/2u gave 11.8, 12.1, 11.5, 10.3 and 26.2 ns at slow_cold but 4.5, 4.8, 24.2, 33.2 and
+    33.5 ns at fast. The trim enables taken from the delayed enable: 28.6 and 28.8 ns at slow_cold
+    after the 14 and 20 ns lows. The trim enables and en_b both from the delayed enable, so that the
+    macro stays on through a low shorter than the delay: 11.7, 11.8, 11.7, 23.3 and 25.8 ns at
+    slow_cold and 7.3, 4.4, 4.6, 24.2 and 33.3 ns at fast.
+30. Ramps of 80 kohm and 0.25 pF instead of 40 kohm and 0.5 pF, so that both capacitors fit the
+    strip beside the array: from the disabled state 8.5, 11.1, 11.3 and 6.3 ns; worst re-wakes 8.5,
+    12.4, 28.8 and 21.6 ns.
+31. Attempt 30 with en_b's pull-down at 0.3u/1u: from the disabled state 8.5, 11.1, 11.3 and 6.3 ns.
+    Re-wakes: 7.4, 6.3, 7.6, 7.8 and 8.5 ns at typical; 6.8, 12.3, 12.5, 8.2 and 11.1 ns at slow;
+    11.9, 12.4, 12.4, 10.2 and 10.6 ns at slow_cold; 4.4, 7.9, 20.7, 21.6 and 21.7 ns at fast. With
+    the pull-down at 0.3u/2u the 120 ns low at slow_cold took 25.9 ns. This is the design kept.
+32. Attempt 31 with the wake tap's park switch XMwk gated by foot_gate, so that it cannot draw
+    current through the fading footer: 20.8, 21.6 and 21.7 ns at fast after the 20 to 120 ns lows,
+    and 25.3 ns at slow_cold after the 120 ns low.
+33. Attempt 31 with the enable's output pull-up weakened, so that the tail switches come on over a
+    few ns: at 2u/1u the 26 and 120 ns lows at fast took 10.4 ns but the 20 ns low 21.9 ns, and the
+    26 and 120 ns lows at slow_cold 26.9 and 26.4 ns; at 3u/1u (two fingers) 7.6 and 7.7 ns at fast
+    after the 26 and 120 ns lows but 26.0 and 26.2 ns at slow_cold, and a grid step of 17.1 mV at
+    slow on enable from the disabled state; at 1u/1u 20.4, 27.1 and 18.8 ns from the disabled state at fast, slow and slow_cold; at
+    4u/0.5u (two fingers) no change at fast.
+34. Attempt 31 with the trim enables' pull-ups at 0.5u/1u, so that the trimmed segments come on more
+    slowly: no change at fast (20.7 to 21.8 ns), and 23.2 and 24.5 ns at typical after the 14 and
+    20 ns lows.
+35. Attempt 31 on the quiet-supply rows (`signoff sim` of wake, rewake, droop and bias_block at the
+    four corners, and droop at ff, 1.32 V, 85 C): every row held. In the crossing record
+    (`make crossings`) the wake at ff, 1.32 V, 85 C took 8.4 ns (22.5 ns before the repair), but the
+    inputs' common-mode error at ss MOS, 1.08 V, 85 C with bcs passives rose from 3.58 to 8.05 mV,
+    against 5 mV: the header of the wake divider, turned on later by its gate pull-down XMgn at
+    l=0.6u, left the inputs short of the wake tap when that corner's 9.2 ns pulse ended.
+36. The wake at that crossing with one change of attempt 31 undone at a time: XMgn at l=0.13u
+    4.16 mV, at 0.3u 4.37 mV, at 0.4u 5.19 mV; the footer's pull-down XMfn at l=4u 6.54 mV; the local
+    wake_b driver on VDD 7.61 mV; the leg's pull-down XMwgx at l=1u 8.02 mV. On the grid at 10 nH with
+    XMgn at 0.13u the wake took 8.5, 11.1, 11.3 and 6.3 ns from the disabled state and the worst
+    re-wake 24.0, 11.7, 12.1 and 21.7 ns at typical, slow, slow_cold and fast; 0.3u gave the same
+    within 0.1 ns at typical, slow and fast. The 24.0 ns at typical follows the 20 ns low (7.6 ns
+    with 0.6u), which ends 0.8 ns before the enable delay at typical, so en stays high and the pulse
+    runs on the enabled macro; `out` rang to 20.1 mV under its bias 24 ns after EN, against 17.1 mV
+    with 0.6u.
+37. With XMgn at l=0.13u the whole sign-off run gave 17.30 mV for the enable step at ff, 1.32 V,
+    85 C, over its 17 mV row (16.65 mV with 0.6u, 16.3 mV before the repair). The step there
+    (`signoff sim` of droop) and the inputs at ss MOS, 1.08 V, 85 C with bcs passives (wake bench)
+    against XMgn's length: 0.25u 17.23 and 4.11 mV, 0.3u 17.12 and 4.37 mV, 0.35u 16.99 and
+    4.74 mV, 0.4u 5.19 mV, 0.6u 16.65 and 8.05 mV. XMgn is kept at 0.35u, where both rows hold, by
+    0.01 and 0.26 mV. On the grid at 10 nH it gave 8.5, 11.1, 11.2 and 6.3 ns from the disabled
+    state and worst re-wakes of 23.9, 11.8, 12.1 and 21.7 ns.
+
 In attempts 16 to 19 the core's current at slow rises by about 0.8 mA between 5 and 8 ns after EN,
 and the cell's by 0.4 to 0.9 mA more, which rings the segment by 13 to 17 mV while the pulse holds
 the loop open, and the fade and trails leave 0 to 1.3 ns of margin at slow and slow_cold, and miss
@@ -306,14 +372,70 @@ generator alone (attempt 25) mends the re-wakes after a 1 ns low, and the bias c
 only after the enable delay (attempt 27) bring typical and slow in; at slow_cold and fast the
 re-wakes after lows of 14 to 120 ns still miss, in the runs looked into from a state part of the way
 to the disabled one and with en_b switching the driver's source back on in one step. A ramp that
-ends sooner moves these misses about rather than removing them (attempt 26). So the repair still to
-be designed is a defined state at every rising EN and a source that comes back on over a grid period
-or more, with the release of attempt 24 after it.
+ends sooner moves these misses about rather than removing them (attempt 26). So what remained to be
+designed after attempt 27 was a defined state at every rising EN and a source that comes back on over
+a grid period or more, with the release of attempt 24 after it; attempts 28 to 37 take that up.
 
 Changes that moved the quiet-supply wake by under 1 ns moved the grid figures by up to 8 ns in
 either direction, because they shift the phase of the ring at the end of the pulse.
 
-Re-wake, typical, EN lows of 14 and 26 ns (code 3): 44.0 and 24.1 ns with the present cell; 34.2
+Re-wake, typical, EN lows of 14 and 26 ns (code 3): 44.0 and 24.1 ns with the cell before the repair; 34.2
 and 15.2 ns with the trail; 32.3 and 5.5 ns with the hold filter added; a dip shortened to 0.5 ns
 left `out` outside 20 mV for the whole 60 ns window after the 14 ns low; `en_b` falling over
 several ns changed nothing (34.2 and 14.6 ns).
+
+## Repair
+
+The design kept is attempt 31 with the header's gate pull-down XMgn at l=0.35u (attempt 37):
+
+- Bias cell: two ramps from wake_b, 80 kohm rppd and 0.25 pF cap_cmim each, `rel_b` rising and `rel`
+  falling over about 20 ns after the pulse, each pulled to its pulse level at the pulse's start by a
+  MOS switch and its capacitor on the rail it rests on; the wake leg's split-off pull-down XMwgx at
+  l=6u and the wake divider footer's pull-down XMfn at l=12u, so the helpers fade over about 15 ns;
+  the local wake_b driver fed from the kick supply; XMgn at l=0.35u; the holds on the cell, the
+  mirror, the fast node and the tail line from an inverse of en, after the enable delay. The two
+  capacitors have places kept in the strip beside the array.
+- Driver: the strong switch on the follower's gate and its dummies take `rel_b` and `rel`; the wake
+  leg's inverter takes `rel_b`, with its NMOS at 0.15u/1u, so the leg lets go once the switches are
+  off.
+- Control: the re-arm dip goes to `en_arm`, which only the pulse generator and the latch take; en is
+  squared from the enable delay alone; en_b's pull-down is 0.3u/1u, so the driver's source comes
+  back on over several ns.
+- Core: pins `en_arm`, `rel_b` and `rel`, drawn and LVS-clean.
+
+From one `signoff run signoff/coupledecap.toml` on this design (extracted core, code 3 on the grid
+segment at every corner):
+
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| Wake from the disabled state, grid segment (ns) | 8.5 | 11.1 | 11.2 | 6.3 |
+| Worst re-wake after EN lows of 1 to 120 ns, grid segment (ns) | 24.0 | 11.8 | 12.1 | 21.7 |
+| Supply step on enable from the disabled state (mV) | 11.7 | 15.0 | 13.7 | 16.1 |
+| Worst supply step on re-enable (mV) | 22.1 | 17.0 | 23.9 | 24.9 |
+| Wake, quiet supply (ns) | 8.6 | 11.0 | 11.5 | 6.4 |
+| Worst re-wake, quiet supply (ns) | 8.6 | 10.8 | 11.3 | 6.4 |
+
+The enable step at ff, 1.32 V, 85 C is 16.99 mV and the inputs' common-mode error 1.0 to 4.2 mV at
+the four corners, from the same run. In the crossing record (`make crossings`) the wake at ff,
+1.32 V, 85 C takes 8.4 ns (22.5 ns before) and the inputs' error at ss MOS, 1.08 V, 85 C with bcs
+passives is 4.74 mV; the tail line's settling there rose from 54.7 to 57.0 ns at ff, 1.32 V, 85 C and
+from 8.95 to 12.0 ns at ff, 1.08 V, 85 C, both listed misses in signoff/pending.
+
+## Still open
+
+Two re-wakes on the grid segment still take over 20 ns, and rewake_grid stays in signoff/pending.
+
+- At typical the 20 ns EN low ends 0.8 ns before the enable delay (20.8 ns), so en stays high and
+  the full pulse runs on an enabled macro: the inputs go to the wake tap, the supply current rises
+  from 1.4 to 5.3 mA within 3 ns, the node rings by up to 17 mV and `out` reaches 20.1 mV off its bias 24 ns
+  after EN (attempt 36's run). After such a low only the driver's source has ramped down, so what is
+  left to design is a re-arm that restarts the source without the bias cell's helpers.
+- At fast the lows of 20, 26 and 120 ns outlast the enable delay (14.7 ns). The tail line, held only
+  weakly so that its capacitor does not damp the disabled grid, still stands at 0.31 to 0.44 V when
+  EN rises, and the tail's current switches on with en within 1 ns: in attempt 31's runs the supply
+  current stepped from 0 to 2.3 to 2.7 mA in the first ns, against 1.6 mA from the disabled steady
+  state, and the node dipped by 19.6 to 22.5 mV against 14.6 mV. The enabled macro damps the ring at fast
+  with a time constant near 20 ns, so `out` stays outside 20 mV until 20.7 to 21.7 ns. A slower
+  enable edge mends fast but moves the miss to slow_cold (attempt 33), so what is left to design is a
+  tail turn-on that follows the line's own state, or a line discharged within the enable delay
+  without a strong hold across its capacitor.

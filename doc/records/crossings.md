@@ -17,199 +17,199 @@ Missed rows and failed runs are listed as they were printed.
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs | fast_hot |
 |---|---|---|---|---|---|
-| clamp_fall | 1.339e-09 | 9.585e-10 | 1.389e-09 | 6.541e-10 | 7.255e-10 |
+| clamp_fall | 1.341e-09 | 9.591e-10 | 1.39e-09 | 6.545e-10 | 7.258e-10 |
 | clamp_rise | 1.655e-07 | 1.829e-07 | 2.099e-07 | 1.207e-07 | 1.527e-07 |
-| clamp_high | 1.789e-07 | 1.956e-07 | 2.262e-07 | 1.287e-07 | 1.625e-07 |
-| clamp_enabled | 1.199e-09 | 6.15e-08 | 4.287e-09 | 4.949e-08 | 1.324e-07 |
-| en_rise | 7.496e-10 | 5.407e-10 | 7.751e-10 | 3.638e-10 | 3.968e-10 |
-| en_fall | 2.304e-08 | 2.334e-08 | 3.076e-08 | 1.4e-08 | 1.989e-08 |
-| en_edge | 3.705e-10 | 3.036e-10 | 4.006e-10 | 2.134e-10 | 2.387e-10 |
-| en_b_fall | 5.206e-10 | 3.793e-10 | 5.389e-10 | 2.551e-10 | 2.794e-10 |
-| en_b_rise | 2.142e-08 | 2.236e-08 | 2.679e-08 | 1.441e-08 | 1.801e-08 |
-| en_b_edge | 2.692e-10 | 2.279e-10 | 2.879e-10 | 1.539e-10 | 1.786e-10 |
-| te0_rise | 6.644e-10 | 5.106e-10 | 7.003e-10 | 3.417e-10 | 3.768e-10 |
-| te0_fall | 1.237e-08 | 1.344e-08 | 1.709e-08 | 8.08e-09 | 1.169e-08 |
-| te1_rise | 6.644e-10 | 5.106e-10 | 7.003e-10 | 3.417e-10 | 3.768e-10 |
-| te2_rise | 6.644e-10 | 5.106e-10 | 7.003e-10 | 3.417e-10 | 3.768e-10 |
-| te2_fall | 1.237e-08 | 1.344e-08 | 1.709e-08 | 8.08e-09 | 1.169e-08 |
-| te1_masked | 0.0007529 | 0.001194 | 0.000755 | 0.000861 | 0.00152 |
-| idd_disabled | 4.809e-09 | 2.229e-07 | 1.063e-08 | 2.605e-07 | 5.761e-07 |
-| idd_gates | 4.268e-09 | 1.332e-07 | 7.692e-09 | 2.442e-07 | 4.538e-07 |
-| clamp_fall_ns | 1.339 | 0.9585 | 1.389 | 0.6541 | 0.7255 |
+| clamp_high | 1.788e-07 | 1.956e-07 | 2.262e-07 | 1.287e-07 | 1.625e-07 |
+| clamp_enabled | 2.17e-09 | 6.216e-08 | 4.908e-09 | 4.974e-08 | 1.33e-07 |
+| en_rise | 7.547e-10 | 5.356e-10 | 7.79e-10 | 3.612e-10 | 3.927e-10 |
+| en_fall | 2.459e-08 | 2.443e-08 | 3.233e-08 | 1.47e-08 | 2.094e-08 |
+| en_edge | 3.54e-10 | 2.88e-10 | 3.821e-10 | 2.03e-10 | 2.265e-10 |
+| en_b_fall | 4.876e-09 | 5.205e-09 | 6.501e-09 | 3.108e-09 | 4.383e-09 |
+| en_b_rise | 2.101e-08 | 2.204e-08 | 2.632e-08 | 1.421e-08 | 1.778e-08 |
+| en_b_edge | 8.531e-09 | 1.064e-08 | 1.233e-08 | 6.108e-09 | 9.178e-09 |
+| te0_rise | 6.533e-10 | 5.031e-10 | 6.894e-10 | 3.37e-10 | 3.716e-10 |
+| te0_fall | 1.236e-08 | 1.344e-08 | 1.708e-08 | 8.077e-09 | 1.169e-08 |
+| te1_rise | 6.533e-10 | 5.031e-10 | 6.894e-10 | 3.37e-10 | 3.716e-10 |
+| te2_rise | 6.533e-10 | 5.031e-10 | 6.894e-10 | 3.37e-10 | 3.716e-10 |
+| te2_fall | 1.236e-08 | 1.344e-08 | 1.708e-08 | 8.077e-09 | 1.169e-08 |
+| te1_masked | 0.0008073 | 0.001219 | 0.0007649 | 0.0008859 | 0.00155 |
+| idd_disabled | 4.82e-09 | 2.259e-07 | 1.079e-08 | 2.608e-07 | 5.794e-07 |
+| idd_gates | 4.267e-09 | 1.332e-07 | 7.692e-09 | 2.442e-07 | 4.538e-07 |
+| clamp_fall_ns | 1.341 | 0.9591 | 1.39 | 0.6545 | 0.7258 |
 | clamp_rise_ns | 165.5 | 182.9 | 209.9 | 120.7 | 152.7 |
-| clamp_high_ns | 178.9 | 195.6 | 226.2 | 128.7 | 162.5 |
-| clamp_enabled_pct | 1.11e-07 | 5.694e-06 | 3.969e-07 | 3.749e-06 | 1.003e-05 |
-| en_rise_ns | 0.7496 | 0.5407 | 0.7751 | 0.3638 | 0.3968 |
-| en_fall_ns | 23.04 | 23.34 | 30.76 | 14 | 19.89 |
-| en_edge_ns | 0.3705 | 0.3036 | 0.4006 | 0.2134 | 0.2387 |
-| en_b_fall_ns | 0.5206 | 0.3793 | 0.5389 | 0.2551 | 0.2794 |
-| en_b_rise_ns | 21.42 | 22.36 | 26.79 | 14.41 | 18.01 |
-| en_b_edge_ns | 0.2692 | 0.2279 | 0.2879 | 0.1539 | 0.1786 |
-| te0_rise_ns | 0.6644 | 0.5106 | 0.7003 | 0.3417 | 0.3768 |
-| te0_fall_ns | 12.37 | 13.44 | 17.09 | 8.08 | 11.69 |
-| te1_rise_ns | 0.6644 | 0.5106 | 0.7003 | 0.3417 | 0.3768 |
-| te2_rise_ns | 0.6644 | 0.5106 | 0.7003 | 0.3417 | 0.3768 |
-| te2_fall_ns | 12.37 | 13.44 | 17.09 | 8.08 | 11.69 |
-| te1_masked_pct | 0.06971 | 0.1105 | 0.06991 | 0.06523 | 0.1151 |
-| idd_disabled_ua | 0.004809 | 0.2229 | 0.01063 | 0.2605 | 0.5761 |
+| clamp_high_ns | 178.8 | 195.6 | 226.2 | 128.7 | 162.5 |
+| clamp_enabled_pct | 2.01e-07 | 5.755e-06 | 4.545e-07 | 3.768e-06 | 1.007e-05 |
+| en_rise_ns | 0.7547 | 0.5356 | 0.779 | 0.3612 | 0.3927 |
+| en_fall_ns | 24.59 | 24.43 | 32.33 | 14.7 | 20.94 |
+| en_edge_ns | 0.354 | 0.288 | 0.3821 | 0.203 | 0.2265 |
+| en_b_fall_ns | 4.876 | 5.205 | 6.501 | 3.108 | 4.383 |
+| en_b_rise_ns | 21.01 | 22.04 | 26.32 | 14.21 | 17.78 |
+| en_b_edge_ns | 8.531 | 10.64 | 12.33 | 6.108 | 9.178 |
+| te0_rise_ns | 0.6533 | 0.5031 | 0.6894 | 0.337 | 0.3716 |
+| te0_fall_ns | 12.36 | 13.44 | 17.08 | 8.077 | 11.69 |
+| te1_rise_ns | 0.6533 | 0.5031 | 0.6894 | 0.337 | 0.3716 |
+| te2_rise_ns | 0.6533 | 0.5031 | 0.6894 | 0.337 | 0.3716 |
+| te2_fall_ns | 12.36 | 13.44 | 17.08 | 8.077 | 11.69 |
+| te1_masked_pct | 0.07475 | 0.1129 | 0.07082 | 0.06711 | 0.1174 |
+| idd_disabled_ua | 0.00482 | 0.2259 | 0.01079 | 0.2608 | 0.5794 |
 | idd_load_gates_ua | 0.004267 | 0.1332 | 0.007692 | 0.2442 | 0.4538 |
-| idd_own_ua | 0.0005416 | 0.08968 | 0.002943 | 0.01631 | 0.1223 |
+| idd_own_ua | 0.0005526 | 0.09273 | 0.003099 | 0.01661 | 0.1256 |
 
 ## wake_block
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs | fast_hot |
 |---|---|---|---|---|---|
-| pulse | 1.145e-08 | 6.703e-09 | 7.746e-09 | 8.937e-09 | 6.327e-09 |
-| pulse_delay | 3.697e-10 | 2.379e-10 | 3.63e-10 | 1.611e-10 | 1.698e-10 |
-| pulse_low | -0.01445 | -0.007035 | -0.01167 | -0.008225 | -0.007092 |
-| fall_edge | 1.838e-10 | 1.531e-10 | 1.975e-10 | 1.042e-10 | 1.198e-10 |
-| rise_edge | 2.154e-10 | 1.633e-10 | 2.298e-10 | 1.166e-10 | 1.288e-10 |
+| pulse | 1.146e-08 | 6.705e-09 | 7.744e-09 | 8.942e-09 | 6.33e-09 |
+| pulse_delay | 3.105e-10 | 2.122e-10 | 3.143e-10 | 1.44e-10 | 1.544e-10 |
+| pulse_low | -0.01402 | -0.007116 | -0.01172 | -0.008034 | -0.006859 |
+| fall_edge | 1.841e-10 | 1.528e-10 | 1.981e-10 | 1.041e-10 | 1.194e-10 |
+| rise_edge | 2.171e-10 | 1.632e-10 | 2.298e-10 | 1.165e-10 | 1.289e-10 |
 | rest_disabled | 1.08 | 1.08 | 1.08 | 1.32 | 1.32 |
 | rest_enabled | 1.08 | 1.08 | 1.08 | 1.32 | 1.32 |
 | after_fall | 1.08 | 1.08 | 1.08 | 1.32 | 1.32 |
 | supply_up | 1e-08 | 1e-08 | 1e-08 | 1e-08 | 1e-08 |
-| ramp_end | 9.892e-09 | 6.746e-09 | 8.667e-09 | 6.979e-09 | 6.118e-09 |
-| next_pulse | 1.145e-08 | 6.703e-09 | 7.745e-09 | 8.937e-09 | 6.328e-09 |
-| pulse_ns | 11.45 | 6.703 | 7.746 | 8.937 | 6.327 |
-| pulse_delay_ns | 0.3697 | 0.2379 | 0.363 | 0.1611 | 0.1698 |
-| pulse_low_pct | -1.338 | -0.6514 | -1.081 | -0.6231 | -0.5373 |
-| fall_edge_ns | 0.1838 | 0.1531 | 0.1975 | 0.1042 | 0.1198 |
-| rise_edge_ns | 0.2154 | 0.1633 | 0.2298 | 0.1166 | 0.1288 |
+| ramp_end | 9.654e-09 | 6.514e-09 | 8.288e-09 | 6.677e-09 | 6.067e-09 |
+| next_pulse | 1.146e-08 | 6.705e-09 | 7.744e-09 | 8.942e-09 | 6.33e-09 |
+| pulse_ns | 11.46 | 6.705 | 7.744 | 8.942 | 6.33 |
+| pulse_delay_ns | 0.3105 | 0.2122 | 0.3143 | 0.144 | 0.1544 |
+| pulse_low_pct | -1.298 | -0.6589 | -1.085 | -0.6087 | -0.5196 |
+| fall_edge_ns | 0.1841 | 0.1528 | 0.1981 | 0.1041 | 0.1194 |
+| rise_edge_ns | 0.2171 | 0.1632 | 0.2298 | 0.1165 | 0.1289 |
 | rest_disabled_pct | 100 | 100 | 100 | 100 | 100 |
 | rest_enabled_pct | 100 | 100 | 100 | 100 | 100 |
 | after_fall_pct | 100 | 100 | 100 | 100 | 100 |
-| ramp_pulse_ns | -0.1081 | -3.254 | -1.333 | -3.021 | -3.882 |
-| next_pulse_ns | 11.45 | 6.703 | 7.745 | 8.937 | 6.328 |
+| ramp_pulse_ns | -0.3459 | -3.486 | -1.712 | -3.323 | -3.933 |
+| next_pulse_ns | 11.46 | 6.705 | 7.744 | 8.942 | 6.33 |
 
 ## bias_block
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs | fast_hot |
 |---|---|---|---|---|---|
-| t_en | 5.175e-09 | 5.136e-09 | 5.175e-09 | 5.115e-09 | 5.116e-09 |
-| t_wf | 5.744e-09 | 5.493e-09 | 5.735e-09 | 5.357e-09 | 5.371e-09 |
-| t_wr | 1.72e-08 | 1.22e-08 | 1.348e-08 | 1.43e-08 | 1.17e-08 |
-| t_w2r | 1.026e-08 | 1.019e-08 | 1.026e-08 | 1.015e-08 | 1.015e-08 |
+| t_en | 5.174e-09 | 5.136e-09 | 5.174e-09 | 5.114e-09 | 5.116e-09 |
+| t_wf | 5.771e-09 | 5.51e-09 | 5.762e-09 | 5.369e-09 | 5.384e-09 |
+| t_wr | 1.723e-08 | 1.222e-08 | 1.351e-08 | 1.431e-08 | 1.172e-08 |
+| t_w2r | 1.032e-08 | 1.023e-08 | 1.032e-08 | 1.018e-08 | 1.018e-08 |
 | nf_fin | 0.5564 | 0.3902 | 0.5323 | 0.4308 | 0.3933 |
-| nb_fin | 0.5548 | 0.3956 | 0.5312 | 0.4305 | 0.401 |
+| nb_fin | 0.5548 | 0.3957 | 0.5311 | 0.4305 | 0.401 |
 | pb_fin | 0.2567 | 0.3875 | 0.2535 | 0.6138 | 0.6114 |
-| tap_fin | 0.7561 | 0.7573 | 0.7563 | 0.925 | 0.9256 |
-| tap2_fin | 0.7575 | 0.7576 | 0.7555 | 0.927 | 0.926 |
-| i_off | 2.382e-08 | 2.191e-06 | 1.288e-07 | 9.237e-07 | 3.554e-06 |
-| i_on | 0.0002488 | 0.0002258 | 0.0002704 | 0.0002266 | 0.0002436 |
-| inp_end | 0.7672 | 0.7636 | 0.7433 | 0.9409 | 0.9355 |
-| inn_end | 0.7662 | 0.7635 | 0.7434 | 0.9411 | 0.9352 |
+| tap_fin | 0.7561 | 0.7573 | 0.7561 | 0.9252 | 0.9258 |
+| tap2_fin | 0.7581 | 0.7573 | 0.754 | 0.9276 | 0.9261 |
+| i_off | 2.426e-08 | 2.232e-06 | 1.302e-07 | 9.393e-07 | 3.639e-06 |
+| i_on | 0.0002525 | 0.0002338 | 0.0002777 | 0.0002295 | 0.0002488 |
+| inp_end | 0.7722 | 0.7607 | 0.7244 | 0.9438 | 0.935 |
+| inn_end | 0.7707 | 0.7606 | 0.7241 | 0.9439 | 0.9347 |
 | nfast_v | 0.5564 | 0.3902 | 0.5323 | 0.4308 | 0.3933 |
-| nbias_v | 0.5548 | 0.3956 | 0.5312 | 0.4305 | 0.401 |
+| nbias_v | 0.5548 | 0.3957 | 0.5311 | 0.4305 | 0.401 |
 | pbias_v | 0.2567 | 0.3875 | 0.2535 | 0.6138 | 0.6114 |
-| nfast_settle_ns | 4.479 | 5.885 | 4.359 | 4.01 | 6.539 |
-| nbias_settle_ns | 7.391 | 8.946 | 6.67 | 3.57 | 54.74 |
-| pbias_settle_ns | 7.051 | 7.506 | 6.929 | 5.792 | 8.619 |
-| nbias_offset_pct | -0.2878 | 1.392 | -0.2037 | -0.06298 | 1.958 |
-| wake_pulse_ns | 11.45 | 6.706 | 7.748 | 8.939 | 6.332 |
-| tap_v | 0.7561 | 0.7573 | 0.7563 | 0.925 | 0.9256 |
-| tap_ratio | 0.7001 | 0.7012 | 0.7003 | 0.7008 | 0.7012 |
-| inputs_cm_mv | 9.19 | 6.017 | 12.21 | 14 | 9.375 |
-| inputs_dm_mv | 1.056 | 0.1218 | 0.0777 | 0.1889 | 0.2976 |
-| idd_enabled_ua | 248.8 | 225.8 | 270.4 | 226.6 | 243.6 |
-| idd_disabled_ua | 0.02382 | 2.191 | 0.1288 | 0.9237 | 3.554 |
+| nfast_settle_ns | 4.562 | 5.937 | 4.463 | 4.052 | 6.552 |
+| nbias_settle_ns | 7.479 | 11.97 | 6.759 | 3.592 | 57.03 |
+| pbias_settle_ns | 7.139 | 7.592 | 6.999 | 5.824 | 8.954 |
+| nbias_offset_pct | -0.2896 | 1.405 | -0.2182 | -0.07217 | 1.965 |
+| wake_pulse_ns | 11.45 | 6.708 | 7.751 | 8.94 | 6.332 |
+| tap_v | 0.7561 | 0.7573 | 0.7561 | 0.9252 | 0.9258 |
+| tap_ratio | 0.7001 | 0.7012 | 0.7001 | 0.7009 | 0.7013 |
+| inputs_cm_mv | 13.34 | 3.305 | 29.79 | 16.22 | 8.73 |
+| inputs_dm_mv | 1.581 | 0.1329 | 0.2834 | 0.1386 | 0.3039 |
+| idd_enabled_ua | 252.5 | 233.8 | 277.7 | 229.5 | 248.8 |
+| idd_disabled_ua | 0.02426 | 2.232 | 0.1302 | 0.9393 | 3.639 |
 | nfast_unit_ua | 11.14 | 10.37 | 12.96 | 9.822 | 10.69 |
 | nbias_unit_ua | 11.15 | 10.13 | 12.95 | 9.998 | 10.83 |
 | pbias_unit_ua | 21.73 | 19.94 | 21.58 | 20.52 | 21.5 |
 | nfast_dc_v | 0.5564 | 0.3901 | 0.5323 | 0.4308 | 0.3932 |
 | nfast_supply_pct | 12.52 | 3.334 | 8.891 | 3.564 | 2.909 |
-| pbias_supply_pct | 24.87 | 10.82 | 34.37 | 7.717 | 6.619 |
-| k_inp | 0.9559 | 0.941 | 0.9474 | 0.9448 | 0.935 |
-| k_inn | 0.9613 | 0.9559 | 0.9584 | 0.9518 | 0.9509 |
-| fc_inp | 7.533e+05 | 1.493e+06 | 8.839e+05 | 1.756e+06 | 1.954e+06 |
-| hp_inp_mhz | 0.7533 | 1.493 | 0.8839 | 1.756 | 1.954 |
-| fc_inn | 9.184e+05 | 1.452e+06 | 9.14e+05 | 1.964e+06 | 1.886e+06 |
-| hp_inn_mhz | 0.9184 | 1.452 | 0.9141 | 1.964 | 1.886 |
+| pbias_supply_pct | 24.87 | 10.82 | 34.37 | 7.717 | 6.618 |
+| k_inp | 0.9495 | 0.9346 | 0.9401 | 0.9383 | 0.929 |
+| k_inn | 0.9691 | 0.9622 | 0.966 | 0.9591 | 0.9567 |
+| fc_inp | 7.533e+05 | 1.493e+06 | 8.839e+05 | 1.756e+06 | 1.953e+06 |
+| hp_inp_mhz | 0.7533 | 1.493 | 0.8839 | 1.756 | 1.953 |
+| fc_inn | 9.183e+05 | 1.452e+06 | 9.14e+05 | 1.964e+06 | 1.885e+06 |
+| hp_inn_mhz | 0.9183 | 1.452 | 0.914 | 1.964 | 1.885 |
 
 ## amplifier
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs | fast_hot |
 |---|---|---|---|---|---|
-| k_inp | 0.9269 | 0.9182 | 0.9261 | 0.9091 | 0.9123 |
-| k_tail | 0.8331 | 0.8624 | 0.8418 | 0.8618 | 0.8649 |
-| a_total | 4.042 | 3.108 | 3.021 | 4.903 | 3.473 |
+| k_inp | 0.9206 | 0.912 | 0.9189 | 0.9028 | 0.9065 |
+| k_tail | 0.8289 | 0.8582 | 0.8376 | 0.8576 | 0.8609 |
+| a_total | 4.029 | 3.097 | 3.01 | 4.887 | 3.461 |
 | pair_gain | 2 | 1.203 | 1.541 | 1.679 | 1.283 |
-| drive_pole | 6.333e+08 | 7.53e+08 | 7.737e+08 | 6.323e+08 | 7.739e+08 |
-| drive_pole_mhz | 633.3 | 753 | 773.7 | 632.3 | 773.9 |
+| drive_pole | 6.342e+08 | 7.546e+08 | 7.754e+08 | 6.333e+08 | 7.754e+08 |
+| drive_pole_mhz | 634.2 | 754.6 | 775.4 | 633.3 | 775.4 |
 | tail_gain | 2.119 | 2.001 | 1.526 | 3.396 | 2.307 |
-| a_pair | 1.854 | 1.104 | 1.427 | 1.526 | 1.171 |
-| a_tail | 1.765 | 1.726 | 1.285 | 2.927 | 1.995 |
+| a_pair | 1.841 | 1.097 | 1.416 | 1.515 | 1.163 |
+| a_tail | 1.756 | 1.717 | 1.278 | 2.912 | 1.986 |
 
 ## driver
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs | fast_hot |
 |---|---|---|---|---|---|
-| phase_margin_code0_deg | 63.24 | 70.49 | 69.38 | 63.96 | 70.97 |
-| phase_margin_code1_deg | 64.59 | 70.62 | 70.55 | 64.13 | 70.57 |
-| phase_margin_code2_deg | 65.97 | 70.87 | 71.62 | 64.39 | 70.38 |
-| phase_margin_code3_deg | 67.35 | 71.22 | 72.59 | 64.7 | 70.33 |
-| phase_margin_code4_deg | 68.56 | 71.64 | 73.45 | 65.03 | 70.38 |
-| phase_margin_code5_deg | 69.62 | 72.13 | 74.22 | 65.38 | 70.5 |
-| phase_margin_code6_deg | 70.39 | 72.68 | 74.97 | 65.74 | 70.68 |
-| phase_margin_code7_deg | 70.98 | 73.27 | 75.7 | 66.11 | 70.91 |
-| phase_margin_deg | 63.24 | 70.49 | 69.38 | 63.96 | 70.33 |
-| crossover_mhz | 347.2 | 325.4 | 338.1 | 349.6 | 421.5 |
+| phase_margin_code0_deg | 63.27 | 70.5 | 69.46 | 63.93 | 70.96 |
+| phase_margin_code1_deg | 64.61 | 70.62 | 70.62 | 64.1 | 70.56 |
+| phase_margin_code2_deg | 65.99 | 70.88 | 71.68 | 64.36 | 70.37 |
+| phase_margin_code3_deg | 67.37 | 71.23 | 72.64 | 64.66 | 70.31 |
+| phase_margin_code4_deg | 68.58 | 71.65 | 73.5 | 65 | 70.36 |
+| phase_margin_code5_deg | 69.63 | 72.13 | 74.27 | 65.34 | 70.48 |
+| phase_margin_code6_deg | 70.41 | 72.67 | 75.03 | 65.7 | 70.65 |
+| phase_margin_code7_deg | 70.99 | 73.27 | 75.75 | 66.07 | 70.88 |
+| phase_margin_deg | 63.27 | 70.5 | 69.46 | 63.93 | 70.31 |
+| crossover_mhz | 346.1 | 324.9 | 337.1 | 349.3 | 421.1 |
 | worst_code | 0 | 0 | 0 | 0 | 3 |
 
 ## wake
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs | fast_hot |
 |---|---|---|---|---|---|
-| trim_meas | 7.82e-08 to 0.002485 | 1.143e-06 to 0.002675 | 7.82e-08 to 0.002983 | 1.142e-06 to 0.002466 | 1.143e-06 to 0.002675 |
+| trim_meas | 7.92e-08 to 0.002487 | 1.157e-06 to 0.002675 | 7.92e-08 to 0.002984 | 1.157e-06 to 0.002468 | 1.157e-06 to 0.002675 |
 | code | 4 | 3 | 1 | 6 | 3 |
-| trimmed_ma | 2.485 | 2.479 | 2.355 | 2.465 | 2.479 |
+| trimmed_ma | 2.487 | 2.479 | 2.356 | 2.467 | 2.479 |
 | out_bias_v | 0.2309 | 0.2514 | 0.2437 | 0.2995 | 0.2926 |
-| clamp_delay_ns | 1.093 | 0.7793 | 1.135 | 0.5298 | 0.5884 |
-| settle_ns | 11.58 | 7.387 | 10.43 | 7.426 | 22.47 |
-| wake_pulse_ns | 13.21 | 7.96 | 9.201 | 10.33 | 7.517 |
-| input_read_after_pulse_ns | 1.54 | 1.384 | 1.56 | 1.259 | 1.285 |
-| input_cm_error_mv | -3.791 | 3.784 | -3.575 | 3.289 | 5.892 |
-| input_diff_error_mv | -0.1335 | 0.138 | -0.2911 | -0.3458 | 0.4728 |
-| input_cm_mv | 3.791 | 3.784 | 3.575 | 3.289 | 5.892 |
-| input_diff_mv | 0.1335 | 0.138 | 0.2911 | 0.3458 | 0.4728 |
+| clamp_delay_ns | 1.094 | 0.7799 | 1.136 | 0.5304 | 0.5889 |
+| settle_ns | 11.51 | 7.513 | 10.58 | 6.675 | 8.438 |
+| wake_pulse_ns | 13.26 | 7.994 | 9.242 | 10.36 | 7.548 |
+| input_read_after_pulse_ns | 1.707 | 1.629 | 1.819 | 1.39 | 1.644 |
+| input_cm_error_mv | -4.172 | 3.444 | -4.737 | 3.137 | 5.798 |
+| input_diff_error_mv | -0.01751 | 0.1686 | -0.2974 | -0.2696 | 0.4805 |
+| input_cm_mv | 4.172 | 3.444 | 4.737 | 3.137 | 5.798 |
+| input_diff_mv | 0.01751 | 0.1686 | 0.2974 | 0.2696 | 0.4805 |
 
 ## trim
 
 | Figure | slow_cold | fast_hot_low | slow_mos_bcs | fast_mos_wcs | fast_hot |
 |---|---|---|---|---|---|
 | code | 4 | 3 | 1 | 6 | 3 |
-| trimmed_ma | 2.484 | 2.478 | 2.355 | 2.464 | 2.478 |
-| untrimmed_ma | 2.307 | 2.478 | 2.774 | 1.996 | 2.478 |
-| code0_ma | 1.772 | 1.894 | 2.14 | 1.524 | 1.894 |
-| code1_ma | 1.952 | 2.09 | 2.355 | 1.682 | 2.09 |
-| code2_ma | 2.13 | 2.284 | 2.565 | 1.839 | 2.284 |
-| code3_ma | 2.307 | 2.478 | 2.774 | 1.996 | 2.478 |
-| code4_ma | 2.484 | 2.673 | 2.983 | 2.153 | 2.673 |
-| code5_ma | 2.658 | 2.865 | 3.186 | 2.309 | 2.865 |
-| code6_ma | 2.831 | 3.057 | 3.388 | 2.464 | 3.057 |
-| code7_ma | 3.002 | 3.248 | 3.586 | 2.619 | 3.248 |
-| min_step_pct | 6.042 | 6.242 | 5.851 | 6.274 | 6.242 |
-| max_step_pct | 10.17 | 10.35 | 10.02 | 10.39 | 10.35 |
+| trimmed_ma | 2.486 | 2.479 | 2.356 | 2.466 | 2.479 |
+| untrimmed_ma | 2.31 | 2.479 | 2.775 | 1.997 | 2.479 |
+| code0_ma | 1.774 | 1.894 | 2.141 | 1.525 | 1.894 |
+| code1_ma | 1.954 | 2.091 | 2.356 | 1.683 | 2.091 |
+| code2_ma | 2.132 | 2.284 | 2.566 | 1.84 | 2.284 |
+| code3_ma | 2.31 | 2.479 | 2.775 | 1.997 | 2.479 |
+| code4_ma | 2.486 | 2.673 | 2.984 | 2.155 | 2.673 |
+| code5_ma | 2.661 | 2.866 | 3.188 | 2.31 | 2.866 |
+| code6_ma | 2.834 | 3.058 | 3.389 | 2.466 | 3.058 |
+| code7_ma | 3.005 | 3.248 | 3.587 | 2.62 | 3.248 |
+| min_step_pct | 6.04 | 6.235 | 5.851 | 6.268 | 6.235 |
+| max_step_pct | 10.19 | 10.36 | 10.02 | 10.41 | 10.36 |
 
 ## Rows
 
-- wake, missed on the schematic: 22.4664 ns (at most 20) at fast_hot; 5 values from 7.387 to 22.466, 1 outside
-- trimmed_current, met on the schematic: 2.48414 mA (at least 2.16, at most 2.64) at slow_cold temp=27 vdd=1.2; 5 values from 2.3549 to 2.4841
-- driver_stability, met on the schematic: 63.24 deg (at least 45) at slow_cold; 5 values from 63.24 to 70.489
-- amplifier_gain, met on the schematic: 3.021043 (at least 2.6) at slow_mos_bcs; 5 values from 3.021 to 4.903
-- out_bias, met on the schematic: 0.299524 V (at least 0.1, at most 0.4) at fast_mos_wcs; 5 values from 0.23086 to 0.29952
-- trim_monotonic, met on the schematic: 5.85075 % (at least 1) at slow_mos_bcs temp=27 vdd=1.2; 5 values from 5.8507 to 6.2738
-- wake_pulse, met on the schematic: 6.32725 ns (at least 5, at most 14) at fast_hot; 5 values from 6.3273 to 11.453
-- clamp_fall, met on the schematic: 1.38909 ns (at most 2) at slow_mos_bcs; 5 values from 0.6541 to 1.3891
-- clamp_rise, met on the schematic: 120.746 ns (at least 20) at fast_mos_wcs; 5 values from 120.75 to 209.91
-- coupling_inp, met on the schematic: 0.935031 (at least 0.85) at fast_hot; 5 values from 0.93503 to 0.95589
-- coupling_inn, met on the schematic: 0.950873 (at least 0.85) at fast_hot; 5 values from 0.95087 to 0.96132
-- input_corner_inp, met on the schematic: 0.753312 MHz (at least 0.2, at most 5) at slow_cold; 5 values from 0.75331 to 1.9538
-- input_corner_inn, met on the schematic: 0.91405 MHz (at least 0.2, at most 5) at slow_mos_bcs; 5 values from 0.91405 to 1.9643
-- bias_settle_nbias, missed on the schematic: 54.7387 ns (at most 8) at fast_hot; 5 values from 3.5705 to 54.739, 2 outside
-- bias_settle_pbias, missed on the schematic: 8.6187 ns (at most 8) at fast_hot; 5 values from 5.7918 to 8.6187, 1 outside
-- inputs_common_mode, missed on the schematic: 5.8922 mV (at most 5) at fast_hot; 5 values from 3.2888 to 5.8922, 1 outside
-- inputs_differential, met on the schematic: 0.472773 mV (at most 2) at fast_hot; 5 values from 0.13354 to 0.47277
-- inputs_common_mode_hot_low, met on the schematic: 3.78429 mV (at most 5) at fast_hot_low temp=85 vdd=1.08; 5 values from 2.4846 to 3.7843
+- wake, met on the schematic: 11.5102 ns (at most 20) at slow_cold; 5 values from 6.6754 to 11.51
+- trimmed_current, met on the schematic: 2.48643 mA (at least 2.16, at most 2.64) at slow_cold temp=27 vdd=1.2; 5 values from 2.3556 to 2.4864
+- driver_stability, met on the schematic: 63.2679 deg (at least 45) at slow_cold; 5 values from 63.268 to 70.498
+- amplifier_gain, met on the schematic: 3.010308 (at least 2.6) at slow_mos_bcs; 5 values from 3.0103 to 4.8867
+- out_bias, met on the schematic: 0.299525 V (at least 0.1, at most 0.4) at fast_mos_wcs; 5 values from 0.23086 to 0.29952
+- trim_monotonic, met on the schematic: 5.85104 % (at least 1) at slow_mos_bcs temp=27 vdd=1.2; 5 values from 5.851 to 6.2683
+- wake_pulse, met on the schematic: 6.32995 ns (at least 5, at most 14) at fast_hot; 5 values from 6.33 to 11.455
+- clamp_fall, met on the schematic: 1.38961 ns (at most 2) at slow_mos_bcs; 5 values from 0.65448 to 1.3896
+- clamp_rise, met on the schematic: 120.745 ns (at least 20) at fast_mos_wcs; 5 values from 120.75 to 209.91
+- coupling_inp, met on the schematic: 0.929003 (at least 0.85) at fast_hot; 5 values from 0.929 to 0.94951
+- coupling_inn, met on the schematic: 0.956722 (at least 0.85) at fast_hot; 5 values from 0.95672 to 0.96912
+- input_corner_inp, met on the schematic: 0.753311 MHz (at least 0.2, at most 5) at slow_cold; 5 values from 0.75331 to 1.9531
+- input_corner_inn, met on the schematic: 0.914048 MHz (at least 0.2, at most 5) at slow_mos_bcs; 5 values from 0.91405 to 1.9642
+- bias_settle_nbias, missed on the schematic: 57.0339 ns (at most 8) at fast_hot; 5 values from 3.5917 to 57.034, 2 outside
+- bias_settle_pbias, missed on the schematic: 8.95385 ns (at most 8) at fast_hot; 5 values from 5.8235 to 8.9538, 1 outside
+- inputs_common_mode, missed on the schematic: 5.7979 mV (at most 5) at fast_hot; 5 values from 3.1368 to 5.7979, 1 outside
+- inputs_differential, met on the schematic: 0.480484 mV (at most 2) at fast_hot; 5 values from 0.017508 to 0.48048
+- inputs_common_mode_hot_low, met on the schematic: 4.73713 mV (at most 5) at slow_mos_bcs temp=85 vdd=1.08; 5 values from 2.8462 to 4.7371
 
 ## Failed runs
 

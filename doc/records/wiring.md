@@ -23,8 +23,8 @@ Each path is held to 0.3 ohm of drawn metal and cuts.
 |---|---|---|---|---|
 | VDD | VDD port | load units' top plates (4) | 0.004 | met |
 | VSS | VSS port | gating switches' sources (200 fingers) | 0.553 | missed, 1.8 times the budget |
-| out | driver's out diffusion (24 fingers) | load units' bottom plates (4) | 0.316 | missed, 1.1 times the budget |
-| switches | gating switches' drains (200 fingers) | load units' bottom plates (4) | 0.071 | met |
+| out | driver's out diffusion (24 fingers) | load units' bottom plates (4) | 0.312 | missed, 1.0 times the budget |
+| switches | gating switches' drains (200 fingers) | load units' bottom plates (4) | 0.074 | met |
 
 ## Kit's wire resistance
 
@@ -51,21 +51,21 @@ corner, which would go with the wcs passives of the slow corners, is not applied
 
 | Bench | Corner | Figure | Capacitance only | With resistance | Change |
 |---|---|---|---|---|---|
-| resonance | slow | disabled grid peak (ohm) | 182 | 166 | -16.1 |
-| resonance | slow | enabled grid peak (ohm) | 28.27 | 26.61 | -1.65 |
-| resonance | slow | peak reduction (dB) | 16.18 | 15.9 | -0.279 |
-| ac | typical | C_eff at 150 MHz (pF) | 85.83 | 87.29 | +1.46 |
-| ac | typical | least port conductance (mS) | 1.529 | 1.504 | -0.0252 |
-| ac | typical | port turns inductive (MHz) | 472.5 | 447.2 | -25.3 |
-| ac | slow | C_eff at 150 MHz (pF) | 87.82 | 89.44 | +1.62 |
-| ac | slow | least port conductance (mS) | 2.857 | 2.828 | -0.0297 |
-| ac | slow | port turns inductive (MHz) | 386.7 | 369.7 | -17 |
-| ac | slow_cold | C_eff at 150 MHz (pF) | 97.44 | 98.29 | +0.853 |
+| resonance | slow | disabled grid peak (ohm) | 182.4 | 166.2 | -16.2 |
+| resonance | slow | enabled grid peak (ohm) | 28.23 | 26.57 | -1.65 |
+| resonance | slow | peak reduction (dB) | 16.21 | 15.92 | -0.283 |
+| ac | typical | C_eff at 150 MHz (pF) | 85.63 | 87.13 | +1.5 |
+| ac | typical | least port conductance (mS) | 1.529 | 1.504 | -0.0251 |
+| ac | typical | port turns inductive (MHz) | 470.4 | 444.8 | -25.7 |
+| ac | slow | C_eff at 150 MHz (pF) | 87.43 | 89.1 | +1.67 |
+| ac | slow | least port conductance (mS) | 2.857 | 2.828 | -0.0296 |
+| ac | slow | port turns inductive (MHz) | 384.9 | 367.7 | -17.2 |
+| ac | slow_cold | C_eff at 150 MHz (pF) | 97.12 | 98.03 | +0.907 |
 | ac | slow_cold | least port conductance (mS) | 3.761 | 3.714 | -0.047 |
-| ac | slow_cold | port turns inductive (MHz) | 431.7 | 410.4 | -21.3 |
-| ac | fast | C_eff at 150 MHz (pF) | 81.78 | 82.88 | +1.1 |
+| ac | slow_cold | port turns inductive (MHz) | 429.3 | 407.7 | -21.6 |
+| ac | fast | C_eff at 150 MHz (pF) | 81.66 | 82.8 | +1.14 |
 | ac | fast | least port conductance (mS) | 1.387 | 1.358 | -0.0299 |
-| ac | fast | port turns inductive (MHz) | 570.2 | 534.1 | -36.1 |
+| ac | fast | port turns inductive (MHz) | 567.8 | 531.2 | -36.6 |
 
 ## Runs
 
@@ -73,22 +73,22 @@ corner, which would go with the wcs passives of the slow corners, is not applied
 |---|---|---|---|
 | capacitance only | `signoff sim signoff/coupledecap.toml ac --corner typical,slow,slow_cold,fast -j 1 --out build/records/wiring/c/ac --samples 0` | ran | 0 |
 | capacitance only | `signoff sim signoff/coupledecap.toml resonance --corner slow -j 1 --out build/records/wiring/c/resonance --samples 0` | ran | 0 |
-| with resistance | `signoff sim records/wiring.toml ac --corner typical,slow,slow_cold,fast -j 1 --out build/records/wiring/rc/ac --samples 0` | ran | 8108 |
-| with resistance | `signoff sim records/wiring.toml resonance --corner slow -j 1 --out build/records/wiring/rc/resonance --samples 0` | ran | 8108 |
+| with resistance | `signoff sim records/wiring.toml ac --corner typical,slow,slow_cold,fast -j 1 --out build/records/wiring/rc/ac --samples 0` | ran | 8161 |
+| with resistance | `signoff sim records/wiring.toml resonance --corner slow -j 1 --out build/records/wiring/rc/resonance --samples 0` | ran | 8161 |
 
 ## Rows
 
 The rows that signoff judged in these runs, as it printed them. It calls them schematic figures
 because control and bias are schematics, while the core is extracted in every run (see Netlists).
 
-- capacitance only: ceff_150, met on the schematic: 81.7768 pF (at least 40) at fast; 4 values from 81.777 to 97.442
-- capacitance only: ceff_500, missed on the schematic: -604.532 pF (at least 30) at typical; 4 values from -604.53 to 310.38, 3 outside
-- capacitance only: port_passive, met on the schematic: 1.38745 mS (at least 0) at fast; 4 values from 1.3875 to 3.7609
-- capacitance only: peak_impedance, met on the schematic: 16.1779 dB (at least 6) at slow
-- capacitance only: peak_disabled, missed on the schematic: 182.0459 ohm (at least 190) at slow
-- with resistance: ceff_150, met on the schematic: 82.8803 pF (at least 40) at fast; 4 values from 82.88 to 98.295
-- with resistance: ceff_500, missed on the schematic: -287.982 pF (at least 30) at typical; 4 values from -287.98 to 579.16, 3 outside
-- with resistance: peak_impedance, met on the schematic: 15.8986 dB (at least 6) at slow
+- capacitance only: ceff_150, met on the schematic: 81.6588 pF (at least 40) at fast; 4 values from 81.659 to 97.12
+- capacitance only: ceff_500, missed on the schematic: -554.941 pF (at least 30) at typical; 4 values from -554.94 to 318.08, 3 outside
+- capacitance only: port_passive, met on the schematic: 1.3875 mS (at least 0) at fast; 4 values from 1.3875 to 3.7609
+- capacitance only: peak_impedance, met on the schematic: 16.2057 dB (at least 6) at slow
+- capacitance only: peak_disabled, missed on the schematic: 182.3579 ohm (at least 190) at slow
+- with resistance: ceff_150, met on the schematic: 82.7965 pF (at least 40) at fast; 4 values from 82.796 to 98.028
+- with resistance: ceff_500, missed on the schematic: -271.611 pF (at least 30) at typical; 4 values from -271.61 to 624.58, 3 outside
+- with resistance: peak_impedance, met on the schematic: 15.9231 dB (at least 6) at slow
 
 ## Netlists
 
