@@ -19,7 +19,7 @@ XMenap enable enable_n VDD VDD sg13_lv_pmos w=3u l=0.15u      ; l=0.15u for leak
 * EN_B DRIVER
 * en_b ramps both ways, so the driver's source current leaves and comes back over several ns. After an
 * EN low shorter than the enable delay it comes back while pbias is still at its level, and a fast edge
-* there switched the source's 1.2 mA on within 1 ns, which rang the supply grid by 25 mV.
+* there switched the source back on within 1 ns, which rang the supply grid by up to 27 mV.
 XMenbn en_b enable VSS VSS sg13_lv_nmos w=0.3u l=1u     ; weak, the source switches come back on over several ns as en_b falls
 XMenbp en_b enable VDD VDD sg13_lv_pmos w=0.5u l=2u     ; weak, the driver's source current ramps down over about 8 ns as en_b rises
 
@@ -36,7 +36,7 @@ XMsqn en_pre en_delay sq_mid VSS sg13_lv_nmos w=1.5u l=0.13u    ; NAND with dip_
 XMsqs sq_mid dip_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u          ; stacked pair, 1.5u so the threshold and the delay stay near those of the single 1u device
 XMsqp en_pre en_delay VDD VDD sg13_lv_pmos w=2u l=0.13u       ; 2:1 for equal edges
 XMsqd en_pre dip_b VDD VDD sg13_lv_pmos w=2u l=0.13u          ; holds en_arm low in the dip
-XMcqn en_core_b en_delay VSS VSS sg13_lv_nmos w=1u l=0.13u    ; squares the delay edge for en, threshold near the NAND's
+XMcqn en_core_b en_delay VSS VSS sg13_lv_nmos w=1u l=0.13u    ; squares the delay edge for en; one 1u device beside the NAND's 1.5u stack
 XMcqp en_core_b en_delay VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 2:1 for equal edges
 
 * RE-ARM DIP
@@ -45,9 +45,9 @@ XMcqp en_core_b en_delay VDD VDD sg13_lv_pmos w=2u l=0.13u    ; 2:1 for equal ed
 * little shorter than the enable delay left en high and no pulse, while the driver's source had
 * ramped down, and out took 20 to 22 ns; an EN low within 1 ns of the delay re-armed the generator
 * only in part. The latch armed is set by EN low while en_arm is high, and reset once en_arm has
-* been low for the RC delay on late_rc; while it is set, a high EN holds en_arm low. So any rising EN that is
-* passed on finds the generator re-armed, and the dip has its full length however short the EN low
-* was that set it: a latch has no partial state. An RC node in its place let a short EN low set it
+* been low for the RC delay on late_rc; while it is set, a high EN holds en_arm low. So any rising
+* EN that is passed on finds the generator re-armed, and the dip has its full length however short
+* the EN low was that set it: a latch has no partial state. An RC node in its place let a short EN low set it
 * in part and gave a short dip, a 2.6 ns pulse and 39 ns to settle. An EN low that outlasts the
 * delay by the dip costs no wake time, since the latch is reset before EN rises.
 
@@ -85,7 +85,7 @@ XMdpa dip_b armed VDD VDD sg13_lv_pmos w=1u l=0.13u       ; pull-up pair
 * EN OUTPUT STAGES
 XMenn en_buf en_core_b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; 0.3 pF with edges near 0.3 ns
 XMenp en_buf en_core_b VDD VDD sg13_lv_pmos w=8u l=0.15u ng=2    ; l=0.15u halves its leakage while disabled
-XMarn en_arm en_pre VSS VSS sg13_lv_nmos w=1u l=0.13u     ; pulse generator's inputs and the latch, about 40 fF with the core's track
+XMarn en_arm en_pre VSS VSS sg13_lv_nmos w=1u l=0.13u     ; light load: the pulse generator's inputs, the latch and the core's track
 XMarp en_arm en_pre VDD VDD sg13_lv_pmos w=2u l=0.15u     ; l=0.15u for leakage while disabled
 
 * TRIM ENABLES
