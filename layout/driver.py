@@ -306,6 +306,11 @@ def draw(layout):
     pad(cell, 44.9, 19.6, "m2", "m3")
     pad(cell, xr + 0.8, 19.6, "m2", "m3")
 
+    # substrate tie between the wake rows and the replica: their NMOS reach 22.6 um up, more than
+    # the 20 um of latch-up rule LU.b from the rail's tie; Metal1 down to the rail, under the lanes
+    place(cell, "ptap1", 45.5, 19.4, w="2.8u", l="3.1u")
+    box(cell, "m1", 46.6, RAIL - 0.1, 47.2, 19.6)
+
     # diode lines, wref and fref
     for x in (xc + 0.9, xr - 0.25):
         box(cell, "m3", x, 20.05, x + 0.4, 24.14)

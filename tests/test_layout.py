@@ -85,3 +85,48 @@ def test_layer_plan_check_finds_a_metal4_shape(tmp_path):
     amplifier = layout.cell("coupledecap_amplifier")
     amplifier.shapes(layout.layer(50, 0)).insert(db.Box(0, 0, 1000, 1000))
     assert blocks_above_metal3(layout)["coupledecap_amplifier"] == ["Metal4"]
+
+
+# SUBSTRATE TIES
+# The kit's rule LU.b: no part of an N+ diffusion outside the NWell more than 20 um from a substrate
+# tie. The kit's deck, as the sign-off's DRC runs it, flags only a diffusion that no tie reaches at
+# all, so a long diffusion whose far end lies beyond 20 um passes there; this measures each part.
+TIE_REACH_UM = 20.0
+
+
+def n_active_beyond_tie_reach(layout, top_name="coupledecap_core"):
+    """Bounding boxes of the parts of N+ Activ outside the NWell that no P+ Activ outside the NWell
+    reaches within TIE_REACH_UM, the ties grown in 0.5 um octagon steps."""
+    import klayout.db as db
+    top = layout.cell(top_name)
+
+    def drawn(number):
+        return db.Region(top.begin_shapes_rec(layout.layer(number, 0)))
+
+    activ, psd, nwell = drawn(1), drawn(14), drawn(31)
+    outside = db.Region(top.bbox()) - nwell
+    n_active = (activ - psd) & outside
+    reach = (activ & psd) & outside
+    step = round(0.5 / layout.dbu)
+    for _ in range(round(TIE_REACH_UM / 0.5)):
+        reach = reach.sized(step, step, 2)
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in (n_active - reach).each()]
+
+
+def test_every_n_diffusion_lies_within_reach_of_a_substrate_tie(tmp_path):
+    layout = built_core(tmp_path)
+    assert n_active_beyond_tie_reach(layout) == []
+
+
+def test_tie_reach_check_finds_the_wake_rows_without_their_tie(tmp_path):
+    """Without the tie between the driver's wake rows and its replica, the rows' far side lies
+    beyond 20 um of the rail's tie."""
+    layout = built_core(tmp_path)
+    driver = layout.cell("coupledecap_driver")
+    import klayout.db as db
+    tie = next(inst for inst in driver.each_inst() if inst.cell.name.startswith("ptap1")
+               and inst.dbbox().contains(db.DPoint(46.9, 21.0)))
+    tie.delete()
+    far = n_active_beyond_tie_reach(layout)
+    assert len(far) == 2
+    assert all(abs(box.bottom - 70.6) < 0.01 for box in far)

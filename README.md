@@ -169,6 +169,10 @@ Every block sits under the load array, drawn to one layer plan:
 - Every block keeps to Metal3 and below, and a test (tests/test_layout.py) holds every cell placed
   under the array to that. `inp`, `inn`, `nbias`, `pbias`, `drive` and `fgate` run under the
   Metal4 sheet, away from the `out` islands.
+- Every part of every N+ diffusion outside the NWell lies within the kit's 20 um of a substrate
+  tie (rule LU.b); the driver's wake rows have a tie of their own beside the replica. The kit's
+  deck, as `signoff` runs it, flags only a diffusion that no tie reaches at all, so a test
+  (tests/test_layout.py) measures each part.
 - The global density rules of the kit's density deck are for a whole chip with its fill, and the
   MIMs' own plates cover 68 % of the core, so signoff/core.toml runs the DRC deck without the
   density deck (doc/notes/metal4-sheet-holes-and-density.md gives the trial with it).
