@@ -121,9 +121,9 @@ def test_every_n_diffusion_lies_within_reach_of_a_substrate_tie(tmp_path):
 def test_tie_reach_check_finds_the_wake_rows_without_their_tie(tmp_path):
     """Without the tie between the driver's wake rows and its replica, the rows' far side lies
     beyond 20 um of the rail's tie."""
+    import klayout.db as db
     layout = built_core(tmp_path)
     driver = layout.cell("coupledecap_driver")
-    import klayout.db as db
     tie = next(inst for inst in driver.each_inst() if inst.cell.name.startswith("ptap1")
                and inst.dbbox().contains(db.DPoint(46.9, 21.0)))
     tie.delete()
